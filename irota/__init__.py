@@ -1,0 +1,1 @@
+"""Irota clocking core: measurement code, simulation runner and loop model."""

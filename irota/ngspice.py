@@ -1,0 +1,133 @@
+"""ngspice runner for the project's benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# Corners of the specification, for runs outside signoff
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.8, temp=27, res="typ", cap="typ"),
+    "ss_hot": dict(process="ss", vdd=1.71, temp=125, res="high", cap="high"),
+    "ff_cold": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low"),
+}
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname",
+                   re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or printed an error that voids its results."""
+
+
+def corner():
+    """The corner of this run: signoff's settings where it runs the bench, else IROTA_CORNER (default tt)."""
+    if "SIGNOFF_CORNER" in os.environ:
+        return dict(name=os.environ["SIGNOFF_CORNER"], process=os.environ.get("SIGNOFF_PROCESS", "tt"),
+                    vdd=float(os.environ.get("SIGNOFF_VDD", 1.8)), temp=float(os.environ.get("SIGNOFF_TEMP", 27)),
+                    res=os.environ.get("SIGNOFF_RES", "typ"), cap=os.environ.get("SIGNOFF_CAP", "typ"),
+                    seed=os.environ.get("SIGNOFF_SEED") or None)
+    name = os.environ.get("IROTA_CORNER", "tt")
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name!r}; known: {', '.join(CORNERS)}")
+    seed = os.environ.get("IROTA_SEED") or None
+    return dict(name=name, seed=seed, **CORNERS[name])
+
+
+def _section(path, name):
+    """The cards of one section of the kit's model library, with the sections it calls written out."""
+    text = path.read_text()
+    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not found:
+        raise SimulationError(f"no section {name} in {path}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header():
+    """Model and corner lines for a deck: signoff's header where it runs the bench, else the kit's library."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    where = corner()
+    section = where["process"] + ("_mm" if where["seed"] else "")
+    lines = list(_section(LIBRARY, section))
+    if where["res"] != "typ":
+        # Swap the passive corner in, since the kit pairs it with typical devices only
+        text = "\n".join(lines).replace("res_nom", f"res_{where['res']}").replace("cap_nom", f"cap_{where['cap']}")
+        lines = text.replace("res_typical__cap_typical", f"res_{where['res']}__cap_{where['cap']}").split("\n")
+    lines += [f".option seed={where['seed'] or 1}", f".temp {where['temp']}", f".param vdd={where['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(*blocks):
+    """Include lines for the leaf blocks: signoff's netlist where it runs the bench, else spice/BLOCK.spice."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    return "".join(f'.include "{SPICE / (block + ".spice")}"\n' for block in blocks)
+
+
+def levels(*names):
+    """Include lines for the levels above the leaf blocks (ring, line, irota), always from spice/."""
+    return "".join(f'.include "{SPICE / (name + ".spice")}"\n' for name in names)
+
+
+def workdir(name):
+    """The folder a bench writes in: signoff's run folder, or build/NAME/CORNER."""
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        where = corner()
+        folder = ROOT / "build" / name / (where["name"] + (f"_s{where['seed']}" if where["seed"] else ""))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run(deck, folder, name="run", timeout=None):
+    """Run a deck in batch mode and return its log. Any ngspice error raises SimulationError."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in environment:
+        # Give hand runs the same start-up settings as signoff's: one thread, HSPICE-style kit parameters
+        init = ROOT / "build" / "spiceinit"
+        init.mkdir(parents=True, exist_ok=True)
+        (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        environment["SPICE_USERINIT_DIR"] = str(init)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              env=environment, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path} did not finish within {timeout} s") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    errors = [line.strip() for line in text.split("\n") if ERROR.search(line) and "measure" not in line.lower()]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"{path}: " + (errors[0] if errors else f"ngspice exited with {done.returncode}"))
+    return text
+
+
+def values(text):
+    """{name: float} of the lines 'name = number' in a log; a failed measure is left out."""
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        try:
+            found[name.lower()] = float(number)
+        except ValueError:
+            continue
+    return found
