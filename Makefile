@@ -1,0 +1,48 @@
+# Irota clocking core
+
+PYTHON ?= python3
+RUN = PYTHONPATH=$(CURDIR) $(PYTHON)
+CORNER ?= tt
+export IROTA_CORNER = $(CORNER)
+
+.PHONY: all loop check test signoff ring line line-steps dividers pump netlists clean
+
+# Closed loop at typical, printing lock and steps
+all: loop
+
+loop: netlists
+	$(RUN) benches/loop.py
+
+# Tests and the whole sign-off
+check: test signoff
+
+test:
+	$(RUN) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/irota.toml
+
+# Single benches at one corner (CORNER=tt|ss_hot|ff_cold)
+ring:
+	$(RUN) benches/ring.py
+
+line: netlists
+	$(RUN) benches/line.py
+
+line-steps: netlists
+	for m in 1 2 3; do $(RUN) benches/line.py --m $$m --all-steps || exit 1; done
+
+dividers:
+	$(RUN) benches/dividers.py
+
+pump:
+	$(RUN) benches/pump.py
+
+# Generated netlists
+netlists: spice/line.spice
+
+spice/line.spice: tools/make_line.py
+	$(PYTHON) tools/make_line.py
+
+clean:
+	rm -rf build
