@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Converter duty cycle at 625 MHz"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from irota import measure, ngspice, waveform  # noqa: E402
+
+TARGET = 625e6
+BANDS = [7, 5]
+GUESSES = [0.5, 1.2]
+CYCLES = 10
+CLOCKS = [f"v(ck{i})" for i in range(8)]
+
+
+def deck(folder, points, name):
+    logic_high = ngspice.corner()["vdd"]
+    runs = "".join(f"""
+alter vband0 dc={logic_high * (band & 1)}
+alter vband1 dc={logic_high * ((band >> 1) & 1)}
+alter vband2 dc={logic_high * ((band >> 2) & 1)}
+alter vcontrol dc={vctrl:.5f}
+tran {1 / TARGET / 200:.4g} {(CYCLES + 8) / TARGET:.4g}
+wrdata {folder}/{name}{index}.txt v(xring.p1) v(xring.n1) {" ".join(CLOCKS)}
+""" for index, (band, vctrl) in enumerate(points))
+    return f"""* Converters on the ring at 625 MHz
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
+.option method=trap
+vsupply vdd 0 {{vdd}}
+vcontrol vsource 0 dc 0.85
+rcontrol vsource vctrl 1k
+ccontrol vctrl 0 2.5p
+vband0 bandsource0 0 dc 0
+vband1 bandsource1 0 dc 0
+vband2 bandsource2 0 dc 0
+rband0 bandsource0 band0 1k
+rband1 bandsource1 band1 1k
+rband2 bandsource2 band2 1k
+xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
+xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
+xdivider ck0 0 0 0 0 dividerout vdd 0 tap_mux
+.ic v(xring.p0)=1.8 v(xring.n0)=1.0
+
+.control
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+"""
+
+
+def read(folder, name):
+    return waveform.read_wrdata(folder / f"{name}.txt", ["v(xring.p1)", "v(xring.n1)", *CLOCKS])
+
+
+def main():
+    folder = ngspice.workdir("converter")
+    where = ngspice.corner()
+    print(f"converter: corner {where['name']}, seed {where['seed'] or 'none'}", flush=True)
+
+    # Find a band that holds 625 MHz inside the control window
+    points = [(band, vctrl) for band in BANDS for vctrl in GUESSES]
+    ngspice.run(deck(folder, points, "guess"), folder, "guess")
+    found = [measure.frequency(d.time, d["v(xring.p1)"] - d["v(xring.n1)"], 0.0, CYCLES)
+             for d in (read(folder, f"guess{index}") for index in range(len(points)))]
+    choice = None
+    for number, band in enumerate(BANDS):
+        low, high = found[2 * number], found[2 * number + 1]
+        vctrl = GUESSES[0] + (TARGET - low) * (GUESSES[1] - GUESSES[0]) / (high - low)
+        print(f"converter: band {band} spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz", flush=True)
+        if choice is None and GUESSES[0] <= vctrl <= GUESSES[1]:
+            choice = band, vctrl
+    if choice is None:
+        raise measure.MeasureError("no band reaches 625 MHz inside vctrl 0.5 to 1.2 V")
+    print(f"converter: band {choice[0]}, vctrl {choice[1]:.4f} V for 625 MHz", flush=True)
+
+    # Measure every converter there
+    ngspice.run(deck(folder, [choice], "final"), folder, "final")
+    data = read(folder, "final0")
+    frequency = measure.frequency(data.time, data["v(xring.p1)"] - data["v(xring.n1)"], 0.0, CYCLES)
+    duties = [measure.duty(data.time, data[clock], where["vdd"] / 2, CYCLES) for clock in CLOCKS]
+    print(f"ring_f_mhz = {frequency / 1e6:.2f}")
+    for index, value in enumerate(duties):
+        print(f"duty_ck{index}_pct = {value:.3f}")
+    print(f"duty_min_pct = {min(duties):.3f}")
+    print(f"duty_max_pct = {max(duties):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, waveform.WaveformError) as error:
+        print(f"converter: {error}", file=sys.stderr)
+        sys.exit(1)

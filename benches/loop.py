@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Closed-loop bench"""
+
+import argparse
+import re
+import sys
+import time as clock
+
+import numpy as np
+
+from irota import decks, measure, ngspice, waveform
+
+LEAVES = ("delay_cell", "converter", "bias", "pfd", "pump", "filter", "ref_div", "fb_div", "receiver", "tap_mux",
+          "trig_buf")
+REFERENCE = 312.5e6
+LEAD = 30e-9
+
+
+def search_deck(k, m, volts):
+    """Ring and bias alone, to find the preset band and vctrl at this corner."""
+    ring = REFERENCE * m / k * 8
+    return f"""Irota loop bench, band and vctrl search
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div")}{ngspice.levels("ring")}
+.option method=trap
+{decks.supply()}
+Vvctrl vctrl_src 0 dc 0.85
+Rvctrl vctrl_src vctrl 100
+Cvctrl vctrl 0 2.5p
+{decks.code("band", ["band0", "band1", "band2"], 0, volts)}{decks.code("m", ["m0", "m1"], m, volts)}
+Xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
+Cvpre vpre 0 1p
+Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
+Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
+.ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
+.control
+{decks.search(ring, volts)}
+.endc
+.end
+"""
+
+
+def top(k, m, band, volts):
+    """The whole core with its sources: reference, trigger, codes and the pulse generator loads."""
+    return f"""{ngspice.header()}{ngspice.netlist(*LEAVES)}{ngspice.levels("ring", "line", "irota")}
+.option method=trap
+{decks.supply()}
+* reference and trigger with 100 ps edges behind 50 ohm
+Vref ref_src 0 pulse(0 {{vdd}} 0 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g})
+Rref ref_src ref_in 50
+Vtrig trig_src 0 pulse(0 {{vdd}} 150n 100p 100p 8n 100n)
+Rtrig trig_src trig_in 50
+
+* settings from the control registers, pump enable from a source
+{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}{decks.code("m", ["m0", "m1"], m, volts)}{decks.code("band", ["band0", "band1", "band2"], band, volts)}{decks.code("preset", ["preset"], 0, volts)}Vpump pump_src 0 pulse(0 {{vdd}} 1 100p 100p 1 2)
+Rpump pump_src pump_en 1k
+Xtop ref_in trig_in {" ".join(f"trig{i}" for i in range(10))} k0 k1 k2 k3 k4 m0 m1 band0 band1 band2 preset pump_en clk_logic fb8 vctrl vdd 0 irota
+
+* pulse generator inputs and the logic's clock and counter inputs
+{"".join(f"Ctrig{i} trig{i} 0 50f{chr(10)}" for i in range(10))}Cclk clk_logic 0 20f
+Cfb8 fb8 0 20f
+"""
+
+
+def transistor_deck(k, m, band, vstart, volts, lag, cycles):
+    """Ten reference cycles on transistors, started in lock with the feedback lagging by lag.
+
+    A first short run finds where the dividers put their first edges. The reference is then delayed
+    so that its divided edge leads a feedback edge by lag, and the pump is enabled just after that
+    first comparison, so the run starts in lock with a known phase error.
+    """
+    period = k / REFERENCE
+    half = volts / 2
+    vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "v(pump_en)", "i(Vdd)",
+               "v(trig_in)"] + [f"v(trig{i})" for i in range(10)]
+    stop = LEAD + 2 * period + (cycles + 1.5) * period
+    keep = "let scratch = {1}\nset {0} = \"$&scratch\"\n"
+    deck = f"""Irota closed loop on transistors, k = {k}, m = {m}
+{top(k, m, band, volts)}
+.ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
+.control
+tran 50p {LEAD + 2 * period:.4g}
+meas tran first_fb when v(xtop.fb)={half:.4f} rise=1 td={LEAD:.4g}
+meas tran first_ref when v(xtop.ref_k)={half:.4f} rise=1
+{keep.format("shift", f"first_fb - {lag:.5g} - first_ref")}{keep.format("delay", f"$shift - {period:.6g}*floor($shift/{period:.6g})")}{keep.format("enable", f"first_ref + $delay + {lag:.5g} + 2n")}echo align_delay = $delay
+echo pump_enable = $enable
+alter @Vref[pulse] = [ 0 {volts} $delay 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
+alter @Vpump[pulse] = [ 0 {volts} $enable 100p 100p 1 2 ]
+tran 50p {stop:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt {" ".join(vectors)}
+.endc
+.end
+"""
+    return deck, vectors
+
+
+def settling_deck(k, m, table, delays, vstart, offset, stop, volts):
+    """Transistor pfd, pump and filter around a behavioural oscillator and dividers fitted at this corner.
+
+    The oscillator holds the ring's measured tuning curve, and each divider its measured delay.
+    """
+    controls = " ".join(f"{v:.4f}" for v, _ in table)
+    frequencies = " ".join(f"{f:.6g}" for _, f in table)
+    vectors = ["v(ref_k)", "v(fb)", "v(vctrl)", "v(ring)"]
+    deck = f"""Irota loop settling run, k = {k}, m = {m}
+{ngspice.header()}{ngspice.netlist("pfd", "pump", "filter")}
+.option method=trap
+{decks.supply()}
+* behavioural reference, oscillator and dividers, fitted at this corner
+Vref ref_ctl 0 0
+Aref ref_ctl ref_d reference
+.model reference d_osc(cntl_array=[0 1] freq_array=[{REFERENCE} {REFERENCE}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+Aring vctrl ring_d oscillator
+.model oscillator d_osc(cntl_array=[{controls}] freq_array=[{frequencies}] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+Aref_div ref_d ref_kd ref_divider
+.model ref_divider d_fdiv(div_factor={k} high_cycles={k // 2} i_count=0 rise_delay={delays[0]:.4g} fall_delay={delays[0]:.4g})
+Afb_div ring_d fb_d fb_divider
+.model fb_divider d_fdiv(div_factor={8 * m} high_cycles={4 * m} i_count={offset} rise_delay={delays[1]:.4g} fall_delay={delays[1]:.4g})
+Abridge [ref_kd fb_d ring_d] [ref_k fb ring] bridge
+.model bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
+
+* transistor phase detector, pump and filter
+{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}{decks.code("preset", ["preset"], 0, volts)}{decks.code("pump", ["pump_en"], 1, volts)}Xpfd ref_k fb up upb dn dnb vdd 0 pfd
+Xpump up upb dn dnb k0 k1 k2 k3 k4 pump_en vctrl vdd 0 pump
+Xfilter vctrl preset vpre vdd 0 filter
+Vpre vpre_src 0 dc {vstart:.5f}
+Rpre vpre_src vpre 2k
+
+.ic v(vctrl)={vstart:.5f} v(xfilter.zero)={vstart:.5f}
+.control
+tran 100p {stop:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt {" ".join(vectors)}
+.endc
+.end
+"""
+    return deck, vectors
+
+
+def search(k, m, volts, folder):
+    log = ngspice.run(search_deck(k, m, volts), folder, "search")
+    found = ngspice.values(log)
+    if not {"search_band", "search_vctrl"} <= found.keys():
+        raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")
+    points = [(float(v), float(f)) for v, f in re.findall(r"(?m)^secant_point = (\S+) (\S+)\s*$", log)]
+    return int(round(found["search_band"])), found["search_vctrl"], points
+
+
+def tuning_table(points, vlock, target):
+    """Tuning curve around lock from the search's points in the chosen band, a straight line beyond."""
+    if len(points) < 2:
+        raise measure.MeasureError(f"the search left {len(points)} points in its band, need 2")
+    volts = np.array([v for v, _ in points])
+    hertz = np.array([f for _, f in points])
+    slope, intercept = np.polyfit(volts, hertz, 1)
+    if slope <= 0:
+        raise measure.MeasureError(f"the ring's tuning slope is {slope:.3g} Hz/V, not positive")
+    grid = vlock + np.array([-0.6, -0.3, -0.1, 0, 0.1, 0.3, 0.6])
+    return [(v, max(slope * v + intercept, 0.1 * target)) for v in grid], slope
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--k", type=int, default=8)
+    parser.add_argument("--m", type=int, default=1)
+    parser.add_argument("--settle", type=float, default=6e-6, help="length of the settling run, s")
+    args = parser.parse_args()
+    where = ngspice.corner()
+    volts, k, m = where["vdd"], args.k, args.m
+    comparison = REFERENCE / k
+    period = 1 / comparison
+    ring = comparison * 8 * m
+    folder = ngspice.workdir("loop")
+
+    # Find the preset band and vctrl at this corner
+    print(f"loop bench at {where['name']}: band and vctrl search", flush=True)
+    started = clock.monotonic()
+    band, vstart, points = search(k, m, volts, folder)
+    print(f"preset band {band}, vctrl {vstart:.4f} V, {clock.monotonic() - started:.0f} s", flush=True)
+
+    # Run ten reference cycles on transistors, started in lock
+    lag = 0.02 * period
+    cycles = 10
+    deck, vectors = transistor_deck(k, m, band, vstart, volts, lag, cycles)
+    print(f"transistor run: {cycles} reference cycles from a {lag * 1e12:.0f} ps lag", flush=True)
+    started = clock.monotonic()
+    log = ngspice.run(deck, folder, "transistor")
+    seconds = clock.monotonic() - started
+    found = ngspice.values(log)
+    if "pump_enable" not in found:
+        raise ngspice.SimulationError(f"the alignment run printed no pump_enable; see {folder}/transistor.log")
+    wave = waveform.read_wrdata(folder / "loop.txt", vectors)
+    time, half = wave.time, volts / 2
+    print(f"transistor run took {seconds:.0f} s", flush=True)
+
+    # Count and phase over the ten cycles after the pump is enabled
+    enable = found["pump_enable"]
+    ref_edges = measure.crossings(time, wave["v(xtop.ref_k)"], half, "rise")
+    fb_edges = measure.crossings(time, wave["v(xtop.fb)"], half, "rise")
+    ring_edges = measure.crossings(time, wave["v(xtop.ck0)"], half, "rise")
+    ref_edges = ref_edges[ref_edges > enable][:cycles + 1]
+    if len(ref_edges) < cycles + 1:
+        raise measure.MeasureError(f"found {len(ref_edges)} reference edges after the pump was enabled, need {cycles + 1}")
+    counted = int(np.sum((fb_edges > ref_edges[0] - period / 2) & (fb_edges <= ref_edges[-1] - period / 2)))
+    phase = measure.edge_delays(ref_edges - period / 2, fb_edges) - period / 2
+    vctrl = np.interp(ref_edges, time, wave["v(vctrl)"])
+    right_count = counted == cycles
+    right_sign = abs(phase[-1]) < abs(phase[0]) and vctrl[-1] > vctrl[0]
+    ring_cycles = np.sum((ring_edges > ref_edges[0]) & (ring_edges <= ref_edges[-1]))
+
+    # Steps and power with triggers at 10 MHz, over two whole trigger periods
+    window = (120e-9, 320e-9)
+    triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
+    launches = measure.crossings(time, wave["v(trig_in)"], half, "rise")
+    means = []
+    for launch in launches[launches > LEAD]:
+        steps = measure.steps([edge[(edge > launch) & (edge < launch + 20e-9)] for edge in triggers])
+        means.append(measure.step_mean(steps))
+    if not means:
+        raise measure.MeasureError("no trigger launch inside the transistor run")
+    power = measure.delivered_power(time, wave["i(Vdd)"], volts, *window)
+
+    # Delays of the dividers, for the behavioural ones
+    ref_in = measure.crossings(time, wave["v(ref_in)"], half, "rise")
+    ck0 = ring_edges
+    ref_delay = float(np.min([edge - ref_in[ref_in < edge][-1] for edge in ref_edges]))
+    fb_delay = float(np.min([edge - ck0[ck0 < edge][-1] for edge in fb_edges if np.any(ck0 < edge)]))
+
+    # Settle from a phase error with the behavioural oscillator and dividers
+    table, slope = tuning_table(points, vstart, ring)
+    offset = 2 * m
+    deck, vectors = settling_deck(k, m, table, (ref_delay, fb_delay), vstart, offset, args.settle, volts)
+    print(f"settling run: {args.settle * 1e6:.1f} us from a phase error of {offset} ring cycles", flush=True)
+    started = clock.monotonic()
+    ngspice.run(deck, folder, "settle")
+    print(f"settling run took {clock.monotonic() - started:.0f} s", flush=True)
+    settle = waveform.read_wrdata(folder / "settle.txt", vectors)
+    state = measure.lock_state(measure.crossings(settle.time, settle["v(ref_k)"], half, "rise"),
+                               measure.crossings(settle.time, settle["v(fb)"], half, "rise"), ring,
+                               measure.crossings(settle.time, settle["v(ring)"], half, "rise"), period)
+
+    # Report each figure with its run
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl = {vstart:.4f}")
+    print(f"ring_gain_mhz_per_v = {slope / 1e6:.2f}")
+    print(f"transistor_seconds = {seconds:.0f}")
+    print(f"transistor_count = {counted}")
+    print(f"transistor_ring_mhz = {ring_cycles / (ref_edges[-1] - ref_edges[0]) / 1e6:.3f}")
+    print(f"transistor_phase_first_ps = {phase[0] * 1e12:.1f}")
+    print(f"transistor_phase_last_ps = {phase[-1] * 1e12:.1f}")
+    print(f"transistor_vctrl_move_mv = {(vctrl[-1] - vctrl[0]) * 1e3:.2f}")
+    print(f"transistor_right_count = {int(right_count)}")
+    print(f"transistor_right_sign = {int(right_sign)}")
+    print(f"settle_frequency_error_ppm = {state.frequency_error * 1e6:.1f}")
+    print(f"settle_phase_error_ps = {state.phase_error_max * 1e12:.2f}")
+    if state.lock_time is not None:
+        print(f"settle_lock_time_us = {state.lock_time * 1e6:.3f}")
+    print(f"settle_locked = {int(state.locked)}")
+    print(f"step_mean_ps = {np.mean(means) * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"locked = {int(state.locked and right_count and right_sign)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, measure.MeasureError, waveform.WaveformError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,103 @@
+* Replica bias generator
+
+.subckt bias vctrl band0 band1 band2 vbn vbp vbc vpre vdd vss
+
+* threshold-referenced current, Vgs of nref over rref
+Xnref refa refb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks more than the mirror gives
+Xnfol pgate refa refb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrref refb vss vss sky130_fd_pr__res_xhigh_po w=1 l=15 $ I = Vgs(nref) / rref, about 17 uA at tt
+Xpref refa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps nfol saturated
+Xpdio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcref refa vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ loop compensation
+
+* start-up, released once refb rises
+Xsupu start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+Xsusn start refb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsuin pgate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the loop can take over
+
+* converter bias
+Xpvbc vbc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xnvbc vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the converter tail
+
+* preset and transconductor reference, 0.472 of vdd
+Xrtop vdd vpre vss sky130_fd_pr__res_xhigh_po w=1 l=12 $ 12 kohm source pulls the filter in 3 us
+Xrbot vpre vss vss sky130_fd_pr__res_xhigh_po w=1 l=10.7
+
+* vctrl transconductor, degenerated lvt pair
+Xpib1 gmsa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+Xpib2 gmsb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+Xgma vss vctrl gmsa gmsa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well and weak inversion for headroom at vctrl 1.2 V
+Xgmb gmx vpre gmsb gmsb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xrgm gmsa gmsb vss sky130_fd_pr__res_xhigh_po w=1 l=63 $ sets Gm, same type as rref
+Xngmx gmx gmx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gain of 8 for the bank pole
+Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* band select decode
+Xinvb0 band0 bandn0 vdd vss bias_inv
+Xinvb1 band1 bandn1 vdd vss bias_inv
+Xinvb2 band2 bandn2 vdd vss bias_inv
+Xsel0 bandn0 bandn1 bandn2 seln0 vdd vss bias_nand3
+Xsel1 band0 bandn1 bandn2 seln1 vdd vss bias_nand3
+Xsel2 bandn0 band1 bandn2 seln2 vdd vss bias_nand3
+Xsel3 band0 band1 bandn2 seln3 vdd vss bias_nand3
+Xsel4 bandn0 bandn1 band2 seln4 vdd vss bias_nand3
+Xsel5 band0 bandn1 band2 seln5 vdd vss bias_nand3
+Xsel6 bandn0 band1 band2 seln6 vdd vss bias_nand3
+Xsel7 band0 band1 band2 seln7 vdd vss bias_nand3
+
+* band weights 16 to 43, one branch on
+Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.44 l=0.5 ad=6.2176 as=6.2176 pd=43.46 ps=43.46
+Xsw0 vbn seln0 bankd0 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24.12 l=0.5 ad=6.9948 as=6.9948 pd=48.82 ps=48.82
+Xsw1 vbn seln1 bankd1 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.14 l=0.5 ad=8.1606 as=8.1606 pd=56.86 ps=56.86
+Xsw2 vbn seln2 bankd2 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.16 l=0.5 ad=9.3264 as=9.3264 pd=64.9 ps=64.9
+Xsw3 vbn seln3 bankd3 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.52 l=0.5 ad=10.8808 as=10.8808 pd=75.62 ps=75.62
+Xsw4 vbn seln4 bankd4 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42.88 l=0.5 ad=12.4352 as=12.4352 pd=86.34 ps=86.34
+Xsw5 vbn seln5 bankd5 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49.58 l=0.5 ad=14.3782 as=14.3782 pd=99.74 ps=99.74
+Xsw6 vbn seln6 bankd6 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.62 l=0.5 ad=16.7098 as=16.7098 pd=115.82 ps=115.82
+Xsw7 vbn seln7 bankd7 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* tail bias
+Xnvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a tail
+
+* half-cell replica
+Xrtail reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrpair rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xrload rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* low level reference, a load diode at fixed current density
+Xlowd low low vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/7 of a load diode
+Xlows low refb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* replica amplifier, vbp carries the dominant pole
+Xatail amps pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2x reference
+Xainr ampd rep amps amps sky130_fd_pr__pfet_01v8_lvt w=40.0 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xainl vbp low amps amps sky130_fd_pr__pfet_01v8_lvt w=40.0 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xamir ampd ampd vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xamo vbp ampd vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends bias
+
+* Inverter
+.subckt bias_inv a y vdd vss
+Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static select, min size
+Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends bias_inv
+
+* Three-input NAND
+.subckt bias_nand3 a b c y vdd vss
+Xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static select, min size
+Xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends bias_nand3

@@ -1,0 +1,18 @@
+* Differential delay cell
+
+.subckt delay_cell inp inn outp outn vbn vbp vdd vss
+
+* input pair
+Xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ 8.5 um2 for offset
+Xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+
+* tail
+Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near the pair area, headroom at 800 uA
+
+* symmetric loads
+Xdiodep outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half the tail at 0.8 V swing
+Xloadp outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xdioden outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xloadn outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+.ends delay_cell
