@@ -5,7 +5,7 @@ RUN = PYTHONPATH=$(CURDIR) $(PYTHON)
 CORNER ?= tt
 export IROTA_CORNER = $(CORNER)
 
-.PHONY: all loop check test signoff ring line line-steps dividers pump netlists clean
+.PHONY: all loop loop-full check test signoff ring line line-steps dividers pump netlists clean
 
 # Closed loop at typical, printing lock and steps
 all: loop
@@ -46,3 +46,7 @@ spice/line.spice: tools/make_line.py
 
 clean:
 	rm -rf build
+
+# Whole closed loop on transistors at typical (hours of CPU)
+loop-full: netlists
+	$(RUN) benches/loop.py --full 5e-6

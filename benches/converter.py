@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from irota import measure, ngspice, waveform  # noqa: E402
 
 TARGET = 625e6
+TOLERANCE = 0.02
 BANDS = [7, 5]
 GUESSES = [0.5, 1.2]
 CYCLES = 10
@@ -80,6 +81,8 @@ def main():
     ngspice.run(deck(folder, [choice], "final"), folder, "final")
     data = read(folder, "final0")
     frequency = measure.frequency(data.time, data["v(xring.p1)"] - data["v(xring.n1)"], 0.0, CYCLES)
+    if abs(frequency / TARGET - 1) > TOLERANCE:
+        raise measure.MeasureError(f"ring runs at {frequency / 1e6:.1f} MHz, not within {TOLERANCE:.0%} of 625 MHz")
     duties = [measure.duty(data.time, data[clock], where["vdd"] / 2, CYCLES) for clock in CLOCKS]
     print(f"ring_f_mhz = {frequency / 1e6:.2f}")
     for index, value in enumerate(duties):

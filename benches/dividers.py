@@ -25,13 +25,13 @@ Vss vss 0 0
 Vclock clock 0 pulse(0 {vdd} 0.3n 100p 100p {period/2-100p} {period})
 
 * source inverter into each divider
-.subckt source a y vdd vss
+.subckt divider_source a y vdd vss
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 * next-stage gate and wire
-.subckt load a vdd vss
+.subckt divider_load a vdd vss
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 Cw a vss 5f
@@ -48,15 +48,15 @@ def deck(title, name, block, settings, rates, cycles, draw):
     lines = [f"* {title}", ngspice.header().rstrip(), ngspice.netlist(block).rstrip(), COMMON]
     initial, probes = [], [f"v(clk{settings[0]})"]
     for n in settings:
-        lines.append(f"Xs{n} clock clk{n} vdd vss source")
+        lines.append(f"Xs{n} clock clk{n} vdd vss divider_source")
         if block == "ref_div":
             lines.append(f"Xd{n} clk{n} {tie(n, 5)} out{n} side{n} vdd vss ref_div")
             states = REF_STATES
         else:
             lines.append(f"Xd{n} clk{n} {tie(n, 2)} side{n} out{n} vdd vss fb_div")
             states = FB_STATES
-        lines.append(f"Xl{n} out{n} vdd vss load")
-        lines.append(f"Xm{n} side{n} vdd vss load")
+        lines.append(f"Xl{n} out{n} vdd vss divider_load")
+        lines.append(f"Xm{n} side{n} vdd vss divider_load")
         initial += [f"v(xd{n}.{node})={draw.choice(['0', '{vdd}'])}" for node in states]
         probes += [f"v(out{n})", f"v(side{n})"]
     lines += [".ic " + " ".join(initial[i:i + 6]) for i in range(0, len(initial), 6)]

@@ -11,24 +11,25 @@ from irota import decks, measure, ngspice, waveform
 LEAVES = ("delay_cell", "converter", "bias", "tap_mux", "fb_div", "receiver", "trig_buf")
 SETTINGS = {1: 8, 2: 16, 3: 20}
 REFERENCE = 312.5e6
+LAUNCH = 30e-9
+REPEAT = 20e-9
 
 
-def build(m, k, volts, launch):
-    ring = REFERENCE * 8 * m / k
-    nodes = [f"xline.p{j}" for j in range(28)] + [f"xline.n{j}" for j in range(28)]
+def build(m, band, vctrl, slope, ring, volts):
+    nodes = [f"xline.p{j}" for j in range(29)] + [f"xline.n{j}" for j in range(29)]
     vectors = ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + [f"v({node})" for node in nodes]
-    stop = launch + 3 * 20e-9
-    deck = f"""Irota replica line bench, m = {m}, k = {k}
+    stop = LAUNCH + 2 * REPEAT
+    deck = f"""Irota replica line bench, m = {m}
 {ngspice.header()}{ngspice.netlist(*LEAVES)}{ngspice.levels("ring", "line")}
-.option method=trap
+.option method=trap klu
 {decks.supply()}
 * control voltage, as the filter node holds it
-Vvctrl vctrl_src 0 dc 0.85
+Vvctrl vctrl_src 0 dc {vctrl:.6f}
 Rvctrl vctrl_src vctrl 100
 Cvctrl vctrl 0 2.5p
 
 * band and select codes
-{decks.code("band", ["band0", "band1", "band2"], 0, volts)}{decks.code("m", ["m0", "m1"], m, volts)}
+{decks.code("band", ["band0", "band1", "band2"], band, volts)}{decks.code("m", ["m0", "m1"], m, volts)}
 * ring with its divider load, and the line on the same bias
 Xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
 Cvpre vpre 0 1p
@@ -36,77 +37,72 @@ Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
 Xline trig_in vbn vbp vbc m0 m1 {" ".join(f"trig{i}" for i in range(10))} vdd 0 line
 
-* trigger pulses through a driver resistance, after the search
-Vtrig trig_src 0 dc 0
+* trigger pulses with 100 ps edges through a driver resistance
+Vtrig trig_src 0 pulse(0 {{vdd}} {LAUNCH:.4g} 100p 100p 8n {REPEAT:.4g})
 Rtrig trig_src trig_in 200
 
 * pulse generator inputs on the triggers
 {"".join(f"Ctrig{i} trig{i} 0 50f{chr(10)}" for i in range(10))}
 .ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
 .control
-{decks.search(ring, volts)}
-alter @Vtrig[pulse] = [ 0 {volts} {launch:.4g} 100p 100p 8n 20n ]
-tran 10p {stop:.4g}
+set vnow = {vctrl:.6f}
+{decks.correct(ring, volts, slope, stop=stop)}
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt {" ".join(vectors)}
 .endc
 .end
 """
-    return deck, vectors, ring
+    return deck, vectors
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--m", type=int, default=1, choices=(1, 2, 3))
-    parser.add_argument("--all-steps", action="store_true", help="print every step with the m in its name")
     args = parser.parse_args()
     where = ngspice.corner()
-    m, k = args.m, SETTINGS[args.m]
-    launch = 30e-9
-
-    # Run the search and the triggered transient in one session, so the mismatch draw is shared
+    m, k, volts = args.m, SETTINGS[args.m], where["vdd"]
+    ring = REFERENCE * 8 * m / k
     folder = ngspice.workdir(f"line_m{m}")
-    print(f"line bench: m = {m}, k = {k} at {where['name']}, seed {where['seed']}", flush=True)
-    deck, vectors, ring = build(m, k, where["vdd"], launch)
-    log = ngspice.run(deck, folder, "line")
-    found = ngspice.values(log)
-    for name in ("search_band", "search_vctrl", "search_mhz"):
-        if name not in found:
-            raise SystemExit(f"line bench: the search printed no {name}; see {folder}/line.log")
-    wave = waveform.read_wrdata(folder / "line.txt", vectors)
-    time, half = wave.time, where["vdd"] / 2
 
-    # Ring cell delay over the triggered run
+    # Find band and vctrl on the ring alone, then trim them on the whole deck
+    print(f"line bench: m = {m}, k = {k} at {where['name']}, seed {where['seed']}", flush=True)
+    band, vctrl, slope, _ = decks.find_lock(k, m, volts, folder)
+    print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone", flush=True)
+    deck, vectors = build(m, band, vctrl, slope, ring, volts)
+    log = ngspice.run(deck, folder, "line")
+    trims = [value for name, value in ngspice.values_all(log) if name == "trim_hz"]
+    if not trims or abs(trims[-1] / ring - 1) > 1e-3:
+        raise ngspice.SimulationError(f"the whole deck's ring did not reach {ring / 1e6:.3f} MHz; see {folder}/line.log")
+    wave = waveform.read_wrdata(folder / "line.txt", vectors)
+    time, half = wave.time, volts / 2
+
+    # Ring cell delay over the triggered part of the run
     ring_edges = measure.crossings(time, wave["v(ck0)"], half, "rise")
-    ring_edges = ring_edges[ring_edges > launch - 10e-9]
+    ring_edges = ring_edges[ring_edges > LAUNCH - 10e-9]
     ring_cell = np.mean(np.diff(ring_edges)) / 16
 
     # Line cell delay from the differential crossings of the tapped nodes
     edges = []
-    for j in range(28):
+    for j in range(29):
         crossing = measure.differential_crossings(time, wave[f"v(xline.p{j})"], wave[f"v(xline.n{j})"], "both")
-        edges.append(crossing[crossing > launch])
-    span = range(1, 9 * m + 1)
-    line_cells = [edges[j + 1][0] - edges[j][0] for j in span if j + 1 <= 9 * m]
-    line_cell = float(np.mean(line_cells))
+        edges.append(crossing[crossing > LAUNCH])
+    line_cell = float(np.mean([edges[j + 1][0] - edges[j][0] for j in range(1, 9 * m)]))
 
     # Trigger steps for the first launch
     triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
-    triggers = [edge[edge > launch] for edge in triggers]
-    steps = measure.steps(triggers)
+    steps = measure.steps([edge[(edge > LAUNCH) & (edge < LAUNCH + REPEAT)] for edge in triggers])
     worst = measure.step_error(steps, 25e-12 * k)
-    cells = measure.step_error(steps, m * np.mean(np.diff(ring_edges)) / 16)
+    cells = measure.step_error(steps, m * ring_cell)
 
-    print(f"search_band = {found['search_band']:.0f}")
-    print(f"search_vctrl = {found['search_vctrl']:.5f}")
+    print(f"search_band = {band}")
+    print(f"search_vctrl = {vctrl:.5f}")
     print(f"ring_mhz = {1e-6 / (16 * ring_cell):.4f}")
     print(f"ring_cell_ps = {ring_cell * 1e12:.3f}")
     print(f"line_cell_ps = {line_cell * 1e12:.3f}")
     print(f"cell_gap_ps = {abs(line_cell - ring_cell) * 1e12:.3f}")
     for index, step in enumerate(steps):
-        name = f"step_m{m}_{index}" if args.all_steps else f"step{index}"
-        print(f"{name}_ps = {step * 1e12:.3f}")
+        print(f"step{index}_ps = {step * 1e12:.3f}")
     print(f"step_mean_ps = {np.mean(steps) * 1e12:.3f}")
     print(f"step_spread_ps = {np.ptp(steps) * 1e12:.3f}")
     print(f"step_cells_error_ps = {cells.error * 1e12:.3f}")

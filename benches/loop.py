@@ -2,7 +2,6 @@
 """Closed-loop bench"""
 
 import argparse
-import re
 import sys
 import time as clock
 
@@ -16,33 +15,10 @@ REFERENCE = 312.5e6
 LEAD = 30e-9
 
 
-def search_deck(k, m, volts):
-    """Ring and bias alone, to find the preset band and vctrl at this corner."""
-    ring = REFERENCE * m / k * 8
-    return f"""Irota loop bench, band and vctrl search
-{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div")}{ngspice.levels("ring")}
-.option method=trap
-{decks.supply()}
-Vvctrl vctrl_src 0 dc 0.85
-Rvctrl vctrl_src vctrl 100
-Cvctrl vctrl 0 2.5p
-{decks.code("band", ["band0", "band1", "band2"], 0, volts)}{decks.code("m", ["m0", "m1"], m, volts)}
-Xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
-Cvpre vpre 0 1p
-Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
-Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
-.ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
-.control
-{decks.search(ring, volts)}
-.endc
-.end
-"""
-
-
 def top(k, m, band, volts):
     """The whole core with its sources: reference, trigger, codes and the pulse generator loads."""
     return f"""{ngspice.header()}{ngspice.netlist(*LEAVES)}{ngspice.levels("ring", "line", "irota")}
-.option method=trap
+.option method=trap klu
 {decks.supply()}
 * reference and trigger with 100 ps edges behind 50 ohm
 Vref ref_src 0 pulse(0 {{vdd}} 0 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g})
@@ -95,6 +71,55 @@ wrdata loop.txt {" ".join(vectors)}
     return deck, vectors
 
 
+def full_deck(k, m, band, vstart, volts, stop):
+    """The whole loop on transistors, pump on from the start, from the preset band and vctrl."""
+    vectors = ["v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "i(Vdd)", "v(trig_in)"]
+    vectors += [f"v(trig{i})" for i in range(10)]
+    deck = f"""Irota closed loop on transistors, whole settling, k = {k}, m = {m}
+{top(k, m, band, volts)}
+.ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
+.control
+alter @Vpump[pulse] = [ 0 {volts} 0 100p 100p 1 2 ]
+alter @Vref[pulse] = [ 0 {volts} {0.3 * k / REFERENCE:.4g} 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
+tran 50p {stop:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata full.txt {" ".join(vectors)}
+.endc
+.end
+"""
+    return deck, vectors
+
+
+def full(k, m, band, vstart, volts, stop, folder):
+    """Run the whole loop on transistors and print its lock, steps and power."""
+    comparison = REFERENCE / k
+    deck, vectors = full_deck(k, m, band, vstart, volts, stop)
+    print(f"whole transistor loop: {stop * 1e6:.2f} us", flush=True)
+    started = clock.monotonic()
+    ngspice.run(deck, folder, "full")
+    seconds = clock.monotonic() - started
+    wave = waveform.read_wrdata(folder / "full.txt", vectors)
+    time, half = wave.time, volts / 2
+    state = measure.lock_state(measure.crossings(time, wave["v(xtop.ref_k)"], half, "rise"),
+                               measure.crossings(time, wave["v(xtop.fb)"], half, "rise"), comparison * 8 * m,
+                               measure.crossings(time, wave["v(xtop.ck0)"], half, "rise"), 1 / comparison)
+    window = (stop - 1e-6, stop)
+    triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
+    launches = measure.crossings(time, wave["v(trig_in)"], half, "rise")
+    means = [measure.step_mean(measure.steps([edge[(edge > launch) & (edge < launch + 20e-9)] for edge in triggers]))
+             for launch in launches if window[0] < launch < window[1] - 20e-9]
+    print(f"full_seconds = {seconds:.0f}")
+    print(f"full_frequency_error_ppm = {state.frequency_error * 1e6:.1f}")
+    print(f"full_phase_error_ps = {state.phase_error_max * 1e12:.2f}")
+    if state.lock_time is not None:
+        print(f"full_lock_time_us = {state.lock_time * 1e6:.3f}")
+    if means:
+        print(f"full_step_mean_ps = {np.mean(means) * 1e12:.3f}")
+    print(f"full_power_mw = {measure.delivered_power(time, wave['i(Vdd)'], volts, *window) * 1e3:.3f}")
+    print(f"full_locked = {int(state.locked)}")
+
+
 def settling_deck(k, m, table, delays, vstart, offset, stop, volts):
     """Transistor pfd, pump and filter around a behavioural oscillator and dividers fitted at this corner.
 
@@ -105,7 +130,7 @@ def settling_deck(k, m, table, delays, vstart, offset, stop, volts):
     vectors = ["v(ref_k)", "v(fb)", "v(vctrl)", "v(ring)"]
     deck = f"""Irota loop settling run, k = {k}, m = {m}
 {ngspice.header()}{ngspice.netlist("pfd", "pump", "filter")}
-.option method=trap
+.option method=trap klu
 {decks.supply()}
 * behavioural reference, oscillator and dividers, fitted at this corner
 Vref ref_ctl 0 0
@@ -139,26 +164,10 @@ wrdata settle.txt {" ".join(vectors)}
     return deck, vectors
 
 
-def search(k, m, volts, folder):
-    log = ngspice.run(search_deck(k, m, volts), folder, "search")
-    found = ngspice.values(log)
-    if not {"search_band", "search_vctrl"} <= found.keys():
-        raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")
-    points = [(float(v), float(f)) for v, f in re.findall(r"(?m)^secant_point = (\S+) (\S+)\s*$", log)]
-    return int(round(found["search_band"])), found["search_vctrl"], points
-
-
-def tuning_table(points, vlock, target):
-    """Tuning curve around lock from the search's points in the chosen band, a straight line beyond."""
-    if len(points) < 2:
-        raise measure.MeasureError(f"the search left {len(points)} points in its band, need 2")
-    volts = np.array([v for v, _ in points])
-    hertz = np.array([f for _, f in points])
-    slope, intercept = np.polyfit(volts, hertz, 1)
-    if slope <= 0:
-        raise measure.MeasureError(f"the ring's tuning slope is {slope:.3g} Hz/V, not positive")
+def tuning_table(slope, vlock, target):
+    """Tuning curve around lock: the search's slope through the lock point, clamped low."""
     grid = vlock + np.array([-0.6, -0.3, -0.1, 0, 0.1, 0.3, 0.6])
-    return [(v, max(slope * v + intercept, 0.1 * target)) for v in grid], slope
+    return [(v, max(target + slope * (v - vlock), 0.1 * target)) for v in grid]
 
 
 def main():
@@ -166,19 +175,23 @@ def main():
     parser.add_argument("--k", type=int, default=8)
     parser.add_argument("--m", type=int, default=1)
     parser.add_argument("--settle", type=float, default=6e-6, help="length of the settling run, s")
+    parser.add_argument("--full", type=float, default=0, help="run the whole loop on transistors for this long, s")
     args = parser.parse_args()
     where = ngspice.corner()
     volts, k, m = where["vdd"], args.k, args.m
     comparison = REFERENCE / k
     period = 1 / comparison
     ring = comparison * 8 * m
-    folder = ngspice.workdir("loop")
+    folder = ngspice.workdir("loop_full" if args.full else "loop")
 
     # Find the preset band and vctrl at this corner
     print(f"loop bench at {where['name']}: band and vctrl search", flush=True)
     started = clock.monotonic()
-    band, vstart, points = search(k, m, volts, folder)
+    band, vstart, slope, _ = decks.find_lock(k, m, volts, folder)
     print(f"preset band {band}, vctrl {vstart:.4f} V, {clock.monotonic() - started:.0f} s", flush=True)
+    if args.full:
+        full(k, m, band, vstart, volts, args.full, folder)
+        return 0
 
     # Run ten reference cycles on transistors, started in lock
     lag = 0.02 * period
@@ -229,7 +242,7 @@ def main():
     fb_delay = float(np.min([edge - ck0[ck0 < edge][-1] for edge in fb_edges if np.any(ck0 < edge)]))
 
     # Settle from a phase error with the behavioural oscillator and dividers
-    table, slope = tuning_table(points, vstart, ring)
+    table = tuning_table(slope, vstart, ring)
     offset = 2 * m
     deck, vectors = settling_deck(k, m, table, (ref_delay, fb_delay), vstart, offset, args.settle, volts)
     print(f"settling run: {args.settle * 1e6:.1f} us from a phase error of {offset} ring cycles", flush=True)

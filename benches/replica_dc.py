@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from irota import measure, ngspice, waveform  # noqa: E402
 
 TARGET = 312.5e6
-BAND = 1
+BAND = 0
 GUESSES = [0.6, 1.0]
 CYCLES = 8
 PFET = "msky130_fd_pr__pfet_01v8_lvt"

@@ -5,17 +5,19 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from irota import measure, ngspice, waveform  # noqa: E402
 
 WEIGHTS = [16, 18, 21, 24, 28, 32, 37, 43]
-POINTS = [0.5, 0.55, 0.85, 1.2]
-SETTLE = 3
-CYCLES = 6
+POINTS = [0.5, 0.85, 1.2]
+SETTLE = 2
+CYCLES = 5
 
 # Size each run from a low guess of its frequency
-FLOOR_GUESS = 230e6
+FLOOR_GUESS = 240e6
 
 
 def guess(band, vctrl):
@@ -23,12 +25,12 @@ def guess(band, vctrl):
 
 
 def deck(folder):
-    logic_high = ngspice.corner()["vdd"]
+    vdd = ngspice.corner()["vdd"]
     runs = []
     for band in range(8):
         for index, vctrl in enumerate(POINTS):
             period = 1 / guess(band, vctrl)
-            bits = "\n".join(f"alter vband{bit} dc={logic_high * ((band >> bit) & 1)}" for bit in range(3))
+            bits = "\n".join(f"alter vband{bit} dc={vdd * ((band >> bit) & 1)}" for bit in range(3))
             runs.append(f"""{bits}
 alter vcontrol dc={vctrl}
 tran {period / 50:.4g} {(SETTLE + CYCLES + 1) * period:.4g}
@@ -61,7 +63,7 @@ xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 xdivider ck0 0 0 0 0 dividerout vdd 0 tap_mux
 
 * kick the ring off its balanced point
-.ic v(xring.p0)=1.8 v(xring.n0)=1.0
+.ic v(xring.p0)={vdd} v(xring.n0)={vdd - 0.8:.3f}
 
 .control
 set wr_singlescale
@@ -89,8 +91,10 @@ def main():
 
     # Report each band
     for band in range(8):
-        low, mid, high = (table[band, v] for v in (0.5, 0.85, 1.2))
-        alpha = (table[band, 0.55] - low) / 0.05 / low
+        low, mid, high = (table[band, v] for v in POINTS)
+        # Take the slope at 0.5 V from the parabola through the three points
+        slope = np.polyder(np.polyfit(POINTS, [low, mid, high], 2))
+        alpha = np.polyval(slope, 0.5) / low
         print(f"f_b{band}_lo_mhz = {low:.2f}")
         print(f"f_b{band}_mid_mhz = {mid:.2f}")
         print(f"f_b{band}_hi_mhz = {high:.2f}")

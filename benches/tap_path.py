@@ -39,7 +39,7 @@ Cw a vss 9f
 .ends
 
 * pad driver for the trigger input
-.subckt pad a y vdd vss
+.subckt trigger_pad a y vdd vss
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
@@ -61,7 +61,7 @@ def deck():
         lines.append(f"Cl{m} trig{m} vss 50f")
 
     # Receive the trigger into the launch cell with its wire loads
-    lines += ["Xpad trig trig_in vdd vss pad", "Xrx trig_in lp0 ln0 vdd vss receiver",
+    lines += ["Xpad trig trig_in vdd vss trigger_pad", "Xrx trig_in lp0 ln0 vdd vss receiver",
               "Xlaunch lp0 ln0 lp1 ln1 vbn vbp vdd vss delay_cell",
               "Cwp0 lp0 vss 10f", "Cwn0 ln0 vss 10f", "Cwp1 lp1 vss 10f", "Cwn1 ln1 vss 10f"]
 

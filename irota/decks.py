@@ -1,11 +1,58 @@
 """Deck pieces shared by the closed-loop and line benches."""
 
+import re
+
+import numpy as np
+
 from . import ngspice
 
 
 def supply():
     """The supply, set by the corner's vdd parameter."""
     return "Vdd vdd 0 {vdd}\n"
+
+
+def ring_deck(k, m, volts, control):
+    """Ring and bias with the feedback divider as ck0's load, vctrl from a source, for a search."""
+    return f"""Irota ring search, k = {k}, m = {m}
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div")}{ngspice.levels("ring")}
+.option method=trap klu
+{supply()}
+Vvctrl vctrl_src 0 dc 0.85
+Rvctrl vctrl_src vctrl 100
+Cvctrl vctrl 0 2.5p
+{code("band", ["band0", "band1", "band2"], 0, volts)}{code("m", ["m0", "m1"], m, volts)}
+Xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
+Cvpre vpre 0 1p
+Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
+Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
+.ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def find_lock(k, m, volts, folder, reference=312.5e6):
+    """Band, vctrl and tuning slope (Hz/V) at which the ring runs at 8m/k of the reference."""
+    target = reference * 8 * m / k
+    log = ngspice.run(ring_deck(k, m, volts, search(target, volts)), folder, "search")
+    found = ngspice.values(log)
+    if not {"search_band", "search_vctrl", "search_mhz"} <= found.keys():
+        raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")
+    if abs(found["search_mhz"] * 1e6 / target - 1) > 1e-3:
+        raise ngspice.SimulationError(f"the search ended at {found['search_mhz']:.3f} MHz, not {target / 1e6:.3f}; "
+                                      f"see {folder}/search.log")
+    points = [(float(v), float(f)) for v, f in re.findall(r"(?m)^secant_point = (\S+) (\S+)\s*$", log)]
+    if len(points) < 2:
+        raise ngspice.SimulationError(f"the search left {len(points)} points in its band; see {folder}/search.log")
+    volts_seen = np.array([v for v, _ in points])
+    hertz = np.array([f for _, f in points])
+    slope = float(np.polyfit(volts_seen, hertz, 1)[0]) if np.ptp(volts_seen) > 0 else 0.0
+    if slope <= 0:
+        raise ngspice.SimulationError(f"the ring's tuning slope is {slope:.3g} Hz/V, not positive")
+    return int(round(found["search_band"])), found["search_vctrl"], slope, points
 
 
 def code(name, nets, value, volts):
@@ -29,62 +76,89 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
     period = 1 / target
     stop = settle + (cycles + 2) * period * 1.6
 
-    def measure(name):
-        return (f"tran 20p {stop:.4g}\n"
-                f"meas tran {name}_a when {probe}={half:.4f} rise=1 td={settle:.4g}\n"
-                f"meas tran {name}_b when {probe}={half:.4f} rise={cycles + 1} td={settle:.4g}\n"
-                f"let {name} = {cycles}/({name}_b - {name}_a)\n")
+    # Every tran opens a new plot, so the search keeps its state in shell variables
+    def keep(variable, expression):
+        return f"let scratch = {expression}\nset {variable} = \"$&scratch\"\n"
+
+    def measure(variable):
+        return (f"tran 50p {stop:.4g}\n"
+                f"meas tran edge_a when {probe}={half:.4f} rise=1 td={settle:.4g}\n"
+                f"meas tran edge_b when {probe}={half:.4f} rise={cycles + 1} td={settle:.4g}\n"
+                + keep(variable, f"{cycles}/(edge_b - edge_a)"))
 
     def set_band(variable):
-        return "".join(f"let level = floor({variable}/{2 ** bit}) - 2*floor({variable}/{2 ** (bit + 1)})\n"
-                       f"let level = level*{volts}\n"
-                       f"alter Vband{bit} dc = $&level\n" for bit in range(3))
+        return "".join(keep("level", f"(floor(${variable}/{2 ** bit}) - 2*floor(${variable}/{2 ** (bit + 1)}))*{volts}")
+                       + f"alter Vband{bit} dc = $level\n" for bit in range(3))
 
-    return (f"let target = {target}\n"
-            f"let vtry = {start}\n"
-            "alter Vvctrl dc = $&vtry\n"
-            "let band = 0\n"
-            "let bit = 4\n"
-            "while bit >= 1\n"
-            "let trial = band + bit\n"
-            + set_band("trial") + measure("ftrial") +
-            "if ftrial <= target\n"
-            "let band = trial\n"
+    return ("set target = " + f"{target}\n"
+            f"set vtry = {start}\n"
+            "alter Vvctrl dc = $vtry\n"
+            "set band = 0\n"
+            "set bit = 4\n"
+            "while $bit >= 1\n"
+            + keep("trial", "$band + $bit") + set_band("trial") + measure("ftrial") +
+            "if $ftrial <= $target\n"
+            "set band = $trial\n"
             "end\n"
-            "let bit = bit/2\n"
+            + keep("bit", "$bit/2") +
             "end\n"
             + set_band("band") + measure("flow") +
-            "let fnear = flow\n"
-            "if band < 7\n"
-            "let trial = band + 1\n"
-            + set_band("trial") + measure("fhigh") +
-            "if abs(fhigh - target) < abs(flow - target)\n"
-            "let band = trial\n"
-            "let fnear = fhigh\n"
+            "set fnear = $flow\n"
+            "if $band < 7\n"
+            + keep("trial", "$band + 1") + set_band("trial") + measure("fhigh") +
+            "if abs($fhigh - $target) < abs($flow - $target)\n"
+            "set band = $trial\n"
+            "set fnear = $fhigh\n"
             "end\n"
             "end\n"
             + set_band("band") +
-            "let v0 = vtry\n"
-            "let f0 = fnear\n"
-            "let v1 = v0 + (target - f0)/(0.45*f0)\n"
-            "let step = 0\n"
-            "while step < 6\n"
-            "alter Vvctrl dc = $&v1\n"
+            "echo secant_point = $vtry $fnear\n"
+            "set v0 = $vtry\n"
+            "set f0 = $fnear\n"
+            + keep("v1", "$v0 + ($target - $f0)/(0.45*$f0)") +
+            "set f1 = $f0\n"
+            "set step = 0\n"
+            "while $step < 6\n"
+            "alter Vvctrl dc = $v1\n"
             + measure("f1") +
-            "if abs(f1 - target) < " + f"{tolerance}*target\n"
+            "echo secant_point = $v1 $f1\n"
+            f"if abs($f1 - $target) < {tolerance}*$target\n"
             "break\n"
             "end\n"
-            "let slope = (f1 - f0)/(v1 - v0)\n"
-            "let v0 = v1\n"
-            "let f0 = f1\n"
-            "let v1 = v1 + (target - f1)/slope\n"
-            "let step = step + 1\n"
+            + keep("slope", "($f1 - $f0)/($v1 - $v0)") +
+            "set v0 = $v1\n"
+            "set f0 = $f1\n"
+            + keep("v1", "$v1 + ($target - $f1)/$slope") + keep("step", "$step + 1") +
             "end\n"
-            "let search_band = band\n"
-            "let search_vctrl = v1\n"
-            "let search_mhz = f1/1e6\n"
-            "print search_band search_vctrl search_mhz\n")
+            + keep("search_band", "$band") + keep("search_vctrl", "$v1") + keep("search_mhz", "$f1/1e6") +
+            "echo search_band = $search_band\n"
+            "echo search_vctrl = $search_vctrl\n"
+            "echo search_mhz = $search_mhz\n")
 
 
-def header():
-    return ngspice.header()
+def correct(target, volts, slope, probe="v(ck0)", tolerance=1e-4, settle=20e-9, cycles=5, tries=3, stop=None):
+    """Control lines that trim vctrl, from a known tuning slope, until the ring runs at target.
+
+    Used where a search on a smaller deck found the operating point and the whole deck must reach
+    it with its own mismatch draw. It leaves the last run's plot current and prints trim_hz.
+    """
+    half = volts / 2
+    stop = stop or settle + (cycles + 2) * 1.6 / target
+    return (f"set trim = 0\n"
+            f"while $trim < {tries}\n"
+            f"tran 20p {stop:.4g}\n"
+            f"meas tran edge_a when {probe}={half:.4f} rise=1 td={settle:.4g}\n"
+            f"meas tran edge_b when {probe}={half:.4f} rise={cycles + 1} td={settle:.4g}\n"
+            f"let scratch = {cycles}/(edge_b - edge_a)\n"
+            "set fnow = \"$&scratch\"\n"
+            "echo trim_hz = $fnow\n"
+            f"if abs($fnow - {target}) < {tolerance}*{target}\n"
+            "break\n"
+            "end\n"
+            f"let scratch = $vnow + ({target} - $fnow)/{slope}\n"
+            "set vnow = \"$&scratch\"\n"
+            "alter Vvctrl dc = $vnow\n"
+            "let scratch = $trim + 1\n"
+            "set trim = \"$&scratch\"\n"
+            "end\n"
+            "echo trim_vctrl = $vnow\n")

@@ -122,6 +122,17 @@ def run(deck, folder, name="run", timeout=None):
     return text
 
 
+def values_all(text):
+    """[(name, float)] of every line 'name = number' in a log, in order."""
+    found = []
+    for name, number in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        try:
+            found.append((name.lower(), float(number)))
+        except ValueError:
+            continue
+    return found
+
+
 def values(text):
     """{name: float} of the lines 'name = number' in a log; a failed measure is left out."""
     found = {}

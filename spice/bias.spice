@@ -2,10 +2,13 @@
 
 .subckt bias vctrl band0 band1 band2 vbn vbp vbc vpre vdd vss
 
-* threshold-referenced current, Vgs of nref over rref
+* reference current, Vgs(nref) - Vgs(nwide) over rref
+* The difference cancels the Vt corner and rises with temperature, which offsets
+* rref at its high corner. Gm still follows 1/R, so c is 1.2 V at ff_cold and 2.6 V at ss_hot.
 Xnref refa refb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks more than the mirror gives
 Xnfol pgate refa refb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrref refb vss vss sky130_fd_pr__res_xhigh_po w=1 l=15 $ I = Vgs(nref) / rref, about 17 uA at tt
+Xrref refb refc vss sky130_fd_pr__res_xhigh_po w=1 l=1.8 $ about 18 uA at tt
+Xnwide refc refc vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 8x nref, weak inversion
 Xpref refa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps nfol saturated
 Xpdio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcref refa vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ loop compensation
@@ -30,8 +33,8 @@ Xgma vss vctrl gmsa gmsa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6
 Xgmb gmx vpre gmsb gmsb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xrgm gmsa gmsb vss sky130_fd_pr__res_xhigh_po w=1 l=63 $ sets Gm, same type as rref
 Xngmx gmx gmx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gain of 8 for the bank pole
-Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gain of 8.5 sets the band unit
+Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ long, as the bank
 
 * band select decode
 Xinvb0 band0 bandn0 vdd vss bias_inv
@@ -47,22 +50,23 @@ Xsel6 bandn0 band1 band2 seln6 vdd vss bias_nand3
 Xsel7 band0 band1 band2 seln7 vdd vss bias_nand3
 
 * band weights 16 to 43, one branch on
-Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.44 l=0.5 ad=6.2176 as=6.2176 pd=43.46 ps=43.46
-Xsw0 vbn seln0 bankd0 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24.12 l=0.5 ad=6.9948 as=6.9948 pd=48.82 ps=48.82
-Xsw1 vbn seln1 bankd1 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.14 l=0.5 ad=8.1606 as=8.1606 pd=56.86 ps=56.86
-Xsw2 vbn seln2 bankd2 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.16 l=0.5 ad=9.3264 as=9.3264 pd=64.9 ps=64.9
-Xsw3 vbn seln3 bankd3 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.52 l=0.5 ad=10.8808 as=10.8808 pd=75.62 ps=75.62
-Xsw4 vbn seln4 bankd4 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42.88 l=0.5 ad=12.4352 as=12.4352 pd=86.34 ps=86.34
-Xsw5 vbn seln5 bankd5 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=49.58 l=0.5 ad=14.3782 as=14.3782 pd=99.74 ps=99.74
-Xsw6 vbn seln6 bankd6 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.62 l=0.5 ad=16.7098 as=16.7098 pd=115.82 ps=115.82
-Xsw7 vbn seln7 bankd7 vdd sky130_fd_pr__pfet_01v8_lvt w=20.0 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Keep bank devices at l=1 because at l=0.5 band 7 lost 9% of its weight as vbn rose.
+Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42.88 l=1 ad=12.4352 as=12.4352 pd=86.34 ps=86.34
+Xsw0 vbn seln0 bankd0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48.24 l=1 ad=13.9896 as=13.9896 pd=97.06 ps=97.06
+Xsw1 vbn seln1 bankd1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56.28 l=1 ad=16.3212 as=16.3212 pd=113.14 ps=113.14
+Xsw2 vbn seln2 bankd2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64.32 l=1 ad=18.6528 as=18.6528 pd=129.22 ps=129.22
+Xsw3 vbn seln3 bankd3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75.04 l=1 ad=21.7616 as=21.7616 pd=150.66 ps=150.66
+Xsw4 vbn seln4 bankd4 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=85.76 l=1 ad=24.8704 as=24.8704 pd=172.10 ps=172.10
+Xsw5 vbn seln5 bankd5 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=99.16 l=1 ad=28.7564 as=28.7564 pd=198.90 ps=198.90
+Xsw6 vbn seln6 bankd6 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=115.24 l=1 ad=33.4196 as=33.4196 pd=231.06 ps=231.06
+Xsw7 vbn seln7 bankd7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * tail bias
 Xnvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a tail
@@ -71,7 +75,7 @@ Xnvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 
 Xrtail reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xrpair rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
-Xrload rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xrload rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * low level reference, a load diode at fixed current density
 Xlowd low low vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/7 of a load diode

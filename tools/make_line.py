@@ -52,6 +52,11 @@ def main():
     lines += ["", "* bias wire loads"]
     for net in ("vbn", "vbp", "vbc", "vbn_b", "vbc_b", "vbn_c", "vbc_c"):
         lines.append(f"Cw{net} {net} vss {BIAS_WIRE}")
+    lines += ["", "* hold the switched segment biases",
+              "* Behind its switch a segment's bias is kicked by its own tails as the edge passes, which slowed",
+              "* segments b and c by 8 to 12 ps at m = 3; a MIM plate on each keeps the kick small."]
+    for net in ("vbn_b", "vbc_b", "vbn_c", "vbc_c"):
+        lines.append(f"Xdec{net} {net} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, RC with the switch near 5 ns")
 
     lines += ["", "* receive the trigger", "Xrx trig_in lp0 ln0 vdd vss receiver", "",
               "* launch and lead cells, node 0 is the second lead's output"]
