@@ -5,7 +5,7 @@ RUN = PYTHONPATH=$(CURDIR) $(PYTHON)
 CORNER ?= tt
 export IROTA_CORNER = $(CORNER)
 
-.PHONY: all loop loop-full check test signoff ring line line-steps dividers pump netlists clean
+.PHONY: all loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean
 
 # Closed loop at typical, printing lock and steps
 all: loop
@@ -50,3 +50,7 @@ clean:
 # Whole closed loop on transistors at typical (hours of CPU)
 loop-full: netlists
 	$(RUN) benches/loop.py --full 5e-6
+
+# First closed loop, every block behavioural
+loop-behavioural:
+	mkdir -p build/loop_behavioural && cd build/loop_behavioural && ngspice -b $(CURDIR)/benches/loop_behavioural.sp

@@ -14,6 +14,10 @@ LEAVES = ("delay_cell", "converter", "bias", "pfd", "pump", "filter", "ref_div",
 REFERENCE = 312.5e6
 LEAD = 30e-9
 
+# Start the reference counter at a count of one, as a reset would. From its operating point it can
+# start anywhere up to 31, and its first divided edge would then come as late as 100 ns.
+COUNTER = ".ic v(xtop.xref_div.c0)={volts} v(xtop.xref_div.c1)=0 v(xtop.xref_div.c2)=0 v(xtop.xref_div.c3)=0 v(xtop.xref_div.c4)=0"
+
 
 def top(k, m, band, volts):
     """The whole core with its sources: reference, trigger, codes and the pulse generator loads."""
@@ -53,6 +57,7 @@ def transistor_deck(k, m, band, vstart, volts, lag, cycles):
     deck = f"""Irota closed loop on transistors, k = {k}, m = {m}
 {top(k, m, band, volts)}
 .ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
+{COUNTER.format(volts=volts)}
 .control
 tran 50p {LEAD + 2 * period:.4g}
 meas tran first_fb when v(xtop.fb)={half:.4f} rise=1 td={LEAD:.4g}
@@ -78,6 +83,7 @@ def full_deck(k, m, band, vstart, volts, stop):
     deck = f"""Irota closed loop on transistors, whole settling, k = {k}, m = {m}
 {top(k, m, band, volts)}
 .ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
+{COUNTER.format(volts=volts)}
 .control
 alter @Vpump[pulse] = [ 0 {volts} 0 100p 100p 1 2 ]
 alter @Vref[pulse] = [ 0 {volts} {0.3 * k / REFERENCE:.4g} 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
