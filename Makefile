@@ -49,7 +49,7 @@ clean:
 
 # Whole closed loop on transistors at typical (hours of CPU)
 loop-full: netlists
-	$(RUN) benches/loop.py --full 5e-6
+	$(RUN) benches/loop.py --full 3e-6
 
 # First closed loop, every block behavioural
 loop-behavioural:

@@ -86,7 +86,7 @@ def full_deck(k, m, band, vstart, volts, stop):
 {COUNTER.format(volts=volts)}
 .control
 alter @Vpump[pulse] = [ 0 {volts} 0 100p 100p 1 2 ]
-alter @Vref[pulse] = [ 0 {volts} {0.3 * k / REFERENCE:.4g} 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
+alter @Vref[pulse] = [ 0 {volts} {0.2 * k / REFERENCE:.4g} 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
 tran 50p {stop:.4g}
 set wr_singlescale
 set wr_vecnames

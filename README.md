@@ -33,7 +33,7 @@ After a fresh clone, two commands do all the set-up and work:
 
 The Python package `irota` holds the measurement code and the simulation runner. Install it with `pip install -e '.[test]'` (numpy, and pytest for the tests). ngspice 45, the sky130A PDK under `$PDK_ROOT` and `signoff` must be on the machine. CI runs `.ci/run`, which installs the Python environment and then runs `make check`.
 
-Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `make line-steps`, `make dividers` or `make pump`. Set `IROTA_SEED=N` for a mismatch sample. `make loop-full` runs the whole loop on transistors for 5 µs at typical, which takes hours.
+Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `make line-steps`, `make dividers` or `make pump`. Set `IROTA_SEED=N` for a mismatch sample. `make loop-full` runs the whole loop on transistors for 3 µs at typical, which takes hours.
 
 ## Closed loop on transistors
 
