@@ -8,6 +8,7 @@ TRIGGERS = 10
 WIRE = "10f"
 BIAS_WIRE = "20f"
 TAP_WIRE = "3f"
+DECOUPLING = 4
 
 
 def uses(node):
@@ -52,11 +53,13 @@ def main():
     lines += ["", "* bias wire loads"]
     for net in ("vbn", "vbp", "vbc", "vbn_b", "vbc_b", "vbn_c", "vbc_c"):
         lines.append(f"Cw{net} {net} vss {BIAS_WIRE}")
-    lines += ["", "* hold the switched segment biases",
+    lines += ["", "* hold the line's tail and converter biases",
               "* Behind its switch a segment's bias is kicked by its own tails as the edge passes, which slowed",
-              "* segments b and c by 8 to 12 ps at m = 3; a MIM plate on each keeps the kick small."]
-    for net in ("vbn_b", "vbc_b", "vbn_c", "vbc_c"):
-        lines.append(f"Xdec{net} {net} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, RC with the switch near 5 ns")
+              "* segments b and c by 8 to 12 ps at m = 3. MIM plates on the switched nets and on vbc keep the kick small.",
+              "* The shared vbn gets none, because its pole sets the bias bandwidth that the loop relies on."]
+    for net in ("vbc", "vbn_b", "vbc_b", "vbn_c", "vbc_c"):
+        for plate in range(DECOUPLING):
+            lines.append(f"Xdec{net}_{plate} {net} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF each")
 
     lines += ["", "* receive the trigger", "Xrx trig_in lp0 ln0 vdd vss receiver", "",
               "* launch and lead cells, node 0 is the second lead's output"]
