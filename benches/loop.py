@@ -12,7 +12,7 @@ from irota import decks, measure, ngspice, waveform
 LEAVES = ("delay_cell", "converter", "bias", "pfd", "pump", "filter", "ref_div", "fb_div", "receiver", "tap_mux",
           "trig_buf")
 REFERENCE = 312.5e6
-LEAD = 30e-9
+START = 30e-9  # time for the ring to start and the dividers to give their first edges
 
 # Start the reference counter at a count of one, as a reset would. From its operating point it can
 # start anywhere up to 31, and its first divided edge would then come as late as 100 ns.
@@ -52,15 +52,15 @@ def transistor_deck(k, m, band, vstart, volts, lag, cycles):
     half = volts / 2
     vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "v(pump_en)", "i(Vdd)",
                "v(trig_in)"] + [f"v(trig{i})" for i in range(10)]
-    stop = LEAD + 2 * period + (cycles + 1.5) * period
+    stop = START + 2 * period + (cycles + 1.5) * period
     keep = "let scratch = {1}\nset {0} = \"$&scratch\"\n"
     deck = f"""Irota closed loop on transistors, k = {k}, m = {m}
 {top(k, m, band, volts)}
 .ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
 {COUNTER.format(volts=volts)}
 .control
-tran 50p {LEAD + 2 * period:.4g}
-meas tran first_fb when v(xtop.fb)={half:.4f} rise=1 td={LEAD:.4g}
+tran 50p {START + 2 * period:.4g}
+meas tran first_fb when v(xtop.fb)={half:.4f} rise=1 td={START:.4g}
 meas tran first_ref when v(xtop.ref_k)={half:.4f} rise=1
 {keep.format("shift", f"first_fb - {lag:.5g} - first_ref")}{keep.format("delay", f"$shift - {period:.6g}*floor($shift/{period:.6g})")}{keep.format("enable", f"first_ref + $delay + {lag:.5g} + 2n")}echo align_delay = $delay
 echo pump_enable = $enable
@@ -234,7 +234,7 @@ def main():
     triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
     launches = measure.crossings(time, wave["v(trig_in)"], half, "rise")
     means = []
-    for launch in launches[launches > LEAD]:
+    for launch in launches[launches > START]:
         steps = measure.steps([edge[(edge > launch) & (edge < launch + 20e-9)] for edge in triggers])
         means.append(measure.step_mean(steps))
     if not means:

@@ -23,7 +23,7 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - Loads and PMOS input pairs (bias transconductor, pump buffer) are pfet_01v8_lvt. The replica
        sets the swing near |Vtp,lvt| + 0.25 V.
      - Bench ``replica_dc``: diode share of the load current, low-level conductance, ring minimum against
-       a settled line low level (row ``replica_low_gap``).
+       a settled line low level (rows ``replica_diode_share`` and ``replica_low_gap``).
    * - R2
      - Trigger 0's mux ties three inputs to node 0, so tapped converters drive 1 to 3 mux inputs and
        the triggers move by 4 to 15 ps before any mismatch.
@@ -52,7 +52,8 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        625 MHz at ss_hot.
      - high
      - 10 fF wire loads now, bands aimed at 280 to 700 MHz on the loaded schematic, feedback divider
-       good to 1 GHz.
+       good to 1 GHz. The schematic reaches 283 to 889 MHz over the corners, inside the specification's
+       rows but short of the 280 to 700 MHz aim at every corner.
      - Bench ``ring`` at every corner. The extracted ring is pending until layout.
    * - R6
      - A small input pair gives σ(step) near 3 ps, so one fixed seed fails 8 ps, and a full-length
@@ -99,15 +100,17 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - medium
      - The line benches run at m = 2 and 3 and compare every step with m measured cell delays, and
        the divider bench checks every ratio.
-     - Rows ``line_cells_m2``, ``line_cells_m3`` and ``divider_ratios``. The 17-setting transistor
-       sweep is pending.
+     - Rows ``line_cells_m2``, ``line_cells_m3``, ``divider_ratios_ref``, ``divider_ratios_fb`` and
+       ``divider_logic_clock``. The planted fault ``tap_wiring`` wires trigger 5's m = 3 input to node
+       14 and must fail ``line_cells_m3``. The 17-setting transistor sweep is pending.
    * - R13
      - No block supplies the 0.85 V preset voltage, and an NMOS switch may not conduct at 0.85 V when
        slow and cold.
      - medium
      - The bias supplies vpre, and the filter's preset switches are lvt transmission gates on vctrl
        and on the C1 plate.
-     - Bench ``filter_preset`` settles the filter from both rails (row ``preset_settle``).
+     - Bench ``filter_preset`` settles the filter from both rails (rows ``preset_settle_low`` and
+       ``preset_settle_high``).
    * - R14
      - The spur bench at k = 8 hides a spur up to 17.5 dB worse at k = 20.
      - medium
