@@ -5,18 +5,22 @@ RUN = PYTHONPATH=$(CURDIR) $(PYTHON)
 CORNER ?= tt
 export IROTA_CORNER = $(CORNER)
 
-.PHONY: all loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean
+.PHONY: all deps loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean
 
 # Closed loop at typical, printing lock and steps
 all: loop
 
-loop: netlists
+loop: deps netlists
 	$(RUN) benches/loop.py
 
 # Tests and the whole sign-off
 check: test signoff
 
-test:
+# Install the package's Python requirements where they are missing
+deps:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -e '.[test]'
+
+test: deps
 	$(RUN) -m pytest -q tests
 
 signoff: netlists

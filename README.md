@@ -73,7 +73,7 @@ After a fresh clone, two commands do the set-up and the work:
 | `make` | Runs the closed-loop bench at typical and prints its lock, steps and power |
 | `make check` | Runs the tests (pytest) and the whole sign-off, `signoff run signoff/irota.toml` |
 
-The Python package `irota` holds the measurement code and the simulation runner. Install it with `pip install -e '.[test]'` (numpy, and pytest for the tests). ngspice 45, the sky130A PDK under `$PDK_ROOT` and `signoff` must be on the machine. CI runs `.ci/run`, which installs the Python environment and then runs `make check`.
+The Python package `irota` holds the measurement code and the simulation runner. Both commands install it with pip (numpy, and pytest for the tests) where those are missing. ngspice 45, the sky130A PDK under `$PDK_ROOT` and `signoff` must be on the machine. CI runs `.ci/run`, which installs the Python environment and then runs `make check`.
 
 Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `make line-steps`, `make dividers` or `make pump`, and `IROTA_SEED=N` draws a mismatch sample. `make loop-behavioural` runs the first closed loop, every block behavioural. `make loop-full` runs the whole loop on transistors for 3 µs at typical. `python3 tools/plots.py` draws `doc/tuning.png` and `doc/lock.png` from the last sign-off run.
 
