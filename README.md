@@ -56,7 +56,7 @@ The project's own rows hold the design-review cases. All are from the schematic,
 | Trigger rise and fall into 50 fF (tap_path) | ≤ 150 ps | 115.1 and 93.9 ps (ss_hot) | met |
 | Mux select delay difference (tap_path) | ≤ 1 ps | 0.01 ps | met |
 
-At the 200 ps setting at tt the ring locks in band 0 at vctrl 0.70 V with a 322 µA tail, a 0.84 V swing and 0.49 of the load current in the diode (replica_dc). The ring gain there is 137 MHz/V (α = 0.44 /V), and c = I0/Gm is 1.61 V at tt, 2.56 V at ss_hot and 1.21 V at ff_cold (ring).
+At the 200 ps setting at tt the ring locks in band 0 at vctrl 0.70 V with a 322 µA tail, a 0.84 V swing and 0.49 of the load current in the diode (replica_dc). The ring gain there is 137 MHz/V (α = 0.44 /V, from the loop bench's search), and c = I0/Gm is 1.61 V at tt, 2.56 V at ss_hot and 1.21 V at ff_cold (ring bench).
 
 Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the control logic `irota_ctrl`, the loop model, the cocotb bench, the flow, the layout, the jitter bench, the 17-setting transistor sweep and three of the four planted faults.
 
