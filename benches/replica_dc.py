@@ -26,7 +26,7 @@ alter vcontrol dc={vctrl:.5f}
 tran {1 / TARGET / 50:.4g} {(CYCLES + 6) / TARGET:.4g}
 wrdata {folder}/{name}{index}.txt v(xring.p1) v(xring.n1) i(vsupply)
 """ for index, vctrl in enumerate(points))
-    probe = "xstatic.xdioden." + PFET, "xstatic.xloadn." + PFET
+    probe = "xstatic.xsidep.xdiode." + PFET, "xstatic.xsidep.xload." + PFET
     return f"""* Replica, settled cell and ring at the 200 ps setting
 {ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
 .option method=trap
@@ -99,10 +99,10 @@ def main():
     span = data.time[last]
     power = -np.trapezoid(data["i(vsupply)"][last], span) / (span[-1] - span[0]) * ngspice.corner()["vdd"]
 
-    diode = found[f"@m.xstatic.xdioden.{PFET}[id]"]
-    load = found[f"@m.xstatic.xloadn.{PFET}[id]"]
-    conductance = found[f"@m.xstatic.xdioden.{PFET}[gm]"] + found[f"@m.xstatic.xdioden.{PFET}[gds]"] \
-        + found[f"@m.xstatic.xloadn.{PFET}[gds]"]
+    diode = found[f"@m.xstatic.xsidep.xdiode.{PFET}[id]"]
+    load = found[f"@m.xstatic.xsidep.xload.{PFET}[id]"]
+    conductance = found[f"@m.xstatic.xsidep.xdiode.{PFET}[gm]"] + found[f"@m.xstatic.xsidep.xdiode.{PFET}[gds]"] \
+        + found[f"@m.xstatic.xsidep.xload.{PFET}[gds]"]
     settled = found["v(staticn)"]
     vdd = ngspice.corner()["vdd"]
     print(f"vctrl_v = {vctrl:.4f}")
