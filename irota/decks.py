@@ -64,6 +64,48 @@ def code(name, nets, value, volts):
     return "\n".join(lines) + "\n"
 
 
+# Control window of vctrl
+WINDOW = (0.5, 1.2)
+
+
+def clamp(variable, window=WINDOW):
+    """Control lines that hold a shell variable inside the control window."""
+    low, high = window
+    return (f"if ${variable} > {high}\n"
+            f"set {variable} = {high}\n"
+            "end\n"
+            f"if ${variable} < {low}\n"
+            f"set {variable} = {low}\n"
+            "end\n")
+
+
+def checked(probe, half, settle, cycles, stop, where):
+    """Control lines that measure two rising edges and stop the run if the analysis or a measure failed.
+
+    A failed meas can keep an old value, and an aborted tran leaves an empty plot, so both edges are
+    set to -1 in the new plot first and the run quits unless they came out in order and the analysis
+    reached its stop time.
+    """
+    return ("let edge_a = -1\n"
+            "let edge_b = -1\n"
+            "let tend = -1\n"
+            "let tend = time[length(time) - 1]\n"
+            f"if tend < {stop * 0.999:.6g}\n"
+            f"echo search stopped: the analysis ended early at {where}\n"
+            "quit 1\n"
+            "end\n"
+            f"meas tran edge_a when {probe}={half:.4f} rise=1 td={settle:.4g}\n"
+            f"meas tran edge_b when {probe}={half:.4f} rise={cycles + 1} td={settle:.4g}\n"
+            "if edge_b <= edge_a\n"
+            f"echo search stopped: no edges found at {where}\n"
+            "quit 1\n"
+            "end\n"
+            "if edge_a <= 0\n"
+            f"echo search stopped: no edges found at {where}\n"
+            "quit 1\n"
+            "end\n")
+
+
 def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e-9, cycles=5):
     """Control lines that pick the band and then solve vctrl so the ring runs at target.
 
@@ -80,10 +122,9 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
     def keep(variable, expression):
         return f"let scratch = {expression}\nset {variable} = \"$&scratch\"\n"
 
-    def measure(variable):
+    def measure(variable, band="$band"):
         return (f"tran 50p {stop:.4g}\n"
-                f"meas tran edge_a when {probe}={half:.4f} rise=1 td={settle:.4g}\n"
-                f"meas tran edge_b when {probe}={half:.4f} rise={cycles + 1} td={settle:.4g}\n"
+                + checked(probe, half, settle, cycles, stop, f"band {band}, vctrl $vtry V")
                 + keep(variable, f"{cycles}/(edge_b - edge_a)"))
 
     def set_band(variable):
@@ -96,7 +137,7 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
             "set band = 0\n"
             "set bit = 4\n"
             "while $bit >= 1\n"
-            + keep("trial", "$band + $bit") + set_band("trial") + measure("ftrial") +
+            + keep("trial", "$band + $bit") + set_band("trial") + measure("ftrial", "$trial") +
             "if $ftrial <= $target\n"
             "set band = $trial\n"
             "end\n"
@@ -105,7 +146,7 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
             + set_band("band") + measure("flow") +
             "set fnear = $flow\n"
             "if $band < 7\n"
-            + keep("trial", "$band + 1") + set_band("trial") + measure("fhigh") +
+            + keep("trial", "$band + 1") + set_band("trial") + measure("fhigh", "$trial") +
             "if abs($fhigh - $target) < abs($flow - $target)\n"
             "set band = $trial\n"
             "set fnear = $fhigh\n"
@@ -115,20 +156,30 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
             "echo secant_point = $vtry $fnear\n"
             "set v0 = $vtry\n"
             "set f0 = $fnear\n"
-            + keep("v1", "$v0 + ($target - $f0)/(0.45*$f0)") +
+            + keep("v1", "$v0 + ($target - $f0)/(0.45*$f0)") + clamp("v1") +
             "set f1 = $f0\n"
             "set step = 0\n"
             "while $step < 6\n"
             "alter Vvctrl dc = $v1\n"
+            "set vtry = $v1\n"
             + measure("f1") +
             "echo secant_point = $v1 $f1\n"
             f"if abs($f1 - $target) < {tolerance}*$target\n"
             "break\n"
             "end\n"
             + keep("slope", "($f1 - $f0)/($v1 - $v0)") +
+            "if $slope <= 0\n"
+            "echo search stopped: the ring does not speed up with vctrl near $v1 V in band $band\n"
+            "quit 1\n"
+            "end\n"
             "set v0 = $v1\n"
             "set f0 = $f1\n"
-            + keep("v1", "$v1 + ($target - $f1)/$slope") + keep("step", "$step + 1") +
+            + keep("v1", "$v1 + ($target - $f1)/$slope") + clamp("v1") +
+            "if $v1 = $v0\n"
+            "echo search stopped: the target needs vctrl outside its window in band $band\n"
+            "quit 1\n"
+            "end\n"
+            + keep("step", "$step + 1") +
             "end\n"
             + keep("search_band", "$band") + keep("search_vctrl", "$v1") + keep("search_mhz", "$f1/1e6") +
             "echo search_band = $search_band\n"
@@ -147,8 +198,7 @@ def correct(target, volts, slope, probe="v(ck0)", tolerance=1e-4, settle=20e-9, 
     return (f"set trim = 0\n"
             f"while $trim < {tries}\n"
             f"tran 20p {stop:.4g}\n"
-            f"meas tran edge_a when {probe}={half:.4f} rise=1 td={settle:.4g}\n"
-            f"meas tran edge_b when {probe}={half:.4f} rise={cycles + 1} td={settle:.4g}\n"
+            + checked(probe, half, settle, cycles, stop, "trim $trim, vctrl $vnow") +
             f"let scratch = {cycles}/(edge_b - edge_a)\n"
             "set fnow = \"$&scratch\"\n"
             "echo trim_hz = $fnow\n"
@@ -157,6 +207,7 @@ def correct(target, volts, slope, probe="v(ck0)", tolerance=1e-4, settle=20e-9, 
             "end\n"
             f"let scratch = $vnow + ({target} - $fnow)/{slope}\n"
             "set vnow = \"$&scratch\"\n"
+            + clamp("vnow") +
             "alter Vvctrl dc = $vnow\n"
             "let scratch = $trim + 1\n"
             "set trim = \"$&scratch\"\n"

@@ -18,7 +18,8 @@ CORNERS = {
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                   r"Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname",
+                   r"Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname|"
+                   r"^search stopped:",
                    re.M)
 
 
@@ -107,15 +108,16 @@ def run(deck, folder, name="run", timeout=None):
         init.mkdir(parents=True, exist_ok=True)
         (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
         environment["SPICE_USERINIT_DIR"] = str(init)
+    # Write the log as the run goes, so a long run can be followed
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=timeout)
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL, env=environment, timeout=timeout)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path} did not finish within {timeout} s") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    text = log.read_text(errors="replace")
     errors = [line.strip() for line in text.split("\n") if ERROR.search(line) and "measure" not in line.lower()]
     if done.returncode != 0 or errors:
         raise SimulationError(f"{path}: " + (errors[0] if errors else f"ngspice exited with {done.returncode}"))

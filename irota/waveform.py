@@ -80,11 +80,12 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(table)):
         raise _garbled(path, data, 2)
 
+    # Accept a repeated time point, which wrdata writes at a breakpoint, and refuse time going back
     time = table[:, 0]
-    backward = np.flatnonzero(np.diff(time) <= 0)
+    backward = np.flatnonzero(np.diff(time) < 0)
     if len(backward):
         row = int(backward[0]) + 1
-        raise WaveformError(f"{path}, line {row + 2}: {header[0]} {time[row]:.9g} does not increase "
+        raise WaveformError(f"{path}, line {row + 2}: {header[0]} {time[row]:.9g} goes back "
                             f"from {time[row - 1]:.9g}")
     vectors = {name: table[:, i + 1] for i, name in enumerate(names)}
     return Waveforms(time, vectors, header[0])

@@ -111,13 +111,39 @@ def test_garbled_value(good, word):
         read_wrdata(good, NAMES)
 
 
-@pytest.mark.parametrize("shift", [0.0, -5e-12])
-def test_time_must_increase(tmp_path, shift):
+@pytest.mark.parametrize("shift", [-1e-15, -5e-12, -1e-9])
+def test_time_must_not_go_back(tmp_path, shift):
     rows = table()
     rows[30, 0] = rows[29, 0] + shift
     path = write(tmp_path / "time.txt", NAMES, rows)
-    with pytest.raises(WaveformError, match="line 32: time .* does not increase"):
+    with pytest.raises(WaveformError, match="line 32: time .* goes back"):
         read_wrdata(path, NAMES)
+
+
+def test_repeated_time_point_is_read(tmp_path):
+    # Repeat a point as wrdata does at a breakpoint, on a ramp with a known crossing
+    time = np.array([0, 10, 20, 20, 30, 40]) * 1e-12
+    ramp = np.array([0.0, 0.2, 0.4, 0.4, 0.6, 0.8])
+    rows = np.column_stack([time, ramp, 0.8 - ramp, np.full(len(time), -1e-3)])
+    wave = read_wrdata(write(tmp_path / "breakpoint.txt", NAMES, rows), NAMES)
+    assert len(wave) == 6
+    assert wave.time[2] == wave.time[3]
+
+    # Cross at exactly 25 ps rising and falling
+    rise = measure.crossings(wave.time, wave["v(ck0)"], 0.5, "rise")
+    fall = measure.crossings(wave.time, wave["v(ck1)"], 0.3, "fall")
+    np.testing.assert_allclose(rise, [25e-12], atol=1e-18)
+    np.testing.assert_allclose(fall, [25e-12], atol=1e-18)
+    assert len(measure.crossings(wave.time, wave["v(ck0)"], 0.5, "fall")) == 0
+
+
+def test_repeated_point_at_a_crossing(tmp_path):
+    # Put the repeat exactly on the level, so one crossing is counted once
+    time = np.array([0, 10, 10, 20]) * 1e-12
+    value = np.array([0.0, 0.5, 0.5, 1.0])
+    rows = np.column_stack([time, value, value, value])
+    wave = read_wrdata(write(tmp_path / "level.txt", NAMES, rows), NAMES)
+    np.testing.assert_allclose(measure.crossings(wave.time, wave["v(ck0)"], 0.5, "rise"), [10e-12], atol=1e-18)
 
 
 def test_errors_are_value_errors():
