@@ -23,6 +23,13 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) abo
                    re.M)
 
 
+# Start-up lines of hand runs, as signoff writes them with the configuration's own [spice] init.
+# A failed operating point falls back to a transient of the whole circuit, 10 us long by default,
+# which ran for many minutes on a ring; 200 ns settles the bias and ends a hopeless case soon.
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
+        "optran 1 1 1 1n 200n 0"]
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, or printed an error that voids its results."""
 
@@ -106,7 +113,7 @@ def run(deck, folder, name="run", timeout=None):
         # Give hand runs the same start-up settings as signoff's: one thread, HSPICE-style kit parameters
         init = ROOT / "build" / "spiceinit"
         init.mkdir(parents=True, exist_ok=True)
-        (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        (init / ".spiceinit").write_text("\n".join(INIT) + "\n")
         environment["SPICE_USERINIT_DIR"] = str(init)
     # Write the log as the run goes, so a long run can be followed
     try:
