@@ -5,7 +5,7 @@ RUN = PYTHONPATH=$(CURDIR) $(PYTHON)
 CORNER ?= tt
 export IROTA_CORNER = $(CORNER)
 
-.PHONY: all deps loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean
+.PHONY: all deps loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean crossings
 
 # Closed loop at typical, printing lock and steps
 all: loop
@@ -50,6 +50,10 @@ spice/line.spice: tools/make_line.py
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the four crossings, recorded in doc/crossings.rst (about an hour on 4 cores)
+crossings: netlists
+	$(RUN) tools/crossings.py -j 4
 
 # Whole closed loop on transistors at typical (hours of CPU)
 loop-full: netlists

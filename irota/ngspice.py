@@ -16,6 +16,15 @@ CORNERS = {
     "ff_cold": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low"),
 }
 
+# Crossings of the specification's ranges, for runs outside signoff
+CROSSINGS = {
+    "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
+    "ff_hot_low": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
+    "ss_hot_res_low": dict(process="ss", vdd=1.71, temp=125, res="low", cap="low"),
+    "ff_cold_res_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
+}
+CORNERS.update(CROSSINGS)
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname|"
