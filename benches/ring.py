@@ -5,27 +5,26 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from irota import measure, ngspice, waveform  # noqa: E402
+from irota import bands, measure, ngspice, waveform  # noqa: E402
 
-WEIGHTS = [16, 18, 21, 24, 28, 32, 37, 43]
+WEIGHTS = [16 * 4.5 ** (band / 7) for band in range(8)]
 POINTS = [0.5, 0.85, 1.2]
 SETTLE = 2
-CYCLES = 5
+CYCLES = 4
+STEPS = 40
 
 # Size each run from a low guess of its frequency
-FLOOR_GUESS = 240e6
+FLOOR_GUESS = 200e6
 
 
 def guess(band, vctrl):
-    return FLOOR_GUESS * (WEIGHTS[band] / 16) ** 0.8 * (2.4 + vctrl) / 2.9
+    return FLOOR_GUESS * (WEIGHTS[band] / 16) ** 0.8 * (1.1 + vctrl) / 1.6
 
 
-def deck(folder):
-    vdd = ngspice.corner()["vdd"]
+def deck(folder, header, vdd):
+    """Ring and bias deck that writes one waveform for each band and control voltage."""
     runs = []
     for band in range(8):
         for index, vctrl in enumerate(POINTS):
@@ -33,12 +32,12 @@ def deck(folder):
             bits = "\n".join(f"alter vband{bit} dc={vdd * ((band >> bit) & 1)}" for bit in range(3))
             runs.append(f"""{bits}
 alter vcontrol dc={vctrl}
-tran {period / 50:.4g} {(SETTLE + CYCLES + 1) * period:.4g}
+tran {period / STEPS:.4g} {(SETTLE + CYCLES + 1) * period:.4g}
 wrdata {folder}/band{band}_{index}.txt v(xring.p1) v(xring.n1)
 echo point band={band} vctrl={vctrl} done
 """)
     return f"""* Ring bands at three control voltages
-{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
+{header}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
 .option method=trap
 
 * drive the supply and the filter-like control node
@@ -73,48 +72,49 @@ set wr_vecnames
 """
 
 
+def table(folder):
+    """{(band, vctrl): MHz} from the waveforms of one run."""
+    found = {}
+    for band in range(8):
+        for index, vctrl in enumerate(POINTS):
+            data = waveform.read_wrdata(Path(folder) / f"band{band}_{index}.txt", ["v(xring.p1)", "v(xring.n1)"])
+            difference = data["v(xring.p1)"] - data["v(xring.n1)"]
+            found[band, vctrl] = measure.frequency(data.time, difference, 0.0, cycles=CYCLES) / 1e6
+    return found
+
+
+def report(found, prefix=""):
+    """Print every band's figures and the summary of one table."""
+    fine = bands.fine_ranges(found)
+    alpha = bands.alphas(found)
+    for band in range(8):
+        low, mid, high = (found[band, v] for v in POINTS)
+        print(f"{prefix}f_b{band}_lo_mhz = {low:.2f}")
+        print(f"{prefix}f_b{band}_mid_mhz = {mid:.2f}")
+        print(f"{prefix}f_b{band}_hi_mhz = {high:.2f}")
+        print(f"{prefix}fine_range_b{band} = {fine[band]:.4f}")
+        print(f"{prefix}alpha_b{band} = {alpha[band]:.4f}")
+    print(f"{prefix}fine_range_min = {min(fine):.4f}")
+    print(f"{prefix}c_volts = {bands.c_volts(found):.4f}")
+    print(f"{prefix}band_span = {bands.span(found):.4f}")
+    print(f"{prefix}band_floor_mhz = {bands.floor(found):.2f}")
+    print(f"{prefix}band_ceiling_mhz = {bands.ceiling(found):.2f}")
+    print(f"{prefix}band_overlap_pct = {bands.worst_overlap(found):.2f}")
+
+
 def main():
     folder = ngspice.workdir("ring")
     where = ngspice.corner()
     print(f"ring: corner {where['name']}, {8 * len(POINTS)} points", flush=True)
     start = time.time()
-    ngspice.run(deck(folder), folder, "ring")
+    ngspice.run(deck(folder, ngspice.header(), where["vdd"]), folder, "ring")
     print(f"ring: simulated in {time.time() - start:.0f} s", flush=True)
-
-    # Measure every point
-    table = {}
-    for band in range(8):
-        for index, vctrl in enumerate(POINTS):
-            data = waveform.read_wrdata(folder / f"band{band}_{index}.txt", ["v(xring.p1)", "v(xring.n1)"])
-            difference = data["v(xring.p1)"] - data["v(xring.n1)"]
-            table[band, vctrl] = measure.frequency(data.time, difference, 0.0, cycles=CYCLES) / 1e6
-
-    # Report each band
-    for band in range(8):
-        low, mid, high = (table[band, v] for v in POINTS)
-        # Take the slope at 0.5 V from the parabola through the three points
-        slope = np.polyder(np.polyfit(POINTS, [low, mid, high], 2))
-        alpha = np.polyval(slope, 0.5) / low
-        print(f"f_b{band}_lo_mhz = {low:.2f}")
-        print(f"f_b{band}_mid_mhz = {mid:.2f}")
-        print(f"f_b{band}_hi_mhz = {high:.2f}")
-        print(f"fine_range_b{band} = {high / low:.4f}")
-        print(f"alpha_b{band} = {alpha:.4f}")
-
-    # Estimate c from a straight line through the ends of band 0
-    slope = (table[0, 1.2] - table[0, 0.5]) / 0.7
-    print(f"c_volts = {table[0, 0.5] / slope - 0.5:.4f}")
-
-    # Summarise the coverage
-    overlaps = [100 * (table[band, 1.2] - table[band + 1, 0.5]) / table[band + 1, 0.5] for band in range(7)]
-    print(f"band_floor_mhz = {table[0, 0.5]:.2f}")
-    print(f"band_ceiling_mhz = {table[7, 1.2]:.2f}")
-    print(f"band_overlap_pct = {min(overlaps):.2f}")
+    report(table(folder))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasureError, waveform.WaveformError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, waveform.WaveformError, bands.BandError) as error:
         print(f"ring: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,21 +2,25 @@
 
 .subckt bias vctrl band0 band1 band2 vbn vbp vbc vpre vdd vss
 
-* reference current, Vgs(nref) - Vgs(nwide) over rref
-* The difference cancels the Vt corner and rises with temperature, which offsets
-* rref at its high corner. Gm still follows 1/R, so c is 1.2 V at ff_cold and 2.6 V at ss_hot.
+* reference current, a PTAT share (Vgs(nref) - Vgs(nwide) over rref) and a falling share (Vgs(nref) over rvgs)
+* Their sum keeps the reference near 23 uA from -40 to 125 C, and both resistors are res_high_po
+* with rgm, so I0/Gm is a resistor ratio.
 Xnref refa refb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sinks more than the mirror gives
 Xnfol pgate refa refb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrref refb refc vss sky130_fd_pr__res_xhigh_po w=1 l=1.8 $ about 18 uA at tt
+Xrref refb refc vss sky130_fd_pr__res_high_po w=0.35 l=57
+Xrvgs refb vss vss sky130_fd_pr__res_high_po w=0.35 l=31
 Xnwide refc refc vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 8x nref, weak inversion
 Xpref refa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps nfol saturated
 Xpdio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xcref refa vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ loop compensation
 
 * start-up, released once refb rises
-Xsupu start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-Xsusn start refb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsuin pgate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the loop can take over
+* The pull-up is two middle-bin devices in series, because a single w=0.42 l=20 device
+* drew a negative Pclm under mismatch at ss_hot.
+Xsupu1 startm vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak pull-up
+Xsupu2 start vss startm vdd sky130_fd_pr__pfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xsusn start refb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, so refb releases it at ss and -40 C
+Xsuin pgate start vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ weak, so the loop can take over
 
 * converter bias
 Xpvbc vbc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,10 +35,10 @@ Xpib1 gmsa pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392
 Xpib2 gmsb pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 Xgma vss vctrl gmsa gmsa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ own well and weak inversion for headroom at vctrl 1.2 V
 Xgmb gmx vpre gmsb gmsb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xrgm gmsa gmsb vss sky130_fd_pr__res_xhigh_po w=1 l=63 $ sets Gm, same type as rref
+Xrgm gmsa gmsb vss sky130_fd_pr__res_high_po w=0.35 l=124 $ sets Gm, same type and width as rref
 Xngmx gmx gmx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gain of 8.5 sets the band unit
-Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ long, as the bank
+Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=1 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ band unit, re-centre the bands here
+Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.00 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the bank
 
 * band select decode
 Xinvb0 band0 bandn0 vdd vss bias_inv
@@ -49,30 +53,32 @@ Xsel5 band0 bandn1 band2 seln5 vdd vss bias_nand3
 Xsel6 bandn0 band1 band2 seln6 vdd vss bias_nand3
 Xsel7 band0 band1 band2 seln7 vdd vss bias_nand3
 
-* band weights 16 to 43, one branch on
-* Keep bank devices at l=1 because at l=0.5 band 7 lost 9% of its weight as vbn rose.
-Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42.88 l=1 ad=12.4352 as=12.4352 pd=86.34 ps=86.34
-Xsw0 vbn seln0 bankd0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48.24 l=1 ad=13.9896 as=13.9896 pd=97.06 ps=97.06
-Xsw1 vbn seln1 bankd1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56.28 l=1 ad=16.3212 as=16.3212 pd=113.14 ps=113.14
-Xsw2 vbn seln2 bankd2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64.32 l=1 ad=18.6528 as=18.6528 pd=129.22 ps=129.22
-Xsw3 vbn seln3 bankd3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75.04 l=1 ad=21.7616 as=21.7616 pd=150.66 ps=150.66
-Xsw4 vbn seln4 bankd4 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=85.76 l=1 ad=24.8704 as=24.8704 pd=172.10 ps=172.10
-Xsw5 vbn seln5 bankd5 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=99.16 l=1 ad=28.7564 as=28.7564 pd=198.90 ps=198.90
-Xsw6 vbn seln6 bankd6 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=115.24 l=1 ad=33.4196 as=33.4196 pd=231.06 ps=231.06
-Xsw7 vbn seln7 bankd7 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* band weights 16 to 72 (/16), geometric steps of 1.240, one branch on
+* The bank is at l=0.5 to keep the gate load of bandy low for the bias bandwidth. Band 7 loses
+* about 3% of its weight to channel-length modulation, which the overlap allows.
+* The switches are standard-threshold devices, because lvt switches leaked 120 uA at ff and 125 C.
+Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.44 l=0.5 ad=6.2176 as=6.2176 pd=43.46 ps=43.46
+Xsw0 vbn seln0 bankd0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.58 l=0.5 ad=7.7082 as=7.7082 pd=53.74 ps=53.74
+Xsw1 vbn seln1 bankd1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.95 l=0.5 ad=9.5555 as=9.5555 pd=66.48 ps=66.48
+Xsw2 vbn seln2 bankd2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40.85 l=0.5 ad=11.8465 as=11.8465 pd=82.28 ps=82.28
+Xsw3 vbn seln3 bankd3 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50.64 l=0.5 ad=14.6856 as=14.6856 pd=101.86 ps=101.86
+Xsw4 vbn seln4 bankd4 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=62.78 l=0.5 ad=18.2062 as=18.2062 pd=126.14 ps=126.14
+Xsw5 vbn seln5 bankd5 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=77.83 l=0.5 ad=22.5693 as=22.5693 pd=156.23 ps=156.23
+Xsw6 vbn seln6 bankd6 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96.48 l=0.5 ad=27.9792 as=27.9792 pd=193.54 ps=193.54
+Xsw7 vbn seln7 bankd7 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * tail bias
-Xnvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a tail
+Xnvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half a tail
 
 * half-cell replica
-Xrtail reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrtail reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the cell tail
 Xreplica vdd rep reptail vbp vdd vss delay_cell_side $ the cell's own side, so sizes follow it
 
 * low level reference, a load diode at fixed current density

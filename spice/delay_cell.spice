@@ -7,7 +7,7 @@ Xsidep inp outn tail vbp vdd vss delay_cell_side
 Xsiden inn outp tail vbp vdd vss delay_cell_side
 
 * tail
-Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near the pair area, headroom at 800 uA
+Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ saturated at 1.2 mA and 1.71 V, twice the pair area
 
 .ends delay_cell
 
