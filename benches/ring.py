@@ -9,25 +9,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from irota import bands, measure, ngspice, waveform  # noqa: E402
 
-WEIGHTS = [16 * 4.5 ** (band / 7) for band in range(8)]
+WEIGHTS = [16, 20.45, 25.9, 32.6, 40.6, 50.2, 61, 70.2]
 POINTS = [0.5, 0.85, 1.2]
-SETTLE = 2
-CYCLES = 4
-STEPS = 40
+SETTLE = 1.5
+CYCLES = 3
 
-# Size each run from a low guess of its frequency
-FLOOR_GUESS = 200e6
+# Keep 100 steps a period, because trap integration at 40 read the ring 1.1% slow
+STEPS = 100
+
+# Size each run from a guess of its frequency near the slow corner, whose top bands are compressed
+FLOOR_GUESS = 220e6
 
 
 def guess(band, vctrl):
-    return FLOOR_GUESS * (WEIGHTS[band] / 16) ** 0.8 * (1.1 + vctrl) / 1.6
+    return FLOOR_GUESS * (WEIGHTS[band] / 16) ** 0.65 * (2.0 + vctrl) / 2.5
 
 
-def deck(folder, header, vdd):
+def deck(folder, header, vdd, points=POINTS):
     """Ring and bias deck that writes one waveform for each band and control voltage."""
     runs = []
     for band in range(8):
-        for index, vctrl in enumerate(POINTS):
+        for index, vctrl in enumerate(points):
             period = 1 / guess(band, vctrl)
             bits = "\n".join(f"alter vband{bit} dc={vdd * ((band >> bit) & 1)}" for bit in range(3))
             runs.append(f"""{bits}
@@ -72,11 +74,11 @@ set wr_vecnames
 """
 
 
-def table(folder):
+def table(folder, points=POINTS):
     """{(band, vctrl): MHz} from the waveforms of one run."""
     found = {}
     for band in range(8):
-        for index, vctrl in enumerate(POINTS):
+        for index, vctrl in enumerate(points):
             data = waveform.read_wrdata(Path(folder) / f"band{band}_{index}.txt", ["v(xring.p1)", "v(xring.n1)"])
             difference = data["v(xring.p1)"] - data["v(xring.n1)"]
             found[band, vctrl] = measure.frequency(data.time, difference, 0.0, cycles=CYCLES) / 1e6
@@ -84,16 +86,18 @@ def table(folder):
 
 
 def report(found, prefix=""):
-    """Print every band's figures and the summary of one table."""
+    """Print every band's figures and the summary of one table, with alpha where it holds three points a band."""
     fine = bands.fine_ranges(found)
-    alpha = bands.alphas(found)
+    points = sorted({v for _, v in found})
+    alpha = bands.alphas(found) if len(points) >= 3 else None
     for band in range(8):
-        low, mid, high = (found[band, v] for v in POINTS)
-        print(f"{prefix}f_b{band}_lo_mhz = {low:.2f}")
-        print(f"{prefix}f_b{band}_mid_mhz = {mid:.2f}")
-        print(f"{prefix}f_b{band}_hi_mhz = {high:.2f}")
+        print(f"{prefix}f_b{band}_lo_mhz = {found[band, points[0]]:.2f}")
+        if alpha:
+            print(f"{prefix}f_b{band}_mid_mhz = {found[band, points[1]]:.2f}")
+        print(f"{prefix}f_b{band}_hi_mhz = {found[band, points[-1]]:.2f}")
         print(f"{prefix}fine_range_b{band} = {fine[band]:.4f}")
-        print(f"{prefix}alpha_b{band} = {alpha[band]:.4f}")
+        if alpha:
+            print(f"{prefix}alpha_b{band} = {alpha[band]:.4f}")
     print(f"{prefix}fine_range_min = {min(fine):.4f}")
     print(f"{prefix}c_volts = {bands.c_volts(found):.4f}")
     print(f"{prefix}band_span = {bands.span(found):.4f}")

@@ -14,15 +14,19 @@ import ring  # noqa: E402
 from irota import bands, measure, ngspice, waveform  # noqa: E402
 
 
+# Run the ends of the control window only, since the rows need no alpha
+POINTS = [0.5, 1.2]
+
+
 def simulate(name, folder):
     point = bands.CROSSINGS[name]
     where = folder / name
     where.mkdir(parents=True, exist_ok=True)
     start = time.time()
-    ngspice.run(ring.deck(where, bands.header(**point), point["vdd"]), where, "ring")
+    ngspice.run(ring.deck(where, bands.header(**point), point["vdd"], POINTS), where, "ring")
     print(f"ring_crossings: {name} ({point['process']}, {point['temp']} C, {point['vdd']} V, res {point['res']}) "
           f"simulated in {time.time() - start:.0f} s", flush=True)
-    return ring.table(where)
+    return ring.table(where, POINTS)
 
 
 def main():

@@ -37,7 +37,7 @@ Xgma vss vctrl gmsa gmsa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6
 Xgmb gmx vpre gmsb gmsb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xrgm gmsa gmsb vss sky130_fd_pr__res_high_po w=0.35 l=124 $ sets Gm, same type and width as rref
 Xngmx gmx gmx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=1 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ band unit, re-centre the bands here
+Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ band unit, re-centre the bands here
 Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.00 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the bank
 
 * band select decode
@@ -53,25 +53,27 @@ Xsel5 band0 bandn1 band2 seln5 vdd vss bias_nand3
 Xsel6 bandn0 band1 band2 seln6 vdd vss bias_nand3
 Xsel7 band0 band1 band2 seln7 vdd vss bias_nand3
 
-* band weights 16 to 72 (/16), geometric steps of 1.240, one branch on
+* band weights 16, 20.45, 25.9, 32.6, 40.6, 50.2, 61, 70.2 (/16), one branch on
+* The steps shrink toward band 7, because the cell's frequency saturates near 720 MHz at ss_hot
+* and the top bands would otherwise lose their overlap there.
 * The bank is at l=0.5 to keep the gate load of bandy low for the bias bandwidth. Band 7 loses
 * about 3% of its weight to channel-length modulation, which the overlap allows.
 * The switches are standard-threshold devices, because lvt switches leaked 120 uA at ff and 125 C.
 Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.44 l=0.5 ad=6.2176 as=6.2176 pd=43.46 ps=43.46
 Xsw0 vbn seln0 bankd0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.58 l=0.5 ad=7.7082 as=7.7082 pd=53.74 ps=53.74
+Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27.4 l=0.5 ad=7.946 as=7.946 pd=55.38 ps=55.38
 Xsw1 vbn seln1 bankd1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32.95 l=0.5 ad=9.5555 as=9.5555 pd=66.48 ps=66.48
+Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.71 l=0.5 ad=10.0659 as=10.0659 pd=70.0 ps=70.0
 Xsw2 vbn seln2 bankd2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40.85 l=0.5 ad=11.8465 as=11.8465 pd=82.28 ps=82.28
+Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=43.68 l=0.5 ad=12.6672 as=12.6672 pd=87.94 ps=87.94
 Xsw3 vbn seln3 bankd3 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50.64 l=0.5 ad=14.6856 as=14.6856 pd=101.86 ps=101.86
+Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54.4 l=0.5 ad=15.776 as=15.776 pd=109.38 ps=109.38
 Xsw4 vbn seln4 bankd4 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=62.78 l=0.5 ad=18.2062 as=18.2062 pd=126.14 ps=126.14
+Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=67.27 l=0.5 ad=19.5083 as=19.5083 pd=135.12 ps=135.12
 Xsw5 vbn seln5 bankd5 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=77.83 l=0.5 ad=22.5693 as=22.5693 pd=156.23 ps=156.23
+Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81.74 l=0.5 ad=23.7046 as=23.7046 pd=164.06 ps=164.06
 Xsw6 vbn seln6 bankd6 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96.48 l=0.5 ad=27.9792 as=27.9792 pd=193.54 ps=193.54
+Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=94.07 l=0.5 ad=27.2803 as=27.2803 pd=188.72 ps=188.72
 Xsw7 vbn seln7 bankd7 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * tail bias
