@@ -21,8 +21,9 @@ def deck():
     currents = " ".join(f"i(v{name})" for name in TYPES)
 
     # Print each current at the corner, then at 27 C in the same deck
+    # Read the blocks too, though no block is placed, so the run is tied to the circuit under test
     return f"""* Resistor values at the corner and at 27 C
-{ngspice.header()}
+{ngspice.header()}{ngspice.netlist("delay_cell", "bias")}
 {resistors}
 
 .control
