@@ -37,7 +37,7 @@ Xgma vss vctrl gmsa gmsa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6
 Xgmb gmx vpre gmsb gmsb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xrgm gmsa gmsb vss sky130_fd_pr__res_high_po w=0.35 l=124 $ sets Gm, same type and width as rref
 Xngmx gmx gmx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ band unit, re-centre the bands here
+Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=14.8 l=1 ad=4.292 as=4.292 pd=30.18 ps=30.18 $ band unit, re-centre the bands here
 Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.00 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the bank
 
 * band select decode
