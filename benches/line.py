@@ -6,19 +6,22 @@ import sys
 
 import numpy as np
 
-from irota import decks, measure, ngspice, waveform
+from irota import decks, measure, ngspice, spread, waveform
 
 LEAVES = ("delay_cell", "converter", "bias", "tap_mux", "fb_div", "receiver", "trig_buf")
 SETTINGS = {1: 8, 2: 16, 3: 20}
 REFERENCE = 312.5e6
-LAUNCH = 30e-9
-REPEAT = 20e-9
+SETTLE = 10e-9
+CYCLES = 3
+LAUNCH = 24e-9
+FLIGHT = 8e-9
 
 
 def build(m, band, vctrl, slope, ring, volts):
-    nodes = [f"xline.p{j}" for j in range(29)] + [f"xline.n{j}" for j in range(29)]
-    vectors = ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + [f"v({node})" for node in nodes]
-    stop = LAUNCH + 2 * REPEAT
+    nodes = [f"xline.p{j}" for j in range(9 * m + 2)] + [f"xline.n{j}" for j in range(9 * m + 2)]
+    taps = [f"v(xline.c{m * i})" for i in range(10)] + [f"v(xline.mux{i})" for i in range(10)]
+    vectors = ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + taps + [f"v({node})" for node in nodes]
+    stop = LAUNCH + FLIGHT
     deck = f"""Irota replica line bench, m = {m}
 {ngspice.header()}{ngspice.netlist(*LEAVES)}{ngspice.levels("ring", "line")}
 .option method=trap klu
@@ -37,8 +40,8 @@ Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
 Xline trig_in vbn vbp vbc m0 m1 {" ".join(f"trig{i}" for i in range(10))} vdd 0 line
 
-* trigger pulses with 100 ps edges through a driver resistance
-Vtrig trig_src 0 pulse(0 {{vdd}} {LAUNCH:.4g} 100p 100p 8n {REPEAT:.4g})
+* one trigger with 100 ps edges through a driver resistance
+Vtrig trig_src 0 pulse(0 {{vdd}} {LAUNCH:.4g} 100p 100p {2 * FLIGHT:.4g} {4 * FLIGHT:.4g})
 Rtrig trig_src trig_in 200
 
 * pulse generator inputs on the triggers
@@ -46,7 +49,7 @@ Rtrig trig_src trig_in 200
 .ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
 .control
 set vnow = {vctrl:.6f}
-{decks.correct(ring, volts, slope, stop=stop)}
+{decks.correct(ring, volts, slope, settle=SETTLE, cycles=CYCLES, stop=stop)}
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt {" ".join(vectors)}
@@ -82,17 +85,23 @@ def main():
     ring_edges = ring_edges[ring_edges > LAUNCH - 10e-9]
     ring_cell = np.mean(np.diff(ring_edges)) / 16
 
-    # Line cell delay from the differential crossings of the tapped nodes
+    # Line cell delay from the differential crossings of the line nodes
+    stop = LAUNCH + FLIGHT
     edges = []
-    for j in range(29):
-        crossing = measure.differential_crossings(time, wave[f"v(xline.p{j})"], wave[f"v(xline.n{j})"], "both")
+    for j in range(9 * m + 2):
+        crossing = measure.differential_crossings(time, wave[f"v(xline.p{j})"], wave[f"v(xline.n{j})"], "rise")
         edges.append(crossing[crossing > LAUNCH])
     line_cell = float(np.mean([edges[j + 1][0] - edges[j][0] for j in range(1, 9 * m)]))
 
-    # Trigger steps for the first launch
-    triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
-    steps = measure.steps([edge[(edge > LAUNCH) & (edge < LAUNCH + REPEAT)] for edge in triggers])
-    worst = measure.step_error(steps, 25e-12 * k)
+    # Trigger steps, and the same taps at the output of each stage of the path
+    target = 25e-12 * k
+    stages = {"cells": spread.tap_edges([edges[m * i] for i in range(10)], LAUNCH, stop)}
+    for stage, vector in (("converter", "v(xline.c{})"), ("mux", "v(xline.mux{})"), ("buffer", "v(trig{})")):
+        nets = [vector.format(m * i if stage == "converter" else i) for i in range(10)]
+        stages[stage] = spread.tap_edges([measure.crossings(time, wave[net], half, "rise") for net in nets], LAUNCH, stop)
+    figures = spread.stage_spread(stages, target)
+    steps = np.diff(stages["buffer"])
+    worst = measure.step_error(steps, target)
     cells = measure.step_error(steps, m * ring_cell)
 
     print(f"search_band = {band}")
@@ -107,6 +116,12 @@ def main():
     print(f"step_spread_ps = {np.ptp(steps) * 1e12:.3f}")
     print(f"step_cells_error_ps = {cells.error * 1e12:.3f}")
     print(f"step_error_ps = {worst.error * 1e12:.3f}")
+
+    # Stage figures: error at the stage's output, change of one step by the stage alone, spread of its delay
+    for stage, figure in figures.items():
+        print(f"{stage}_error_ps = {figure.error * 1e12:.3f}")
+        print(f"{stage}_added_ps = {figure.added * 1e12:.3f}")
+        print(f"{stage}_sigma_ps = {figure.sigma * 1e12:.3f}")
     return 0
 
 
