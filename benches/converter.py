@@ -13,17 +13,20 @@ TOLERANCE = 0.02
 BANDS = [7, 5]
 GUESSES = [0.5, 1.2]
 CYCLES = 10
+SETTLE = 8
+GUESS_CYCLES = 5
+GUESS_SETTLE = 5
 CLOCKS = [f"v(ck{i})" for i in range(8)]
 
 
-def deck(folder, points, name):
+def deck(folder, points, name, steps=200, cycles=CYCLES, settle=SETTLE):
     logic_high = ngspice.corner()["vdd"]
     runs = "".join(f"""
 alter vband0 dc={logic_high * (band & 1)}
 alter vband1 dc={logic_high * ((band >> 1) & 1)}
 alter vband2 dc={logic_high * ((band >> 2) & 1)}
 alter vcontrol dc={vctrl:.5f}
-tran {1 / TARGET / 200:.4g} {(CYCLES + 8) / TARGET:.4g}
+tran {1 / TARGET / steps:.4g} {(cycles + settle) / TARGET:.4g}
 wrdata {folder}/{name}{index}.txt v(xring.p1) v(xring.n1) {" ".join(CLOCKS)}
 """ for index, (band, vctrl) in enumerate(points))
     return f"""* Converters on the ring at 625 MHz
@@ -61,10 +64,10 @@ def main():
     where = ngspice.corner()
     print(f"converter: corner {where['name']}, seed {where['seed'] or 'none'}", flush=True)
 
-    # Find a band that holds 625 MHz inside the control window
+    # Find a band that holds 625 MHz inside the control window, at the 50 steps a cycle that frequency needs
     points = [(band, vctrl) for band in BANDS for vctrl in GUESSES]
-    ngspice.run(deck(folder, points, "guess"), folder, "guess")
-    found = [measure.frequency(d.time, d["v(xring.p1)"] - d["v(xring.n1)"], 0.0, CYCLES)
+    ngspice.run(deck(folder, points, "guess", steps=50, cycles=GUESS_CYCLES, settle=GUESS_SETTLE), folder, "guess")
+    found = [measure.frequency(d.time, d["v(xring.p1)"] - d["v(xring.n1)"], 0.0, GUESS_CYCLES)
              for d in (read(folder, f"guess{index}") for index in range(len(points)))]
     choice = None
     for number, band in enumerate(BANDS):

@@ -2,7 +2,9 @@
 """Replica line bench"""
 
 import argparse
+import re
 import sys
+from time import monotonic
 
 import numpy as np
 
@@ -11,17 +13,45 @@ from irota import decks, measure, ngspice, spread, waveform
 LEAVES = ("delay_cell", "converter", "bias", "tap_mux", "fb_div", "receiver", "trig_buf")
 SETTINGS = {1: 8, 2: 16, 3: 20}
 REFERENCE = 312.5e6
-SETTLE = 10e-9
+SETTLE = 8e-9
 CYCLES = 3
-LAUNCH = 24e-9
-FLIGHT = 8e-9
+LAUNCH = 21e-9
+
+
+def flight(m):
+    """Time from the launch until the last trigger has surely answered, with the slow corner's converters."""
+    return (3 + 2 * m) * 1e-9
+
+
+def find_lock(k, m, volts, folder):
+    """Band, vctrl and tuning slope on the ring alone, as decks.find_lock, with shorter windows.
+
+    The whole deck ran about 8% slower than the ring alone at the same vctrl (tt, seed 1), and its own
+    trim corrects that, so the search stops within 0.5%.
+    """
+    target = REFERENCE * 8 * m / k
+    control = decks.search(target, volts, settle=SETTLE, cycles=CYCLES, tolerance=5e-3)
+    log = ngspice.run(decks.ring_deck(k, m, volts, control), folder, "search")
+    found = ngspice.values(log)
+    if not {"search_band", "search_vctrl", "search_mhz"} <= found.keys():
+        raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")
+    if abs(found["search_mhz"] * 1e6 / target - 1) > 1e-2:
+        raise ngspice.SimulationError(f"the search ended at {found['search_mhz']:.3f} MHz, not {target / 1e6:.3f}; "
+                                      f"see {folder}/search.log")
+    points = np.array([(float(v), float(f)) for v, f in re.findall(r"(?m)^secant_point = (\S+) (\S+)\s*$", log)])
+    if len(points) < 2 or np.ptp(points[:, 0]) == 0:
+        raise ngspice.SimulationError(f"the search left too few points for a tuning slope; see {folder}/search.log")
+    slope = float(np.polyfit(points[:, 0], points[:, 1], 1)[0])
+    if slope <= 0:
+        raise ngspice.SimulationError(f"the ring's tuning slope is {slope:.3g} Hz/V, not positive")
+    return int(round(found["search_band"])), found["search_vctrl"], slope
 
 
 def build(m, band, vctrl, slope, ring, volts):
     nodes = [f"xline.p{j}" for j in range(9 * m + 2)] + [f"xline.n{j}" for j in range(9 * m + 2)]
     taps = [f"v(xline.c{m * i})" for i in range(10)] + [f"v(xline.mux{i})" for i in range(10)]
     vectors = ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + taps + [f"v({node})" for node in nodes]
-    stop = LAUNCH + FLIGHT
+    stop = LAUNCH + flight(m)
     deck = f"""Irota replica line bench, m = {m}
 {ngspice.header()}{ngspice.netlist(*LEAVES)}{ngspice.levels("ring", "line")}
 .option method=trap klu
@@ -41,7 +71,7 @@ Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
 Xline trig_in vbn vbp vbc m0 m1 {" ".join(f"trig{i}" for i in range(10))} vdd 0 line
 
 * one trigger with 100 ps edges through a driver resistance
-Vtrig trig_src 0 pulse(0 {{vdd}} {LAUNCH:.4g} 100p 100p {2 * FLIGHT:.4g} {4 * FLIGHT:.4g})
+Vtrig trig_src 0 pulse(0 {{vdd}} {LAUNCH:.4g} 100p 100p {stop:.4g} {2 * stop:.4g})
 Rtrig trig_src trig_in 200
 
 * pulse generator inputs on the triggers
@@ -70,7 +100,8 @@ def main():
 
     # Find band and vctrl on the ring alone, then trim them on the whole deck
     print(f"line bench: m = {m}, k = {k} at {where['name']}, seed {where['seed']}", flush=True)
-    band, vctrl, slope, _ = decks.find_lock(k, m, volts, folder)
+    started = monotonic()
+    band, vctrl, slope = find_lock(k, m, volts, folder)
     print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone", flush=True)
     deck, vectors = build(m, band, vctrl, slope, ring, volts)
     log = ngspice.run(deck, folder, "line")
@@ -86,7 +117,7 @@ def main():
     ring_cell = np.mean(np.diff(ring_edges)) / 16
 
     # Line cell delay from the differential crossings of the line nodes
-    stop = LAUNCH + FLIGHT
+    stop = LAUNCH + flight(m)
     edges = []
     for j in range(9 * m + 2):
         crossing = measure.differential_crossings(time, wave[f"v(xline.p{j})"], wave[f"v(xline.n{j})"], "rise")
@@ -104,6 +135,7 @@ def main():
     worst = measure.step_error(steps, target)
     cells = measure.step_error(steps, m * ring_cell)
 
+    print(f"line bench: finished in {monotonic() - started:.0f} s", flush=True)
     print(f"search_band = {band}")
     print(f"search_vctrl = {vctrl:.5f}")
     print(f"ring_mhz = {1e-6 / (16 * ring_cell):.4f}")

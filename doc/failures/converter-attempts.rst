@@ -23,3 +23,5 @@ Three attempts are recorded, each measured with the converter testbench, and non
 The third design cut the spread by about four times, but it sits at 48.5% at ss_hot without mismatch and at 43.9% at 290 MHz, and it was not run in the line or the closed loop.
 It was therefore not adopted, and the folded converter stays in the design while the row stays open.
 A stage that times both output edges from the same kind of input edge, with a corner-tracking sink, is the next step.
+
+Four further redesigns, aimed at the plan's 150 ps delay and 0.7 ps spread, are recorded with their figures and the input-pair bound in the note on the converter redesign towards 150 ps and 0.7 ps.
