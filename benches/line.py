@@ -17,6 +17,9 @@ SETTLE = 8e-9
 CYCLES = 3
 LAUNCH = 21e-9
 
+# Trim the whole deck's ring to within 3e-4, which moves a 200 ps step by 0.06 ps and often saves a pass
+TRIM = 3e-4
+
 
 def flight(m):
     """Time from the launch until the last trigger has surely answered, with the slow corner's converters."""
@@ -79,7 +82,7 @@ Rtrig trig_src trig_in 200
 .ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
 .control
 set vnow = {vctrl:.6f}
-{decks.correct(ring, volts, slope, settle=SETTLE, cycles=CYCLES, stop=stop)}
+{decks.correct(ring, volts, slope, tolerance=TRIM, settle=SETTLE, cycles=CYCLES, stop=stop)}
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt {" ".join(vectors)}

@@ -73,3 +73,9 @@ Bringing it to 0.5 ps needs about 2.6 times the area.
 In the study deck of the line, a w = 12, l = 1 pair (12 µm²) in place of the present one raised the cell delay at a fixed bias from 197 to 251 ps, so each added square micrometre of converter gate costs about 4% of the cell current for the same delay, about 0.26 mA or 0.47 mW at typical over the 21 cells that run at the 200 ps setting.
 The 8 µm² that the 0.5 ps pair needs would add about 3.8 mW to today's 15.66 mW, past both the schematic's 15.5 mW and the specification's 18 mW.
 Because σ² times the added node capacitance is fixed for a device, a 0.7 ps converter with an NMOS input pair does not fit the power budget, whatever follows the pair, and the converter row stays open with this bound.
+
+What remains open
+-----------------
+
+An NMOS source follower on each input should load the node with roughly a fifth of a pair device's capacitance for the same threshold spread, because its source follows its gate (an estimate from a follower gain near 0.8, not simulated), so it is the input most likely to meet the spread within the node budget.
+It needs a sink that can follow the falling side of a node, about 25 µA a side for 10 fF at 2.6 mV/ps at the 200 ps setting and about twice that at 625 MHz, which is the converter current of the earlier follower attempt, and it still needs a stage after it that compares the two shifted levels without a slow node.
