@@ -2,23 +2,59 @@
 """Replica line bench"""
 
 import argparse
+import re
 import sys
+from time import monotonic
 
 import numpy as np
 
-from irota import decks, measure, ngspice, waveform
+from irota import decks, measure, ngspice, spread, waveform
 
 LEAVES = ("delay_cell", "converter", "bias", "tap_mux", "fb_div", "receiver", "trig_buf")
 SETTINGS = {1: 8, 2: 16, 3: 20}
 REFERENCE = 312.5e6
-LAUNCH = 30e-9
-REPEAT = 20e-9
+SETTLE = 8e-9
+CYCLES = 3
+LAUNCH = 21e-9
+
+# Trim the whole deck's ring to within 3e-4, which moves a 200 ps step by 0.06 ps and often saves a pass
+TRIM = 3e-4
+
+
+def flight(m):
+    """Time from the launch until the last trigger has surely answered, with the slow corner's converters."""
+    return (3 + 2 * m) * 1e-9
+
+
+def find_lock(k, m, volts, folder):
+    """Band, vctrl and tuning slope on the ring alone, as decks.find_lock, with shorter windows.
+
+    The whole deck ran about 8% slower than the ring alone at the same vctrl (tt, seed 1), and its own
+    trim corrects that, so the search stops within 0.5%.
+    """
+    target = REFERENCE * 8 * m / k
+    control = decks.search(target, volts, settle=SETTLE, cycles=CYCLES, tolerance=5e-3)
+    log = ngspice.run(decks.ring_deck(k, m, volts, control), folder, "search")
+    found = ngspice.values(log)
+    if not {"search_band", "search_vctrl", "search_mhz"} <= found.keys():
+        raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")
+    if abs(found["search_mhz"] * 1e6 / target - 1) > 1e-2:
+        raise ngspice.SimulationError(f"the search ended at {found['search_mhz']:.3f} MHz, not {target / 1e6:.3f}; "
+                                      f"see {folder}/search.log")
+    points = np.array([(float(v), float(f)) for v, f in re.findall(r"(?m)^secant_point = (\S+) (\S+)\s*$", log)])
+    if len(points) < 2 or np.ptp(points[:, 0]) == 0:
+        raise ngspice.SimulationError(f"the search left too few points for a tuning slope; see {folder}/search.log")
+    slope = float(np.polyfit(points[:, 0], points[:, 1], 1)[0])
+    if slope <= 0:
+        raise ngspice.SimulationError(f"the ring's tuning slope is {slope:.3g} Hz/V, not positive")
+    return int(round(found["search_band"])), found["search_vctrl"], slope
 
 
 def build(m, band, vctrl, slope, ring, volts):
-    nodes = [f"xline.p{j}" for j in range(29)] + [f"xline.n{j}" for j in range(29)]
-    vectors = ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + [f"v({node})" for node in nodes]
-    stop = LAUNCH + 2 * REPEAT
+    nodes = [f"xline.p{j}" for j in range(9 * m + 2)] + [f"xline.n{j}" for j in range(9 * m + 2)]
+    taps = [f"v(xline.c{m * i})" for i in range(10)] + [f"v(xline.mux{i})" for i in range(10)]
+    vectors = ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + taps + [f"v({node})" for node in nodes]
+    stop = LAUNCH + flight(m)
     deck = f"""Irota replica line bench, m = {m}
 {ngspice.header()}{ngspice.netlist(*LEAVES)}{ngspice.levels("ring", "line")}
 .option method=trap klu
@@ -37,8 +73,8 @@ Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
 Xline trig_in vbn vbp vbc m0 m1 {" ".join(f"trig{i}" for i in range(10))} vdd 0 line
 
-* trigger pulses with 100 ps edges through a driver resistance
-Vtrig trig_src 0 pulse(0 {{vdd}} {LAUNCH:.4g} 100p 100p 8n {REPEAT:.4g})
+* one trigger with 100 ps edges through a driver resistance
+Vtrig trig_src 0 pulse(0 {{vdd}} {LAUNCH:.4g} 100p 100p {stop:.4g} {2 * stop:.4g})
 Rtrig trig_src trig_in 200
 
 * pulse generator inputs on the triggers
@@ -46,7 +82,7 @@ Rtrig trig_src trig_in 200
 .ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
 .control
 set vnow = {vctrl:.6f}
-{decks.correct(ring, volts, slope, stop=stop)}
+{decks.correct(ring, volts, slope, tolerance=TRIM, settle=SETTLE, cycles=CYCLES, stop=stop)}
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt {" ".join(vectors)}
@@ -67,7 +103,8 @@ def main():
 
     # Find band and vctrl on the ring alone, then trim them on the whole deck
     print(f"line bench: m = {m}, k = {k} at {where['name']}, seed {where['seed']}", flush=True)
-    band, vctrl, slope, _ = decks.find_lock(k, m, volts, folder)
+    started = monotonic()
+    band, vctrl, slope = find_lock(k, m, volts, folder)
     print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone", flush=True)
     deck, vectors = build(m, band, vctrl, slope, ring, volts)
     log = ngspice.run(deck, folder, "line")
@@ -82,19 +119,26 @@ def main():
     ring_edges = ring_edges[ring_edges > LAUNCH - 10e-9]
     ring_cell = np.mean(np.diff(ring_edges)) / 16
 
-    # Line cell delay from the differential crossings of the tapped nodes
+    # Line cell delay from the differential crossings of the line nodes
+    stop = LAUNCH + flight(m)
     edges = []
-    for j in range(29):
-        crossing = measure.differential_crossings(time, wave[f"v(xline.p{j})"], wave[f"v(xline.n{j})"], "both")
+    for j in range(9 * m + 2):
+        crossing = measure.differential_crossings(time, wave[f"v(xline.p{j})"], wave[f"v(xline.n{j})"], "rise")
         edges.append(crossing[crossing > LAUNCH])
     line_cell = float(np.mean([edges[j + 1][0] - edges[j][0] for j in range(1, 9 * m)]))
 
-    # Trigger steps for the first launch
-    triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
-    steps = measure.steps([edge[(edge > LAUNCH) & (edge < LAUNCH + REPEAT)] for edge in triggers])
-    worst = measure.step_error(steps, 25e-12 * k)
+    # Trigger steps, and the same taps at the output of each stage of the path
+    target = 25e-12 * k
+    stages = {"cells": spread.tap_edges([edges[m * i] for i in range(10)], LAUNCH, stop)}
+    for stage, vector in (("converter", "v(xline.c{})"), ("mux", "v(xline.mux{})"), ("buffer", "v(trig{})")):
+        nets = [vector.format(m * i if stage == "converter" else i) for i in range(10)]
+        stages[stage] = spread.tap_edges([measure.crossings(time, wave[net], half, "rise") for net in nets], LAUNCH, stop)
+    figures = spread.stage_spread(stages, target)
+    steps = np.diff(stages["buffer"])
+    worst = measure.step_error(steps, target)
     cells = measure.step_error(steps, m * ring_cell)
 
+    print(f"line bench: finished in {monotonic() - started:.0f} s", flush=True)
     print(f"search_band = {band}")
     print(f"search_vctrl = {vctrl:.5f}")
     print(f"ring_mhz = {1e-6 / (16 * ring_cell):.4f}")
@@ -107,6 +151,12 @@ def main():
     print(f"step_spread_ps = {np.ptp(steps) * 1e12:.3f}")
     print(f"step_cells_error_ps = {cells.error * 1e12:.3f}")
     print(f"step_error_ps = {worst.error * 1e12:.3f}")
+
+    # Stage figures: error at the stage's output, change of one step by the stage alone, spread of its delay
+    for stage, figure in figures.items():
+        print(f"{stage}_error_ps = {figure.error * 1e12:.3f}")
+        print(f"{stage}_added_ps = {figure.added * 1e12:.3f}")
+        print(f"{stage}_sigma_ps = {figure.sigma * 1e12:.3f}")
     return 0
 
 
