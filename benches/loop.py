@@ -7,7 +7,7 @@ import time as clock
 
 import numpy as np
 
-from irota import decks, measure, ngspice, waveform
+from irota import decks, loopstart, measure, ngspice, waveform
 
 LEAVES = ("delay_cell", "converter", "bias", "pfd", "pump", "filter", "ref_div", "fb_div", "receiver", "tap_mux",
           "trig_buf")
@@ -18,12 +18,88 @@ START = 30e-9  # time for the ring to start and the dividers to give their first
 # start anywhere up to 31, and its first divided edge would then come as late as 100 ns.
 COUNTER = ".ic v(xtop.xref_div.c0)={volts} v(xtop.xref_div.c1)=0 v(xtop.xref_div.c2)=0 v(xtop.xref_div.c3)=0 v(xtop.xref_div.c4)=0"
 
+# Supply groups of the metered top level, by level and block; kit devices of a level take its None entry
+GROUPS = {
+    "ring": {"delay_cell": "ring_cells", "converter": "ring_converters", "tap_mux_gate": "mux", None: "ring_cells"},
+    "line": {"delay_cell": "line_cells", "converter": "line_converters", "tap_mux": "mux", "tap_mux_gate": "mux",
+             "trig_buf": "trigger_buffers", "receiver": "receiver", None: "line_cells"},
+    "irota": {"ref_div": "dividers", "fb_div": "dividers", "pfd": "pfd", "pump": "pump", "filter": "filter",
+              "bias": "bias", "ring": None, "line": None},
+}
+BLOCKS = sorted({group for level in GROUPS.values() for group in level.values() if group})
+SWITCHES = {"up": ("xpso", "xpsd", "pfet"), "down": ("xnso", "xnsd", "nfet")}
+START_LIMITS = {"first_up_error_pct": 10, "first_up_current_pct": 2, "first_down_current_pct": 2}
+
+
+def metered_levels():
+    """The ring, line and top levels with the supply of every block on its own net, vdd_BLOCK.
+
+    Each level gains one port for every group it holds, so the bench can meter each group through a
+    zero-volt source. The devices and their connections are unchanged.
+    """
+    held = {}
+    texts = []
+    for level in ("ring", "line", "irota"):
+        source = (ngspice.SPICE / f"{level}.spice").read_text()
+        lines = []
+        for line in source.splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+        groups = {group for group in GROUPS[level].values() if group}
+        for callee in ("ring", "line"):
+            if callee in GROUPS[level]:
+                groups |= held[callee]
+        held[level] = groups
+        ports = " ".join(f"vdd_{group}" for group in sorted(groups))
+        output = []
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                output.append(line)
+                continue
+            if words[0].lower() == ".subckt" and words[1] == level:
+                output.append(f"{line} {ports}")
+                continue
+            if words[0][0] in "Xx":
+                named = [word for word in words if "=" in word]
+                cut = words.index(named[0]) if named else len(words)
+                callee = words[cut - 1]
+                if callee in ("ring", "line"):
+                    extra = " ".join(f"vdd_{group}" for group in sorted(held[callee]))
+                    output.append(" ".join(words[:cut - 1] + [extra] + words[cut - 1:]))
+                    continue
+                if callee.startswith("sky130_fd_pr__"):
+                    group = GROUPS[level].get(None)
+                elif callee in GROUPS[level]:
+                    group = GROUPS[level][callee]
+                else:
+                    raise ngspice.SimulationError(f"{level}.spice: block {callee} has no supply group")
+            else:
+                group = GROUPS[level].get(None)
+            if "vdd" in (word.lower() for word in words):
+                if not group:
+                    raise ngspice.SimulationError(f"{level}.spice: {words[0]} uses vdd outside every supply group")
+                words = [f"vdd_{group}" if word.lower() == "vdd" else word for word in words]
+            output.append(" ".join(words))
+        texts.append("\n".join(output))
+    if held["irota"] != set(BLOCKS):
+        raise ngspice.SimulationError(f"the metered levels hold {sorted(held['irota'])}, not {BLOCKS}")
+    return "\n".join(texts) + "\n"
+
+
+def switch_currents():
+    """Device current vectors of each source's two steering switches, whose sum is that source's current."""
+    return {source: [f"@m.xtop.xpump.{switch}.msky130_fd_pr__{kind}_01v8[id]" for switch in (out, dump)]
+            for source, (out, dump, kind) in SWITCHES.items()}
+
 
 def top(k, m, band, volts):
     """The whole core with its sources: reference, trigger, codes and the pulse generator loads."""
-    return f"""{ngspice.header()}{ngspice.netlist(*LEAVES)}{ngspice.levels("ring", "line", "irota")}
+    return f"""{ngspice.header()}{ngspice.netlist(*LEAVES)}{metered_levels()}
 .option method=trap klu
-{decks.supply()}
+{decks.supply()}{"".join(f"Vmeter_{block} vdd vdd_{block} 0{chr(10)}" for block in BLOCKS)}
 * reference and trigger with 100 ps edges behind 50 ohm
 Vref ref_src 0 pulse(0 {{vdd}} 0 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g})
 Rref ref_src ref_in 50
@@ -33,7 +109,7 @@ Rtrig trig_src trig_in 50
 * settings from the control registers, pump enable from a source
 {decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}{decks.code("m", ["m0", "m1"], m, volts)}{decks.code("band", ["band0", "band1", "band2"], band, volts)}{decks.code("preset", ["preset"], 0, volts)}Vpump pump_src 0 pulse(0 {{vdd}} 1 100p 100p 1 2)
 Rpump pump_src pump_en 1k
-Xtop ref_in trig_in {" ".join(f"trig{i}" for i in range(10))} k0 k1 k2 k3 k4 m0 m1 band0 band1 band2 preset pump_en clk_logic fb8 vctrl vdd 0 irota
+Xtop ref_in trig_in {" ".join(f"trig{i}" for i in range(10))} k0 k1 k2 k3 k4 m0 m1 band0 band1 band2 preset pump_en clk_logic fb8 vctrl vdd 0 {" ".join(f"vdd_{block}" for block in BLOCKS)} irota
 
 * pulse generator inputs and the logic's clock and counter inputs
 {"".join(f"Ctrig{i} trig{i} 0 50f{chr(10)}" for i in range(10))}Cclk clk_logic 0 20f
@@ -50,8 +126,10 @@ def transistor_deck(k, m, band, vstart, volts, lag, cycles):
     """
     period = k / REFERENCE
     half = volts / 2
+    currents = [vector for pair in switch_currents().values() for vector in pair]
     vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "v(pump_en)", "i(Vdd)",
-               "v(trig_in)"] + [f"v(trig{i})" for i in range(10)]
+               "v(trig_in)", "v(xtop.up)", "v(xtop.dn)"] + [f"v(trig{i})" for i in range(10)]
+    vectors += [f"i(vmeter_{block})" for block in BLOCKS] + currents
     stop = START + 2 * period + (cycles + 1.5) * period
     keep = "let scratch = {1}\nset {0} = \"$&scratch\"\n"
     deck = f"""Irota closed loop on transistors, k = {k}, m = {m}
@@ -59,6 +137,7 @@ def transistor_deck(k, m, band, vstart, volts, lag, cycles):
 .ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
 {COUNTER.format(volts=volts)}
 .control
+save all {" ".join(currents)}
 tran 50p {START + 2 * period:.4g}
 meas tran first_fb when v(xtop.fb)={half:.4f} rise=1 td={START:.4g}
 meas tran first_ref when v(xtop.ref_k)={half:.4f} rise=1
@@ -152,8 +231,10 @@ Abridge [ref_kd fb_d ring_d] [ref_k fb ring] bridge
 .model bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
 
 * transistor phase detector, pump and filter
-{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}{decks.code("preset", ["preset"], 0, volts)}{decks.code("pump", ["pump_en"], 1, volts)}Xpfd ref_k fb up upb dn dnb vdd 0 pfd
-Xpump up upb dn dnb k0 k1 k2 k3 k4 pump_en vctrl vdd 0 pump
+{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}{decks.code("preset", ["preset"], 0, volts)}Vpump pump_src 0 pulse(0 {{vdd}} 1n 100p 100p 1 2)
+Rpump pump_src pump_en 1k
+Xpfd ref_k fb pump_en up upb dn dnb vdd 0 pfd
+Xpump up upb dn dnb k0 k1 k2 k3 k4 vctrl vdd 0 pump
 Xfilter vctrl preset vpre vdd 0 filter
 Vpre vpre_src 0 dc {vstart:.5f}
 Rpre vpre_src vpre 2k
@@ -229,6 +310,22 @@ def main():
     right_sign = abs(phase[-1]) < abs(phase[0]) and vctrl[-1] > vctrl[0]
     ring_cycles = np.sum((ring_edges > ref_edges[0]) & (ring_edges <= ref_edges[-1]))
 
+    # First comparison after enable: net up pulse against the lag at the PFD, source currents against final
+    closure = measure.crossings(time, wave["v(pump_en)"], half, "rise")
+    if len(closure) != 1:
+        raise measure.MeasureError(f"found {len(closure)} rising pump_en edges, need 1")
+    first = loopstart.first_comparison(time, wave["v(xtop.up)"], wave["v(xtop.dn)"],
+                                       measure.crossings(time, wave["v(xtop.ref_k)"], half, "rise"), fb_edges,
+                                       closure[0], half)
+    middle = min(first.reference, first.feedback)
+    start_currents = {source: loopstart.current_error_pct(time, wave[out] + wave[dump],
+                                                          (middle - period / 2, middle + period / 2),
+                                                          (ref_edges[-2], ref_edges[-1]))
+                      for source, (out, dump) in switch_currents().items()}
+    start_figures = {"first_up_error_pct": first.error_pct, "first_up_current_pct": start_currents["up"],
+                     "first_down_current_pct": start_currents["down"]}
+    started = all(abs(start_figures[name]) <= limit for name, limit in START_LIMITS.items())
+
     # Steps and power with triggers at 10 MHz, over two whole trigger periods
     window = (120e-9, 320e-9)
     triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
@@ -240,6 +337,13 @@ def main():
     if not means:
         raise measure.MeasureError("no trigger launch inside the transistor run")
     power = measure.delivered_power(time, wave["i(Vdd)"], volts, *window)
+
+    # Supply current of each block over the same window
+    block_currents = {block: loopstart.mean_current(time, wave[f"i(vmeter_{block})"], *window) for block in BLOCKS}
+    total = -loopstart.mean_current(time, wave["i(Vdd)"], *window)
+    if abs(sum(block_currents.values()) - total) > 0.005 * abs(total):
+        raise measure.MeasureError(f"the blocks draw {sum(block_currents.values()) * 1e3:.4f} mA in all, "
+                                   f"the supply delivers {total * 1e3:.4f} mA")
 
     # Delays of the dividers, for the behavioural ones
     ref_in = measure.crossings(time, wave["v(ref_in)"], half, "rise")
@@ -272,6 +376,14 @@ def main():
     print(f"transistor_vctrl_move_mv = {(vctrl[-1] - vctrl[0]) * 1e3:.2f}")
     print(f"transistor_right_count = {int(right_count)}")
     print(f"transistor_right_sign = {int(right_sign)}")
+    print(f"set_lag_ps = {lag * 1e12:.1f}")
+    print(f"first_lag_ps = {first.lag * 1e12:.1f}")
+    print(f"first_up_width_ps = {first.up_width * 1e12:.1f}")
+    print(f"first_down_width_ps = {first.down_width * 1e12:.1f}")
+    print(f"first_up_ps = {first.net * 1e12:.1f}")
+    for name, value in start_figures.items():
+        print(f"{name} = {value:.2f}")
+    print(f"transistor_started = {int(started)}")
     print(f"settle_frequency_error_ppm = {state.frequency_error * 1e6:.1f}")
     print(f"settle_phase_error_ps = {state.phase_error_max * 1e12:.2f}")
     if state.lock_time is not None:
@@ -279,7 +391,10 @@ def main():
     print(f"settle_locked = {int(state.locked)}")
     print(f"step_mean_ps = {np.mean(means) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"locked = {int(state.locked and right_count and right_sign)}")
+    for block, current in block_currents.items():
+        print(f"current_{block}_ma = {current * 1e3:.4f}")
+    print(f"current_total_ma = {total * 1e3:.4f}")
+    print(f"locked = {int(state.locked and right_count and right_sign and started)}")
     return 0
 
 

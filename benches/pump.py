@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from irota import measure, ngspice, waveform  # noqa: E402
+from irota import loopstart, measure, ngspice, waveform  # noqa: E402
 
 IU = 2e-6
 SETTINGS = {8: 1, 17: 3, 20: 3}
@@ -23,6 +23,10 @@ DFT_CYCLES = 8
 RING_BAND = 3
 RING_POINTS = (0.5, 0.55)
 RING_CYCLES = 8
+START_CODE = 8
+START_LAG = 500e-12
+START_PERIODS = 12
+SWITCHES = {"up": ("xpso", "xpsd", "pfet"), "down": ("xnso", "xnsd", "nfet")}
 
 DRIVE = """* drive inverter
 .subckt drive in out vdd vss
@@ -59,9 +63,8 @@ Vupb upb 0 0
 Vdn dn 0 0
 Vdnb dnb 0 0
 {code_sources(SWEEP_CODE, SWEEP_VDD)}
-Ven en 0 {SWEEP_VDD}
 Vcontrol vctrl 0 0.85
-Xpump up upb dn dnb k0 k1 k2 k3 k4 en vctrl vdd vss pump
+Xpump up upb dn dnb k0 k1 k2 k3 k4 vctrl vdd vss pump
 
 .control
 {block(1, 0)}
@@ -104,8 +107,8 @@ Xdref refsrc ref vdd vss drive
 Xdfb fbsrc fb vdd vss drive
 
 * detector, pump and filter, the pump current measured on its way in
-Xpfd ref fb up upb dn dnb vdd vss pfd
-Xpump up upb dn dnb k0 k1 k2 k3 k4 en pumpout vdd vss pump
+Xpfd ref fb en up upb dn dnb vdd vss pfd
+Xpump up upb dn dnb k0 k1 k2 k3 k4 pumpout vdd vss pump
 Vmeter pumpout vctrl 0
 Vpre presetsource 0 0.85
 Rpre presetsource vpre 2k
@@ -118,6 +121,73 @@ set wr_vecnames
 {"".join(runs)}
 .endc
 """
+
+
+def switch_currents(prefix):
+    """Device current vectors of the two steering switches of each source, whose sum is that source's current."""
+    return {source: [f"@m.{prefix}xpump.{switch}.msky130_fd_pr__{kind}_01v8[id]" for switch in (out, dump)]
+            for source, (out, dump, kind) in SWITCHES.items()}
+
+
+def start_deck(folder, vdd):
+    """PFD, pump and filter at k = 8, disabled from the operating point, then enabled with the feedback lagging."""
+    period = START_CODE / 312.5e6
+    enable = 2e-9 + 1.5 * period
+    currents = switch_currents("")
+    vectors = ["v(ref)", "v(fb)", "v(en)"] + currents["up"] + currents["down"]
+    return f"""* Pump currents from enable
+{ngspice.header()}{ngspice.netlist('pfd', 'pump', 'filter')}
+.option method=trap
+
+{DRIVE}
+* supplies, code and enable
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+{code_sources(START_CODE, vdd)}
+Ven en 0 PULSE(0 {{vdd}} {enable:.6g} 100p 100p 1 2)
+
+* reference and feedback edges
+Vref refsrc 0 PULSE({{vdd}} 0 2n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})
+Vfb fbsrc 0 PULSE({{vdd}} 0 {2e-9 + START_LAG:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})
+Xdref refsrc ref vdd vss drive
+Xdfb fbsrc fb vdd vss drive
+
+* detector, pump and filter
+Xpfd ref fb en up upb dn dnb vdd vss pfd
+Xpump up upb dn dnb k0 k1 k2 k3 k4 vctrl vdd vss pump
+Vpre presetsource 0 0.85
+Rpre presetsource vpre 2k
+Xfilter vctrl vss vpre vdd vss filter
+.ic v(vctrl)={LOCK_VCTRL} v(xfilter.zero)={LOCK_VCTRL}
+
+.control
+save all {" ".join(currents["up"] + currents["down"])}
+tran {period / 500:.4g} {2e-9 + START_PERIODS * period:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata {folder / 'start.txt'} {" ".join(vectors)}
+.endc
+""", vectors
+
+
+def start_currents(folder, vdd):
+    """Up and down source currents over the first comparison after enable against the last period."""
+    deck, vectors = start_deck(folder, vdd)
+    ngspice.run(deck, folder, "start")
+    data = waveform.read_wrdata(folder / "start.txt", vectors)
+    time, level = data.time, vdd / 2
+    enable = measure.crossings(time, data["v(en)"], level, "rise")
+    references = measure.crossings(time, data["v(ref)"], level, "rise")
+    references = references[references > enable[0]] if len(enable) == 1 else []
+    if len(references) < 2:
+        raise measure.MeasureError("the start run holds no reference edge after one enable edge")
+    period = references[1] - references[0]
+    first = (references[0] - period / 2, references[0] + period / 2)
+    final = (time[-1] - period, time[-1])
+    errors = {}
+    for source, (out, dump) in switch_currents("").items():
+        errors[source] = loopstart.current_error_pct(time, data[out] + data[dump], first, final)
+    return errors
 
 
 def ring_deck(folder):
@@ -203,6 +273,10 @@ def main():
     mismatch = max(abs(up[v] - down[v]) / ((up[v] + down[v]) / 2) * 100
                    for v in SWEEP_POINTS if WINDOW[0] <= v <= WINDOW[1])
 
+    # currents from enable
+    print("starting the pump from enable", flush=True)
+    start = start_currents(folder, vdd)
+
     # measure the ring gain
     if options.ring_gain is not None:
         alpha = options.ring_gain
@@ -241,6 +315,8 @@ def main():
     print(f"updn_mismatch_pct = {mismatch:.2f}")
     print(f"dump_offset_mv = {max(dump, key=abs):.2f}")
     print(f"dump_offset_window_mv = {max(dump_window, key=abs):.2f}")
+    print(f"start_up_current_pct = {start['up']:.2f}")
+    print(f"start_down_current_pct = {start['down']:.2f}")
     for k in SETTINGS:
         print(f"spur_dbc_k{k} = {spurs[k]:.1f}")
     print(f"spur_dbc = {max(spurs.values()):.1f}")

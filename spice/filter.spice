@@ -2,7 +2,8 @@
 
 .subckt filter vctrl preset vpre vdd vss
 * zero resistor, 15 kohm
-Xzero vctrl zero vss sky130_fd_pr__res_xhigh_po w=1 l=7.06  $ 1 um wide for matching to the pump's segments
+* One segment of the pump's unit reference, in res_high_po because ngspice drops xhigh_po's temperature coefficient.
+Xzero vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=63.93
 
 * integrating capacitor, 75 pF
 XC1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.95  $ 40 plates of 1.875 pF

@@ -7,8 +7,8 @@
 Xref_div ref_in k0 k1 k2 k3 k4 ref_k clk_logic vdd vss ref_div
 
 * phase detector, pump and filter
-Xpfd ref_k fb up upb dn dnb vdd vss pfd
-Xpump up upb dn dnb k0 k1 k2 k3 k4 pump_en vctrl vdd vss pump
+Xpfd ref_k fb pump_en up upb dn dnb vdd vss pfd
+Xpump up upb dn dnb k0 k1 k2 k3 k4 vctrl vdd vss pump
 Xfilter vctrl preset vpre vdd vss filter
 
 * replica bias

@@ -2,7 +2,9 @@
 
 * Edge latch with reset
 .subckt pfd_latch clk rst out outb state vdd vss
-XP1 pre clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weaker than N1, which wins a reset overlap
+* The precharge is cut while rst is high, so a held reset draws no current through P1 and N1.
+XPR prex rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, as its gate loads the reset loop
+XP1 pre clk prex vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ precharge has half a clock period
 XN1 pre rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * evaluate node, low while active
@@ -23,7 +25,7 @@ XNT out vdd state vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XPT out vss state vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pfd_latch
 
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb vdd vss
 Xref ref rst up upb upstate vdd vss pfd_latch
 Xfb fb rst dn dnb dnstate vdd vss pfd_latch
 
@@ -34,7 +36,11 @@ XPB both dnstate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XNA both upstate stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stack of two
 XNB stack dnstate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* drive the reset
+* drive the reset, held while en is low
+* Both latches stay cleared until the loop closes, because the DC solution or a power-up can leave
+* either one set, and the first comparison would then read its phase error with the wrong sign.
 XPD1 rst both vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XND1 rst both vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD2 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, so small
+XND1 rst both stacken vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ light on both, whose load sets the reset pulse
+XND2 stacken en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pfd

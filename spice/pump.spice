@@ -1,8 +1,8 @@
 * Current-steering charge pump
 
-.subckt pump up upb dn dnb k0 k1 k2 k3 k4 en vctrl vdd vss
+.subckt pump up upb dn dnb k0 k1 k2 k3 k4 vctrl vdd vss
 * auxiliary bias, free of start-up states
-XRX1 vdd aux1 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6  $ 50 kohm segment used throughout
+XRX1 vdd aux1 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6  $ 50 kohm segment, sets only the auxiliary bias
 XRX2 aux1 aux2 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
 XRX3 aux2 aux3 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
 XRX4 aux3 nbias vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
@@ -10,19 +10,20 @@ XNX1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XNX2 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPX1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* take 2/9 of the supply
-XRA1 vdd div1 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6  $ ratio set by segment counts, so corner-free
-XRA2 div1 div2 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRA3 div2 div3 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRA4 div3 div4 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRA5 div4 div5 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRA6 div5 div6 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRA7 div6 vref vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRB1 vref div8 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRB2 div8 vss vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
+* take a fifth of the supply
+XRA1 vdd div1 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2  $ ratio set by segment counts, so corner-free; 100 kohm keeps the divider at 1.8 uA
+XRA2 div1 div2 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
+XRA3 div2 div3 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
+XRA4 div3 div4 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
+XRA5 div4 div5 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
+XRA6 div5 div6 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
+XRA7 div6 div7 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
+XRA8 div7 vref vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
+XRB1 vref div9 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
+XRB2 div9 vss vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
 
-* force vref across two segments
-XPO1 ota1 sense otatail otatail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair works at a 0.4 V input
+* force vref across six filter resistors
+XPO1 ota1 sense otatail otatail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair works at a 0.36 V input
 XPO2 vbp vref otatail otatail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPO3 otatail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNO1 ota1 ota1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,8 +31,14 @@ XNO2 vbp ota1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XPR1 prefs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two up units
 XPR2 prefs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPRS sense vss prefs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copies the code switch drop
-XRS1 sense rs vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRS2 rs vss vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
+* The unit current is vdd/5 over six segments equal to the filter's zero resistor, so Icp*R
+* holds over the resistor corner and temperature. res_high_po, since ngspice drops xhigh_po's coefficient.
+XRS1 sense rs1 vss sky130_fd_pr__res_high_po w=1.41 l=63.93
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=1.41 l=63.93
+XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=1.41 l=63.93
+XRS4 rs3 rs4 vss sky130_fd_pr__res_high_po w=1.41 l=63.93
+XRS5 rs4 rs5 vss sky130_fd_pr__res_high_po w=1.41 l=63.93
+XRS6 rs5 vss vss sky130_fd_pr__res_high_po w=1.41 l=63.93
 
 * copy 4 uA to the down mirror
 XPC1 pcopys vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,12 +49,6 @@ XNR1 nrefs vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 XNR2 nrefs vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ dominant pole of the sense loop, also holds the gates against switching kicks
 XCN vbn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-
-* enable
-XPEI enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNEI enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPEN vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNEN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * invert the code for the up switches
 XPKI0 kb0 k0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -147,12 +148,12 @@ XNSD dump dnb dnsum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * Two five-transistor stages share the output, so one of the two pairs covers each end of the range.
 XNB1 bufn vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNB2 dump dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNBT ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4x the auxiliary current
+XNBT ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the auxiliary current, 10 uA
 XPBL1 bufn bufn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPBL2 dump bufn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPB1 bufp vctrl ptail ptail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ well tied to source widens the range
 XPB2 dump dump ptail ptail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPBT ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPBT ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNBL1 bufp bufp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNBL2 dump bufp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ absorbs the reset overlap charge

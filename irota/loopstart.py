@@ -1,0 +1,97 @@
+"""First comparison after loop closure"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .measure import MeasureError, _edges, _signals
+
+
+@dataclass(frozen=True)
+class FirstComparison:
+    reference: float
+    feedback: float
+    lag: float
+    up_width: float
+    down_width: float
+    net: float
+    error_pct: float
+
+
+def high_time(time, value, level, start, stop):
+    """Time that value spends at or above level within [start, stop], from linearly interpolated crossings."""
+    time, (value,) = _signals(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is empty or outside the run "
+                           f"({time[0]:.6g} to {time[-1]:.6g} s)")
+
+    # Cut the window at every crossing
+    above = value >= level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    share = (level - value[change]) / (value[change + 1] - value[change])
+    cuts = time[change] + share * (time[change + 1] - time[change])
+    points = np.concatenate(([start], cuts[(cuts > start) & (cuts < stop)], [stop]))
+
+    # Judge each piece at its middle
+    middles = (points[1:] + points[:-1]) / 2
+    high = np.interp(middles, time, value) >= level
+    return float(np.sum(np.diff(points)[high]))
+
+
+def first_comparison(time, up, down, ref_edges, fb_edges, enable, level):
+    """Net up pulse of the first comparison after enable against the phase error at the PFD's inputs.
+
+    The comparison pairs the first reference and feedback edges after enable; their spacing must be
+    under half a comparison period. Its net pulse is the up high time less the down high time over
+    half a period from the earlier edge, so a latch left set counts against it. lag and net are
+    positive when the feedback lags, and error_pct is their difference as a share of the lag.
+    """
+    time, (up, down) = _signals(time, up, down)
+    ref_edges = _edges("ref_edges", ref_edges)
+    fb_edges = _edges("fb_edges", fb_edges)
+
+    # Pair the first edges after enable
+    references = ref_edges[ref_edges > enable]
+    feedbacks = fb_edges[fb_edges > enable]
+    if len(references) < 2:
+        raise MeasureError(f"found {len(references)} reference edges after enable at {enable:.6g} s, need 2")
+    if len(feedbacks) == 0:
+        raise MeasureError(f"no feedback edge after enable at {enable:.6g} s")
+    reference, feedback = references[0], feedbacks[0]
+    period = references[1] - references[0]
+    lag = feedback - reference
+    if abs(lag) >= period / 2:
+        raise MeasureError(f"the first edges after enable are {lag:.6g} s apart, over half the period {period:.6g} s")
+    if lag == 0:
+        raise MeasureError("the first comparison has no phase error to compare the pulse with")
+
+    # Integrate both pulses over half a period
+    start = min(reference, feedback)
+    stop = start + period / 2
+    up_width = high_time(time, up, level, start, stop)
+    down_width = high_time(time, down, level, start, stop)
+    net = up_width - down_width
+    return FirstComparison(reference=float(reference), feedback=float(feedback), lag=float(lag),
+                           up_width=up_width, down_width=down_width, net=net,
+                           error_pct=float((net - lag) / abs(lag) * 100))
+
+
+def mean_current(time, current, start, stop):
+    """Mean of a current over [start, stop], by the trapezoid rule on the samples and the window ends."""
+    time, (current,) = _signals(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is empty or outside the run "
+                           f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
+def current_error_pct(time, current, window, final):
+    """Mean current over window against its mean over final, in percent of the final value."""
+    early = mean_current(time, current, *window)
+    settled = mean_current(time, current, *final)
+    if settled == 0:
+        raise MeasureError("the final current is zero")
+    return float((early / settled - 1) * 100)
