@@ -99,7 +99,8 @@ def top(k, m, band, volts):
     """The whole core with its sources: reference, trigger, codes and the pulse generator loads."""
     return f"""{ngspice.header()}{ngspice.netlist(*LEAVES)}{metered_levels()}
 .option method=trap klu
-{decks.supply()}{"".join(f"Vmeter_{block} vdd vdd_{block} 0{chr(10)}" for block in BLOCKS)}
+{decks.supply()}* one supply for each block, each of the supply's value
+{"".join(f"Vdd_{block} vdd_{block} 0 {{vdd}}{chr(10)}" for block in BLOCKS)}
 * reference and trigger with 100 ps edges behind 50 ohm
 Vref ref_src 0 pulse(0 {{vdd}} 0 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g})
 Rref ref_src ref_in 50
@@ -129,7 +130,7 @@ def transistor_deck(k, m, band, vstart, volts, lag, cycles):
     currents = [vector for pair in switch_currents().values() for vector in pair]
     vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "v(pump_en)", "i(Vdd)",
                "v(trig_in)", "v(xtop.up)", "v(xtop.dn)"] + [f"v(trig{i})" for i in range(10)]
-    vectors += [f"i(vmeter_{block})" for block in BLOCKS] + currents
+    vectors += [f"i(Vdd_{block})" for block in BLOCKS] + currents
     stop = START + 2 * period + (cycles + 1.5) * period
     keep = "let scratch = {1}\nset {0} = \"$&scratch\"\n"
     deck = f"""Irota closed loop on transistors, k = {k}, m = {m}
@@ -158,7 +159,7 @@ wrdata loop.txt {" ".join(vectors)}
 def full_deck(k, m, band, vstart, volts, stop):
     """The whole loop on transistors, pump on from the start, from the preset band and vctrl."""
     vectors = ["v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "i(Vdd)", "v(trig_in)"]
-    vectors += [f"v(trig{i})" for i in range(10)]
+    vectors += [f"v(trig{i})" for i in range(10)] + [f"i(Vdd_{block})" for block in BLOCKS]
     deck = f"""Irota closed loop on transistors, whole settling, k = {k}, m = {m}
 {top(k, m, band, volts)}
 .ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
@@ -201,7 +202,9 @@ def full(k, m, band, vstart, volts, stop, folder):
         print(f"full_lock_time_us = {state.lock_time * 1e6:.3f}")
     if means:
         print(f"full_step_mean_ps = {np.mean(means) * 1e12:.3f}")
-    print(f"full_power_mw = {measure.delivered_power(time, wave['i(Vdd)'], volts, *window) * 1e3:.3f}")
+    supplies = ["i(Vdd)"] + [f"i(Vdd_{block})" for block in BLOCKS]
+    power = sum(measure.delivered_power(time, wave[supply], volts, *window) for supply in supplies)
+    print(f"full_power_mw = {power * 1e3:.3f}")
     print(f"full_locked = {int(state.locked)}")
 
 
@@ -336,14 +339,12 @@ def main():
         means.append(measure.step_mean(steps))
     if not means:
         raise measure.MeasureError("no trigger launch inside the transistor run")
-    power = measure.delivered_power(time, wave["i(Vdd)"], volts, *window)
+    supplies = ["i(Vdd)"] + [f"i(Vdd_{block})" for block in BLOCKS]
+    power = sum(measure.delivered_power(time, wave[supply], volts, *window) for supply in supplies)
 
     # Supply current of each block over the same window
-    block_currents = {block: loopstart.mean_current(time, wave[f"i(vmeter_{block})"], *window) for block in BLOCKS}
-    total = -loopstart.mean_current(time, wave["i(Vdd)"], *window)
-    if abs(sum(block_currents.values()) - total) > 0.005 * abs(total):
-        raise measure.MeasureError(f"the blocks draw {sum(block_currents.values()) * 1e3:.4f} mA in all, "
-                                   f"the supply delivers {total * 1e3:.4f} mA")
+    block_currents = {block: -loopstart.mean_current(time, wave[f"i(Vdd_{block})"], *window) for block in BLOCKS}
+    total = -sum(loopstart.mean_current(time, wave[supply], *window) for supply in supplies)
 
     # Delays of the dividers, for the behavioural ones
     ref_in = measure.crossings(time, wave["v(ref_in)"], half, "rise")

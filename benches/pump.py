@@ -275,7 +275,7 @@ def main():
 
     # currents from enable
     print("starting the pump from enable", flush=True)
-    start = start_currents(folder, vdd)
+    enabled = start_currents(folder, vdd)
 
     # measure the ring gain
     if options.ring_gain is not None:
@@ -315,8 +315,8 @@ def main():
     print(f"updn_mismatch_pct = {mismatch:.2f}")
     print(f"dump_offset_mv = {max(dump, key=abs):.2f}")
     print(f"dump_offset_window_mv = {max(dump_window, key=abs):.2f}")
-    print(f"start_up_current_pct = {start['up']:.2f}")
-    print(f"start_down_current_pct = {start['down']:.2f}")
+    print(f"start_up_current_pct = {enabled['up']:.2f}")
+    print(f"start_down_current_pct = {enabled['down']:.2f}")
     for k in SETTINGS:
         print(f"spur_dbc_k{k} = {spurs[k]:.1f}")
     print(f"spur_dbc = {max(spurs.values()):.1f}")

@@ -2,25 +2,27 @@
 
 .subckt pump up upb dn dnb k0 k1 k2 k3 k4 vctrl vdd vss
 * auxiliary bias, free of start-up states
-XRX1 vdd aux1 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6  $ 50 kohm segment, sets only the auxiliary bias
-XRX2 aux1 aux2 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRX3 aux2 aux3 vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
-XRX4 aux3 nbias vss sky130_fd_pr__res_xhigh_po w=1 l=23.6
+* Every resistor is res_high_po, a linear model. xhigh_po's voltage-dependent body left the divider
+* unconverged in the whole core's DC solution, and ngspice drops its temperature coefficient.
+XRX1 vdd aux1 vss sky130_fd_pr__res_high_po w=0.69 l=105  $ 50 kohm segment, sets only the auxiliary bias
+XRX2 aux1 aux2 vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRX3 aux2 aux3 vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRX4 aux3 nbias vss sky130_fd_pr__res_high_po w=0.69 l=105
 XNX1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNX2 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPX1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * take a fifth of the supply
-XRA1 vdd div1 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2  $ ratio set by segment counts, so corner-free; 100 kohm keeps the divider at 1.8 uA
-XRA2 div1 div2 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
-XRA3 div2 div3 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
-XRA4 div3 div4 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
-XRA5 div4 div5 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
-XRA6 div5 div6 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
-XRA7 div6 div7 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
-XRA8 div7 vref vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
-XRB1 vref div9 vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
-XRB2 div9 vss vss sky130_fd_pr__res_xhigh_po w=1 l=47.2
+XRA1 vdd div1 vss sky130_fd_pr__res_high_po w=0.69 l=105  $ ratio set by segment counts, so corner-free
+XRA2 div1 div2 vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRA3 div2 div3 vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRA4 div3 div4 vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRA5 div4 div5 vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRA6 div5 div6 vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRA7 div6 div7 vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRA8 div7 vref vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRB1 vref div9 vss sky130_fd_pr__res_high_po w=0.69 l=105
+XRB2 div9 vss vss sky130_fd_pr__res_high_po w=0.69 l=105
 
 * force vref across six filter resistors
 XPO1 ota1 sense otatail otatail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair works at a 0.36 V input
@@ -158,6 +160,6 @@ XNBL1 bufp bufp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 XNBL2 dump bufp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ absorbs the reset overlap charge
 
-* Start the reference loop near its bias, because from zero the first Newton steps overflow the xhigh_po model.
+* start the reference loop near its bias
 .nodeset v(vbp)=0.55
 .ends pump
