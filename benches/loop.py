@@ -327,7 +327,7 @@ def main():
                       for source, (out, dump) in switch_currents().items()}
     start_figures = {"first_up_error_pct": first.error_pct, "first_up_current_pct": start_currents["up"],
                      "first_down_current_pct": start_currents["down"]}
-    started = all(abs(start_figures[name]) <= limit for name, limit in START_LIMITS.items())
+    clean_start = all(abs(start_figures[name]) <= limit for name, limit in START_LIMITS.items())
 
     # Steps and power with triggers at 10 MHz, over two whole trigger periods
     window = (120e-9, 320e-9)
@@ -384,7 +384,7 @@ def main():
     print(f"first_up_ps = {first.net * 1e12:.1f}")
     for name, value in start_figures.items():
         print(f"{name} = {value:.2f}")
-    print(f"transistor_started = {int(started)}")
+    print(f"transistor_started = {int(clean_start)}")
     print(f"settle_frequency_error_ppm = {state.frequency_error * 1e6:.1f}")
     print(f"settle_phase_error_ps = {state.phase_error_max * 1e12:.2f}")
     if state.lock_time is not None:
@@ -395,7 +395,7 @@ def main():
     for block, current in block_currents.items():
         print(f"current_{block}_ma = {current * 1e3:.4f}")
     print(f"current_total_ma = {total * 1e3:.4f}")
-    print(f"locked = {int(state.locked and right_count and right_sign and started)}")
+    print(f"locked = {int(state.locked and right_count and right_sign and clean_start)}")
     return 0
 
 
