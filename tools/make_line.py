@@ -50,14 +50,20 @@ def main():
             f"Xsc{net}d {net}_c m0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
             f"Xsc{net}e {net}_c m1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
         ]
+    lines += ["", "* pass bias to segment a and the lead cells, always on",
+              "* Segment a takes vbn through its own gate and plates, like segments b and c, so every line cell sees",
+              "* the same bias as the edge passes. The ring's vbn sees those plates only through the gate, as it",
+              "* already did through segment b's gate at m = 2 and 3.",
+              "Xsavbnn vbn vdd vbn_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              "Xsavbnp vbn vss vbn_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
     lines += ["", "* bias wire loads"]
-    for net in ("vbn", "vbp", "vbc", "vbn_b", "vbc_b", "vbn_c", "vbc_c"):
+    for net in ("vbn", "vbp", "vbc", "vbn_a", "vbn_b", "vbc_b", "vbn_c", "vbc_c"):
         lines.append(f"Cw{net} {net} vss {BIAS_WIRE}")
     lines += ["", "* hold the line's tail and converter biases",
               "* Behind its switch a segment's bias is kicked by its own tails as the edge passes, which slowed",
               "* segments b and c by 8 to 12 ps at m = 3. MIM plates on the switched nets and on vbc keep the kick small.",
               "* The shared vbn gets none, because its pole sets the bias bandwidth that the loop relies on."]
-    for net in ("vbc", "vbn_b", "vbc_b", "vbn_c", "vbc_c"):
+    for net in ("vbc", "vbn_a", "vbn_b", "vbc_b", "vbn_c", "vbc_c"):
         for plate in range(DECOUPLING):
             lines.append(f"Xdec{net}_{plate} {net} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF each")
 
@@ -66,10 +72,10 @@ def main():
     chain = [("launch", "lp0", "ln0", "lp1", "ln1"), ("lead1", "lp1", "ln1", "lp2", "ln2"),
              ("lead2", "lp2", "ln2", "p0", "n0")]
     for name, inp, inn, outp, outn in chain:
-        lines.append(f"X{name} {inp} {inn} {outp} {outn} vbn vbp vdd vss delay_cell")
+        lines.append(f"X{name} {inp} {inn} {outp} {outn} vbn_a vbp vdd vss delay_cell")
     lines += ["", "* line cells 1 to 27 and the end cell"]
     for cell in range(1, CELLS + 2):
-        bias = "vbn" if segment(min(cell, CELLS)) == "a" else f"vbn_{segment(min(cell, CELLS))}"
+        bias = f"vbn_{segment(min(cell, CELLS))}"
         name = f"Xcell{cell}" if cell <= CELLS else "Xend"
         lines.append(f"{name} p{cell - 1} n{cell - 1} p{cell} n{cell} {bias} vbp vdd vss delay_cell")
 
