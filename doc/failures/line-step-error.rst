@@ -107,5 +107,5 @@ At ss_hot, seeds 2, 3 and 5 did not finish on this design: the ring's search sto
 The converter sets the step error in every sample, with a spread of 12 to 24 ps against the plan's 0.7 ps, and the note on the converter redesign towards 150 ps and 0.7 ps gives the attempts and the bound.
 The cells alone give a worst error of 2.0 to 6.8 ps with σ of 1.45 to 3.12 ps a step against the plan's 1.2 ps, and the note on the cell load sizes shows that the tail, not the loads, sets most of it.
 The trigger buffer's first stage, now at twice the minimum length, brought the buffer's σ from 4.5 ps (tt, seed 1, commit f930bf1) to 1.0 to 2.1 ps, still above the plan's 0.4 ps, and the mux stays at 0.9 to 2.2 ps against 0.3 ps.
-In a study deck of 12 line cells (tt, seed 1), mux gates at l = 0.3 and twice the width, for the same on-resistance, gave a mux σ of 1.41 and 1.11 ps on rising and falling edges against 1.50 and 0.93 ps for the present gates, so they were not adopted, and what sets the mux's spread is not isolated yet.
+In a study deck of 12 line cells (tt, seed 1), mux gates at l = 0.3 and twice the width, for the same on-resistance, gave a mux σ of 1.41 and 1.11 ps on rising and falling edges (with a longer buffer stage as well) against 1.50 and 0.93 ps for the present gates and buffer (20 line cells), so they were not adopted, and what sets the mux's spread is not isolated yet.
 A line run took 277 to 423 s of one core with three runs at once on the machine: about 100 s for the search on the ring alone, and three passes of the whole deck over 26 ns, because the whole deck draws its mismatch apart from the ring-alone deck and ran from 10% slower to 1% faster than the ring alone at the same vctrl (without mismatch the two agree within 0.3%).
