@@ -103,7 +103,7 @@ For the cells, which have no input of their own, the edges are the differential 
      - 302
 
 At ss_hot, seeds 2, 3 and 5 did not finish on this design: the ring's search stopped with a time step too small or ran on until it was ended, in the bias generator's start-up (the design review, R28).
-With the bias generator and cell tail of the bias branch (commit 7c1c7eb) in place of this design's, seeds 2 and 3 ran and gave step errors of 99.6 and 56.2 ps, cells alone 4.3 and 3.4 ps (σ 2.31 and 1.81 ps) and a converter σ of 35.4 and 30.2 ps, in 332 and 383 s.
+With the bias generator and cell tail of commit 7c1c7eb in place of this design's, seeds 2 and 3 ran and gave step errors of 99.6 and 56.2 ps, cells alone 4.3 and 3.4 ps (σ 2.31 and 1.81 ps) and a converter σ of 35.4 and 30.2 ps, in 332 and 383 s.
 Every change of the netlist draws every device's mismatch anew: the same seed on commit f342cbf, which adds segment a's gate and plates to the line, gave 85.4 ps at tt, seed 1 (cells alone 3.2 ps, σ 1.71 ps, converter σ 25.9 ps), so the samples above are five draws of one design, and a row judged on them moves with any edit.
 
 The converter sets the step error in every sample, with a spread of 12 to 24 ps against the plan's 0.7 ps, and the note on the converter redesign towards 150 ps and 0.7 ps gives the attempts and the bound.
