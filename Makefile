@@ -34,7 +34,7 @@ line: netlists
 	$(RUN) benches/line.py
 
 line-steps: netlists
-	for m in 1 2 3; do $(RUN) benches/line.py --m $$m --all-steps || exit 1; done
+	for m in 1 2 3; do $(RUN) benches/line.py --m $$m || exit 1; done
 
 dividers:
 	$(RUN) benches/dividers.py

@@ -10,7 +10,7 @@ from irota import measure, ngspice, waveform  # noqa: E402
 
 TARGET = 625e6
 TOLERANCE = 0.02
-BANDS = [7, 5]
+BANDS = [3, 4, 5, 6, 7]
 GUESSES = [0.5, 1.2]
 CYCLES = 10
 SETTLE = 8
@@ -69,12 +69,15 @@ def main():
     ngspice.run(deck(folder, points, "guess", steps=50, cycles=GUESS_CYCLES, settle=GUESS_SETTLE), folder, "guess")
     found = [measure.frequency(d.time, d["v(xring.p1)"] - d["v(xring.n1)"], 0.0, GUESS_CYCLES)
              for d in (read(folder, f"guess{index}") for index in range(len(points)))]
+    # Take the band that holds 625 MHz nearest the middle of the window
     choice = None
+    middle = sum(GUESSES) / 2
     for number, band in enumerate(BANDS):
         low, high = found[2 * number], found[2 * number + 1]
         vctrl = GUESSES[0] + (TARGET - low) * (GUESSES[1] - GUESSES[0]) / (high - low)
         print(f"converter: band {band} spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz", flush=True)
-        if choice is None and GUESSES[0] <= vctrl <= GUESSES[1]:
+        inside = GUESSES[0] <= vctrl <= GUESSES[1]
+        if inside and (choice is None or abs(vctrl - middle) < abs(choice[1] - middle)):
             choice = band, vctrl
     if choice is None:
         raise measure.MeasureError("no band reaches 625 MHz inside vctrl 0.5 to 1.2 V")
