@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice before any circuit was drawn, by readers who had no part in it and worked
 concrete cases by hand. Findings R1 to R10 come from the first review and changed the plan. Findings
-R11 to R15 come from a second reading of the plan and the specification. Each row names the test or
+R11 to R15 come from a second reading of the plan and the specification. Findings R16 to R21 come from
+the review of the first closed loop, R22 to R26 from the review of that change, R27 and R28 from the
+crossing runs, and R29 from the band map that R27 widened. Each row names the test or
 run that covers the finding, or the row of ``signoff/pending`` that holds it until the part is built.
 Rows of the project's own configuration (``signoff/irota.toml``) carry the names given here.
 
@@ -123,3 +125,126 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - Budget power at an extraction factor of 0.45, and draw one cell with its converter before the
        cell sizes are fixed.
      - Pending: no layout yet. Schematic power is printed by ``loop``.
+   * - R16
+     - At tt, seeds 1 and 2, the cells alone give a worst step error of 2.2 and 4.4 ps, but the
+       converter adds 32.8 and 64.9 ps, because its output waits about 900 ps on a starved internal
+       node and its small lvt PMOS mirrors set σ of 17 to 23 ps a tap. The mux and the buffer's
+       minimum-size first inverter add σ of 1.5 and 4.5 ps.
+     - high
+     - Open. Seven converter designs were tried (folded stage with keep-alive sinks, one- and
+       two-sided folds into a transimpedance stage, a resistor-held fold, followers into a
+       cross-coupled stage) and none came near 150 ps and 0.7 ps within the power budget, so the
+       folded converter stays (failure notes on converter attempts). The trigger buffer's first
+       stage is at twice the minimum length (σ 1.0 to 2.1 ps, was 4.5 ps).
+     - Bench ``line`` prints, for each sample, the worst step of the cells alone and the error that
+       converter, mux and buffer each add (rows ``step_error`` at every corner, five samples). Bench
+       ``converter`` at every corner with five samples (rows ``duty_low`` and ``duty_high``).
+   * - R17
+     - The DC solution left the PFD's feedback latch set at ff_cold, so the transistor run read a
+       482 ps lag as a 25.1 ns lead, and the pump's down mirror came up 200 to 260 ns after enable.
+     - high
+     - The PFD takes pump_en and holds its reset while it is low, so both latches are cleared.
+       The pump's sources stay biased and steer into the dump node while the PFD is cleared, so
+       both currents are final at the first comparison.
+     - Bench ``loop`` prints the first comparison's up pulse against the set lag and both pump
+       currents at that comparison against their final values, and counts the run as started in lock
+       only when they hold (rows ``lock`` and ``step_mean`` at every corner). Bench ``pump`` shows both
+       currents from pump_en.
+   * - R18
+     - ngspice drops the temperature coefficient of res_xhigh_po, so bias, pump and filter currents
+       and time constants did not move with temperature in simulation.
+     - high
+     - The bias reference, its Gm resistor, the pump's unit current and the filter resistor are
+       res_high_po, whose coefficient ngspice applies. The pump's Iu is the supply over segments of
+       the filter's resistor type, so Icp·R holds over temperature and the resistor corner. Only the
+       vpre divider, a ratio, stays res_xhigh_po.
+     - Bench ``resistors`` prints each resistor type's value and its change from 27 °C at the corner
+       (row ``resistor_tc``). Bench ``ring`` at every corner and ``ring_crossings`` at the resistor
+       crossings.
+   * - R19
+     - The whole sign-off run took 70 minutes on 8 cores, and a clean-clone CI run 42 minutes 54 seconds
+       and 215 core-minutes, with three ss_hot line samples stopped at the 30-minute run limit.
+     - medium
+     - The searches stop at the first aborted analysis (R28), the transient operating-point
+       fallback is bounded to 200 ns, and the line and ring benches run shorter decks.
+     - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
+       with each bench's time.
+   * - R20
+     - The band ceiling at ss_hot had 0.4% margin on the schematic, and an extracted ring runs slower.
+     - medium
+     - The bands were widened and re-centred (R22, R27): the schematic reaches 230.8 to 709.7 MHz at
+       ss_hot and below 280 and above 700 MHz at every corner.
+     - Bench ``ring`` at every corner prints floor, ceiling and span. The extracted ring is pending
+       (row ``layout``).
+   * - R21
+     - The waveform reader refused two equal time points, which wrdata writes at a breakpoint.
+     - low
+     - Equal points are accepted, and time that goes back is refused.
+     - ``tests/test_waveform.py``: a repeated point on a ramp with a known crossing, a repeat on the
+       crossing level, and time going back by 1 fs, 5 ps and 1 ns.
+   * - R22
+     - The ss_hot bands spanned 2.13 because the top bands were compressed at 1.71 V and 125 °C.
+     - high
+     - The cell tail, the vbn diode and the replica tail are twice as wide (40/0.5), the band
+       bank is at l = 0.5, and the band switches are standard-threshold devices. The ss_hot span is
+       3.07.
+     - Bench ``ring`` prints the span and every band's fine range at every corner.
+   * - R23
+     - The blocks other than cells and converters took 1.46 mA, twice the plan's estimate, leaving
+       little of the 18 mW for the extracted load.
+     - high
+     - Open at 15.64 mW (typical, schematic) against the 15.5 mW aim. The loop bench gives every
+       block its own supply source. The pump's dump buffer runs at half its former tail current.
+       The bias takes 0.83 mA and the 21 converters 0.96 mA, which is where the rest must come
+       from.
+     - Bench ``loop`` prints each block's supply current at typical, and power (row ``power``).
+   * - R24
+     - A 5 µm² converter pair alone gives σ of 1.3 ps, and the cells measured 1.4 to 2.0 ps a step.
+     - high
+     - Open. Larger cell loads at the same W/L gave no measurable gain and added 15 to 36% of node
+       delay, while a tail of four times the area cut σ(cell) by a third. The tail is now twice as
+       wide. The converter's input pair bound (σ² times node capacitance) puts a 0.5 ps converter
+       near +3.8 mW at typical.
+     - The per-stage figures of bench ``line`` at every corner.
+   * - R25
+     - New measurements had no known-answer tests, and the logic acting during the run was not in
+       the transistor loop.
+     - medium
+     - Every new measurement comes with known-answer, both-orders and garbled-input tests.
+     - pytest (``tests/``). The logic in the loop bench is pending with the logic (rows
+       ``irota_ctrl`` and ``logic_bench``).
+   * - R26
+     - With only leaf cells drawn, the ring's fold, hops and crossed return are never extracted.
+     - medium
+     - The drawn ring is a listed cell of its own, with the delay cell and converter drawn as leaves.
+     - Pending until layout (rows ``layout`` and ``fault_layout``).
+   * - R27
+     - At the crossings of the specification's ranges band 0 at 0.5 V ran from 178 to 469 MHz, and
+       at ff, 125 °C, 1.71 V with res low the floor was 468.8 MHz and c = I0/Gm 4.66 V.
+     - high
+     - The reference sums a PTAT share and a Vgs/R share of res_high_po and stays near 23 µA from
+       −40 to 125 °C. The band weights span 1:4.39 with steps tapering from 1.278 to 1.151. c stays
+       within 1.25 to 2.16 V at every corner and crossing. The overlap at ss, 125 °C with res low
+       is 3.12%, because the cell stops speeding up near 720 MHz there, and stays open.
+     - Bench ``ring_crossings`` runs the four crossing points itself and prints the worst floor,
+       ceiling and overlap (rows ``crossing_floor``, ``crossing_ceiling``, ``crossing_overlap``).
+       ``make crossings`` records each block's shortest bench there (``doc/crossings.rst``).
+   * - R28
+     - At ss_hot, mismatch sample 2, the bias's long, narrow start-up pull-up drew a negative Pclm,
+       every transient aborted, and the secant search carried the failed values on until vctrl was
+       7e41 V and the run was stopped as a time-out.
+     - high
+     - The start-up pull-up is two w = 1.5, l = 6 devices in series, with an lvt sensor. Every
+       search and trim stops at the first aborted analysis or failed measure with a clear error,
+       and holds vctrl within 0.5 to 1.2 V.
+     - ``tests/test_search.py`` runs the search and the trim on small oscillator decks: a known
+       answer, a deck whose every analysis aborts (one transient, then a clear error), a flat output
+       (one transient, then a clear error) and a target outside the control window. Bench ``line``
+       at ss_hot with five samples finishes.
+   * - R29
+     - With the wider band map, the nearest band at the preset voltage can be 11.4% from the target
+       against a fixed cal_fail limit of 12.5%.
+     - medium
+     - The sequencer's cal_fail limit is to follow the measured band step (half a step plus 3%). The
+       logic is not built yet.
+     - Pending with the logic (rows ``irota_ctrl`` and ``logic_bench``).
