@@ -7,12 +7,7 @@ from pathlib import Path
 from . import ngspice
 
 # Crossings of the specification's ranges
-CROSSINGS = {
-    "ss_cold": dict(process="ss", temp=-40, vdd=1.71, res="high", cap="high"),
-    "ff_hot": dict(process="ff", temp=125, vdd=1.71, res="low", cap="low"),
-    "ss_hot_res_low": dict(process="ss", temp=125, vdd=1.71, res="low", cap="low"),
-    "ff_cold_res_high": dict(process="ff", temp=-40, vdd=1.89, res="high", cap="high"),
-}
+CROSSINGS = ngspice.CROSSINGS
 
 PASSIVES = ("typ", "low", "high")
 

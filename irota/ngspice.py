@@ -19,7 +19,7 @@ CORNERS = {
 # Crossings of the specification's ranges, for runs outside signoff
 CROSSINGS = {
     "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
-    "ff_hot_low": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
+    "ff_hot": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
     "ss_hot_res_low": dict(process="ss", vdd=1.71, temp=125, res="low", cap="low"),
     "ff_cold_res_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
 }
@@ -57,35 +57,13 @@ def corner():
     return dict(name=name, seed=seed, **CORNERS[name])
 
 
-def _section(path, name):
-    """The cards of one section of the kit's model library, with the sections it calls written out."""
-    text = path.read_text()
-    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not found:
-        raise SimulationError(f"no section {name} in {path}")
-    for line in found[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            yield from _section(path.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            yield f".include {path.parent / words[1]}"
-        elif line.startswith("."):
-            yield line
-
-
 def header():
     """Model and corner lines for a deck: signoff's header where it runs the bench, else the kit's library."""
     if "SIGNOFF_HEADER" in os.environ:
         return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    from .bands import header as header_at
     where = corner()
-    section = where["process"] + ("_mm" if where["seed"] else "")
-    lines = list(_section(LIBRARY, section))
-    if where["res"] != "typ":
-        # Swap the passive corner in, since the kit pairs it with typical devices only
-        text = "\n".join(lines).replace("res_nom", f"res_{where['res']}").replace("cap_nom", f"cap_{where['cap']}")
-        lines = text.replace("res_typical__cap_typical", f"res_{where['res']}__cap_{where['cap']}").split("\n")
-    lines += [f".option seed={where['seed'] or 1}", f".temp {where['temp']}", f".param vdd={where['vdd']}"]
-    return "\n".join(lines) + "\n"
+    return header_at(where["process"], where["temp"], where["vdd"], where["res"], where["cap"], where["seed"])
 
 
 def netlist(*blocks):

@@ -47,8 +47,9 @@ def lock(out):
     """vctrl of the settling run and the phase error of the transistor run, typical corner."""
     folder = RUNS / "loop" / "tt"
     settle = waveform.read_wrdata(folder / "settle.txt", ["v(ref_k)", "v(fb)", "v(vctrl)", "v(ring)"])
-    names = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "v(pump_en)", "i(Vdd)", "v(trig_in)"]
-    transistor = waveform.read_wrdata(folder / "loop.txt", names + [f"v(trig{i})" for i in range(10)])
+    # Take the vector names from the file's own header, since the bench decides what it saves
+    names = (folder / "loop.txt").read_text().split("\n", 1)[0].split()[1:]
+    transistor = waveform.read_wrdata(folder / "loop.txt", names)
     half = max(transistor["v(pump_en)"]) / 2
     fig, axes = plt.subplots(1, 2, figsize=(10, 3.4))
     axes[0].plot(settle.time * 1e6, settle["v(vctrl)"], linewidth=0.8)
