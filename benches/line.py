@@ -133,7 +133,11 @@ def main():
     for stage, vector in (("converter", "v(xline.c{})"), ("mux", "v(xline.mux{})"), ("buffer", "v(trig{})")):
         nets = [vector.format(m * i if stage == "converter" else i) for i in range(10)]
         stages[stage] = spread.tap_edges([measure.crossings(time, wave[net], half, "rise") for net in nets], LAUNCH, stop)
-    figures = spread.stage_spread(stages, target)
+    # Check each tap leaves a stage after it entered, since a tap wired to another node breaks that
+    misordered = spread.out_of_order(stages)
+    for stage, tap in misordered:
+        print(f"line bench: tap {tap} leaves the {stage} before its measured input, so no stage figures", flush=True)
+    figures = {} if misordered else spread.stage_spread(stages, target)
     steps = np.diff(stages["buffer"])
     worst = measure.step_error(steps, target)
     cells = measure.step_error(steps, m * ring_cell)
@@ -153,6 +157,7 @@ def main():
     print(f"step_error_ps = {worst.error * 1e12:.3f}")
 
     # Stage figures: error at the stage's output, change of one step by the stage alone, spread of its delay
+    print(f"stage_order_errors = {len(misordered)}")
     for stage, figure in figures.items():
         print(f"{stage}_error_ps = {figure.error * 1e12:.3f}")
         print(f"{stage}_added_ps = {figure.added * 1e12:.3f}")

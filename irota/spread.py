@@ -51,6 +51,24 @@ def _times(name, times, taps=None):
     return times
 
 
+def out_of_order(stages):
+    """[(stage, tap)] of every tap whose edge at a stage's output does not come after its input.
+
+    A tap path wired to another node than the one measured as its input shows here, so a bench can
+    report it and keep its step figures, which do not depend on the stage order.
+    """
+    if not stages:
+        raise MeasureError("no stages given")
+    found = []
+    before = None
+    for name, times in stages.items():
+        times = _times(name, times, None if before is None else len(before))
+        if before is not None:
+            found += [(name, int(tap)) for tap in np.flatnonzero(times - before <= 0)]
+        before = times
+    return found
+
+
 def stage_spread(stages, target):
     """StageSpread of each stage, in order, from the edge time of every tap at each stage's output.
 

@@ -128,3 +128,37 @@ def test_too_few_taps_and_a_bad_target_raise():
         spread.stage_spread({"cells": [1e-9, 1.2e-9]}, STEP)
     with pytest.raises(MeasureError, match="positive"):
         spread.stage_spread(path(), 0.0)
+
+
+def test_out_of_order_names_each_stage_and_tap():
+    cells = np.arange(10) * 200e-12
+    converter = cells + 100e-12
+    mux = converter + 30e-12
+    buffer = mux + 50e-12
+
+    # Take tap 5's mux input from the node one cell earlier, as a wiring slip would
+    mux_slipped = mux.copy()
+    mux_slipped[5] -= 200e-12
+    stages = {"cells": cells, "converter": converter, "mux": mux_slipped, "buffer": buffer}
+    assert spread.out_of_order(stages) == [("mux", 5)]
+    assert spread.out_of_order({"cells": cells, "converter": converter, "mux": mux, "buffer": buffer}) == []
+
+
+def test_out_of_order_in_both_orders():
+    cells = np.arange(10) * 200e-12
+    early = cells + 50e-12
+    early[2] = cells[2] - 1e-12
+    late = cells + 50e-12
+    late[7] = cells[7]
+    assert spread.out_of_order({"cells": cells, "converter": early}) == [("converter", 2)]
+    assert spread.out_of_order({"cells": cells, "converter": late}) == [("converter", 7)]
+
+
+def test_out_of_order_refuses_garbled_input():
+    cells = np.arange(10) * 200e-12
+    with pytest.raises(MeasureError):
+        spread.out_of_order({})
+    with pytest.raises(MeasureError):
+        spread.out_of_order({"cells": cells, "converter": cells[:9] + 1e-12})
+    with pytest.raises(MeasureError):
+        spread.out_of_order({"cells": cells, "converter": np.full(10, np.nan)})
