@@ -16,53 +16,74 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `spice/`
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (10 fF on every ring and line node, 20 fF on the bias nets). Nothing is drawn or extracted yet, and the loop model is not built, so the specification's model rows are open. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit 0b986a4, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C) and ff_cold (ff, 1.89 V, -40 °C) and, where the row asks for it, over five fixed-seed mismatch samples.
+Every figure below is from the schematic with estimated wire loads (10 fF on every ring and line node, 20 fF on the bias nets). Nothing is drawn or extracted yet, and the loop model is not built, so the specification's model rows are open. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit 9b9fdd4 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
 
 | Row of the specification | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| Band 0 floor over vctrl 0.5 to 1.2 V (ring) | ≤ 312.5 MHz | 294.2 MHz | ss_hot | met |
-| Band 7 ceiling (ring) | ≥ 625 MHz | 627.5 MHz | ss_hot | met, 0.4% margin |
-| Overlap of adjacent bands (ring) | ≥ 5% | 5.19% | ss_hot | met, thin |
-| Mean trigger step, 200 ps setting (loop, transistor run) | 196 to 204 ps | 199.6 (tt), 199.4 (ss_hot), 212.5 (ff_cold) | ff_cold | **unmet at ff_cold** |
-| Mean step within ±2 ps (stretch) | 198 to 202 ps | as above | ff_cold | unmet at ff_cold |
-| Worst adjacent-tap step error under mismatch (line, 5 samples) | ≤ 8 ps | 23 to 79 ps | tt | **unmet**, three ss_hot samples timed out |
-| Converter duty at 625 MHz under mismatch (converter, 5 samples) | 47 to 53% | 45.7 to 58.9% | ss_hot | **unmet** |
+| Band 0 floor over vctrl 0.5 to 1.2 V (ring) | ≤ 312.5 MHz | 271.1 MHz | ff_cold | met |
+| Band 7 ceiling (ring) | ≥ 625 MHz | 709.7 MHz | ss_hot | met, 13.6% margin |
+| Overlap of adjacent bands (ring) | ≥ 5% | 6.02% | ss_hot | met |
+| Mean trigger step, 200 ps setting (loop, transistor run) | 196 to 204 ps | 199.51 (tt), 199.41 (ss_hot), 200.59 (ff_cold) | ff_cold | met |
+| Mean step within ±2 ps (stretch) | 198 to 202 ps | as above | | met |
+| Worst adjacent-tap step error under mismatch (line, 5 samples a corner) | ≤ 8 ps | 33.4 to 109.7 ps | ss_hot | **unmet** |
+| Converter duty at 625 MHz under mismatch (converter, 5 samples a corner) | 47 to 53% | 45.07 to 59.98% | ss_hot, ff_cold | **unmet** |
 | Phase margin, lock time, bandwidth, settings locked (model) | the specification's | none | | **not built** |
-| Reference spur at k = 8, 17 and 20 (pump) | ≤ -35 dBc | -73.0 dBc | ff_cold | met |
-| Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 15.66 mW | tt | met |
+| Reference spur at k = 8, 17 and 20 (pump) | ≤ −35 dBc | −72.6 dBc | tt | met |
+| Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 15.555 mW | tt | met |
 | Lock on transistors at typical (loop) | locked | 1 | tt | met |
-| Lock on transistors at every corner (loop) | locked | 1, 1, 0 | ff_cold | **unmet at ff_cold** |
+| Lock on transistors at every corner (loop) | locked | 1, 1, 1 | | met |
 | Model against transistors on a phase step | ≤ 20% | none | | **not built** |
 | Logic bench, reset test, flow slack and violations | the specification's | none | | **not built** |
 | Random jitter (stretch) | ≤ 15 ps rms | none | | not built |
 
 ![Ring tuning over the corners](doc/tuning.png)
 
-The project's own rows hold the design-review cases. All are from the schematic, and the single-corner rows ran at tt without mismatch.
+The project's own rows hold the design-review cases (`doc/design_review.rst`). Rows marked tt ran there without mismatch.
 
 | Own row (bench) | Limit | Figure | Status |
 |---|---|---|---|
-| Ring minimum against a settled line low level (replica_dc) | ≤ 5 mV | 0.48 mV | met |
-| Diode share of the load current at the low level (replica_dc) | 0.35 to 0.65 | 0.49 | met |
-| Line cell delay against the ring's mean cell delay (line) | ≤ 0.5 ps | 0.10 ps | met |
-| Spread of the nine steps without mismatch, m = 1, 2, 3 (line) | ≤ 1 ps | 0.62, 1.16, 1.26 ps | **unmet at m = 2 and 3** |
-| Worst step against m ring cell delays, m = 2, 3 (line) | ≤ 2 ps | 0.71, 1.11 ps | met |
-| Bias bandwidth from vctrl, every corner (bias_ac) | ≥ 15 MHz | 17.9 MHz (ss_hot) | met |
+| Ring minimum against a settled line low level, tt (replica_dc) | ≤ 5 mV | 1.51 mV | met |
+| Diode share of the load current at the low level, tt (replica_dc) | 0.35 to 0.65 | 0.502 | met |
+| Band 0 floor at the four crossings (ring_crossings) | ≤ 312.5 MHz | 308.9 MHz (ff, 125 °C, 1.71 V) | met, 1.1% margin |
+| Band 7 ceiling at the four crossings (ring_crossings) | ≥ 625 MHz | 718.2 MHz (ss, 125 °C, res low) | met |
+| Overlap at the four crossings (ring_crossings) | ≥ 5% | 3.12% (ss, 125 °C, res low) | **unmet** |
+| Band span at ss_hot (ring) | ≥ 2.5 | 3.07 | met |
+| res_high_po change from 27 °C at ss_hot and ff_cold (resistors) | ≥ 2% | 5.64%, 2.61% | met |
+| Line cell delay against the ring's mean cell delay, tt (line) | ≤ 0.5 ps | 0.05 ps | met |
+| Spread of the nine steps without mismatch, m = 1, 2, 3, tt (line) | ≤ 1 ps | 0.74, 1.22, 1.33 ps | **unmet at m = 2 and 3** |
+| Worst step against m ring cell delays, m = 2, 3, tt (line) | ≤ 2 ps | 1.05, 0.71 ps | met |
+| Bias bandwidth from vctrl, every corner (bias_ac) | ≥ 15 MHz | 19.7 MHz (ss_hot) | met |
 | Divider ratios, every k and m, every corner (dividers) | 0 wrong | 0 | met |
 | Filter preset from either rail, every corner (filter_preset) | ≤ 3.28 µs | 0.97 µs (ss_hot) | met |
 | Pump up against down current, 0.5 to 1.2 V (pump) | ≤ 5% | 2.01% (ff_cold) | met |
-| PFD reset pulse (pfd) | 150 to 300 ps | 159.7 to 272.0 ps | met |
+| Pump currents over the first comparison after enable (pump) | within 2% | −0.05% | met |
+| PFD reset pulse (pfd) | 150 to 300 ps | 166.5 to 280.6 ps | met |
 | Edge to pump switch (pfd) | ≤ 1 ns | 148 ps (ss_hot) | met |
-| Trigger rise and fall into 50 fF (tap_path) | ≤ 150 ps | 115.1 and 93.9 ps (ss_hot) | met |
+| First comparison from a set latch, and no pulse while disabled (pfd) | within 10%, 0 ps | −2.46%, 0 ps | met |
+| First comparison of the transistor run against its lag (loop) | within 10% | 3.54% (ff_cold) | met |
+| Pump currents at that comparison against final (loop) | within 2% | 0.02%, −0.03% | met |
+| Trigger rise and fall into 50 fF (tap_path) | ≤ 150 ps | 112.6 and 97.9 ps (ss_hot) | met |
 | Mux select delay difference (tap_path) | ≤ 1 ps | 0.01 ps | met |
 
-At the 200 ps setting at tt the ring locks in band 0 at vctrl 0.70 V with a 322 µA tail, a 0.84 V swing and 0.49 of the load current in the diode (replica_dc). The ring gain there is 137 MHz/V (α = 0.44 /V, from the loop bench's search), and c = I0/Gm is 1.61 V at tt, 2.56 V at ss_hot and 1.21 V at ff_cold (ring bench).
+The ring at every corner and crossing, from the same run:
 
-Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the control logic `irota_ctrl`, the loop model, the cocotb bench, the flow, the layout, the jitter bench, the 17-setting transistor sweep and three of the four planted faults.
+| Point | Floor (MHz) | Ceiling (MHz) | Overlap | Span | c = I0/Gm | α(0.5 V), band 0 |
+|---|---|---|---|---|---|---|
+| tt | 244.3 | 928.0 | 8.03% | 3.80 | 1.38 V | 0.561 /V |
+| ss_hot | 230.8 | 709.7 | 6.02% | 3.07 | 1.69 V | 0.503 /V |
+| ff_cold | 271.1 | 1130.7 | 9.82% | 4.17 | 1.30 V | 0.557 /V |
+| ss, −40 °C, 1.71 V, res high | 228.5 | 904.7 | 9.32% | 3.96 | | |
+| ff, 125 °C, 1.71 V, res low | 308.9 | 846.3 | 5.31% | 2.74 | | |
+| ss, 125 °C, 1.71 V, res low | 276.2 | 718.2 | 3.12% | 2.60 | | |
+| ff, −40 °C, 1.89 V, res high | 230.9 | 1009.5 | 10.18% | 4.37 | | |
+
+The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C, and the band weights span 1:4.39 with steps that taper from 1.278 to 1.151 toward band 7. At the 200 ps setting at tt the ring locks in band 0 at vctrl 1.02 V with a 318 µA tail, a 0.85 V swing and 0.50 of the load current in the diode (replica_dc). The ring gain near lock is 128 MHz/V at tt, 118 MHz/V at ss_hot and 151 MHz/V at ff_cold (the loop bench's search).
+
+Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the control logic `irota_ctrl`, the loop model, the cocotb bench, the flow, the layout, the jitter bench, the 17-setting transistor sweep and three of the four planted faults. The step error and the duty rows are held by the converter, whose output crosses about 900 ps after its input with σ of 12 to 28 ps a tap. Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machine. `signoff run signoff/irota.toml` runs every bench at the typical, slow-hot and fast-cold corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification's rows in `signoff/irota.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The configuration also holds the project's own rows for the design-review cases (see `doc/design_review.rst`) and one planted fault, a trigger tap wired to the wrong line node at m = 3.
+The project needs `signoff`, the sign-off command installed on the design machine. `signoff run signoff/irota.toml` runs every bench at the typical, slow-hot and fast-cold corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification's rows in `signoff/irota.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The configuration also holds the project's own rows for the design-review cases (see `doc/design_review.rst`) and one planted fault, a trigger tap wired to the wrong line node at m = 3. Its `[spice]` section bounds ngspice's transient operating-point fallback to 200 ns, because the default 10 µs of a whole ring ran for many minutes when a mismatch sample's operating point did not converge directly.
 
 ## Use
 
@@ -75,36 +96,75 @@ After a fresh clone, two commands do the set-up and the work:
 
 The Python package `irota` holds the measurement code and the simulation runner. Both commands install it with pip (numpy, and pytest for the tests) where those are missing. ngspice 45, the sky130A PDK under `$PDK_ROOT` and `signoff` must be on the machine. CI runs `.ci/run`, which installs the Python environment and then runs `make check`.
 
-Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `make line-steps`, `make dividers` or `make pump`, and `IROTA_SEED=N` draws a mismatch sample. `make loop-behavioural` runs the first closed loop, every block behavioural. `make loop-full` runs the whole loop on transistors for 3 µs at typical. `python3 tools/plots.py` draws `doc/tuning.png` and `doc/lock.png` from the last sign-off run.
+Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `make line-steps`, `make dividers` or `make pump`, and `IROTA_SEED=N` draws a mismatch sample. `CORNER` also takes the four crossings of the specification's ranges (`ss_cold`, `ff_hot`, `ss_hot_res_low`, `ff_cold_res_high`), and `make crossings` runs each block's shortest bench at all four and writes `doc/crossings.rst`. `make loop-behavioural` runs the first closed loop, every block behavioural. `make loop-full` runs the whole loop on transistors for 3 µs at typical. `python3 tools/plots.py` draws `doc/tuning.png` and `doc/lock.png` from the last sign-off run.
+
+## CI time
+
+A clean clone of commit 9b9fdd4 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 46 min 58 s of wall time and 17,295 s of CPU (288 core-minutes, 613% of a core). That is over the budget of 30 minutes and 200 core-minutes, and a 2-core machine would need about 144 minutes, past CI's 120, so the budget stays open in `signoff/pending`. Each bench's runs in that sign-off run, summed over its corners and samples (wall time of each run on the loaded machine):
+
+| Bench | Runs | Minutes, summed | Mean run |
+|---|---|---|---|
+| line | 16 | 92.7 | 348 s |
+| loop | 3 | 68.4 | 1,367 s |
+| dividers (two ngspice processes a run) | 3 | 37.9 | 758 s |
+| converter | 15 | 21.6 | 86 s |
+| pump | 3 | 9.3 | 185 s |
+| line_m3 | 1 | 7.6 | 455 s |
+| ring | 3 | 6.5 | 131 s |
+| line_m2 | 1 | 6.5 | 388 s |
+| ring_crossings | 1 | 6.1 | 363 s |
+| pfd | 3 | 5.8 | 117 s |
+| tap_path | 3 | 4.1 | 81 s |
+| replica_dc, bias_ac, filter_preset, resistors | 9 | 0.9 | |
+| planted fault (line_m3 again) | 1 | 4.4 | 264 s |
+
+Every line run simulates the whole deck twice, because the ring-only search deck lands about 8% off the whole deck's frequency, and the ss_hot sample 5 of the line falls back to the transient operating point in every analysis (596 s for its whole deck). These are the first places to save time.
 
 ## Closed loop on transistors
 
-A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run of 457 ns (an 81 ns alignment run and ten reference cycles) took 961 s of one core at tt in the sign-off run (ngspice 45 with KLU, one thread), about 2.1 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
+A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run of 457 ns (an 81 ns alignment run and ten reference cycles) takes 900 to 1,150 s of one core (ngspice 45 with KLU, one thread), about 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
 
 1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the ring's tuning slope from a search on the ring and bias, each divider's delay from the transistor run). It starts at the preset band and vctrl with the feedback two ring cycles late, runs 6 µs and judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase).
-2. The transistor run starts the whole core in lock at the same band and vctrl, with the feedback 512 ps (2% of the period) late, and runs ten reference cycles. It must count ten feedback edges and correct the phase with the right sign. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges.
+2. The transistor run starts the whole core in lock at the same band and vctrl, with the feedback 512 ps (2% of the period) late, and runs ten reference cycles. The PFD is held cleared and the pump steers into its dump node until pump_en rises just after the first aligned comparison, so the run starts from a known state. It must count ten feedback edges, correct the phase with the right sign, give a first net up pulse within 10% of the lag seen at the PFD, and have both pump currents within 2% of their final values at that comparison. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges, and every block has its own supply source.
 
-`locked` is 1 only when both runs pass. The figures of the sign-off run of commit 0b986a4:
+`locked` is 1 only when both runs pass. The figures of the sign-off run of commit 9b9fdd4:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Preset band, vctrl (search on ring and bias) | 0, 0.699 V | 0, 0.661 V | 0, 0.609 V |
-| Ring gain near lock | 137 MHz/V | 99 MHz/V | 174 MHz/V |
-| Settling run: lock time, final phase error | 2.00 µs, -36 ps | 2.72 µs, -44 ps | 2.46 µs, -30 ps |
+| Preset band, vctrl (search on ring and bias) | 0, 1.021 V | 1, 0.706 V | 0, 0.777 V |
+| Ring gain near lock | 128 MHz/V | 118 MHz/V | 151 MHz/V |
+| Settling run: lock time, final phase error | 3.38 µs, −97 ps | 4.43 µs, −168 ps | 2.51 µs, −29 ps |
 | Transistor run: feedback edges in ten cycles | 10 | 10 | 10 |
-| Transistor run: lag, first and tenth cycle | 502, 70 ps | 501, 147 ps | 459, 8255 ps |
-| Transistor run: vctrl change | +3.3 mV | +4.8 mV | -213 mV |
-| Transistor run: wall time | 961 s | 897 s | 1,248 s |
-| Step mean (transistor run) | 199.6 ps | 199.4 ps | 212.5 ps |
-| Power (transistor run) | 15.66 mW | 15.47 mW | 15.40 mW |
-| locked | 1 | 1 | **0** |
+| Transistor run: lag, first and tenth cycle | 501.4, −3.3 ps | 502.4, 61.9 ps | 519.4, −26.1 ps |
+| First comparison: net up pulse against the lag | −1.31% | 1.93% | 3.54% |
+| First comparison: up and down current against final | 0.00%, 0.00% | 0.00%, −0.03% | 0.02%, 0.01% |
+| Transistor run: vctrl change | +2.4 mV | +2.6 mV | +1.4 mV |
+| Transistor run: wall time | 897 s | 933 s | 1,148 s |
+| Step mean (transistor run) | 199.51 ps | 199.41 ps | 200.59 ps |
+| Power (transistor run) | 15.555 mW | 14.696 mW | 16.610 mW |
+| locked | 1 | 1 | 1 |
+
+The supply current of each block at tt, from the same run:
+
+| Block | mA |
+|---|---|
+| Ring cells | 2.521 |
+| Ring converters | 0.589 |
+| Line cells (launch, two lead cells, cells 1 to 10) | 4.135 |
+| Line converters | 0.389 |
+| Bias | 0.832 |
+| Dividers | 0.088 |
+| Pump | 0.061 |
+| Trigger buffers | 0.015 |
+| PFD | 0.009 |
+| Receiver | 0.002 |
+| Tap mux, filter | 0.000 |
+| Total | 8.642 |
 
 ![Closed loop at typical](doc/lock.png)
 
-At ff_cold the transistor run corrects with the right sign for its first 150 ns, and then vctrl falls by 213 mV and the ring slows to 304.7 MHz. The cause is not found yet, and the row stays open.
-
-`make loop-full` ran the whole loop on transistors once, at tt, for 3 µs from the preset band and vctrl with the reference 20% of a period late, on commit 9a39399 (whose line had less decoupling on its bias nets than now). It took 5,497 s. The phase error fell from 7.4 ns to 184 ps by 2.9 µs with a slow tail, and the frequency error stayed within 0.075% over the last microsecond, but the run ended before 40 periods in a row were under 256 ps, so it is not locked by the plan's definition. Its step mean was 200.19 ps and its power 15.64 mW. A longer run, about 4.5 µs, is needed to show lock on transistors alone.
+`make loop-full` ran the whole loop on transistors once, at tt, for 3 µs from the preset band and vctrl with the reference 20% of a period late, on commit 9a39399, before the PFD hold, the res_high_po resistors and the new bias. It took 5,497 s. The phase error fell from 7.4 ns to 184 ps by 2.9 µs with a slow tail, and the frequency error stayed within 0.075% over the last microsecond, but the run ended before 40 periods in a row were under 256 ps, so it is not locked by the plan's definition. A longer run, about 4.5 µs, on the present design is needed to show lock on transistors alone.
 
 ## Design notes
 
-`doc/design_review.rst` keeps the design review's findings with the test or run that covers each. `doc/failures/` holds a short note for each design failure met so far, with its cause and fix.
+`doc/design_review.rst` keeps the design review's findings with the test or run that covers each. `doc/failures/` holds a short note for each design failure met so far, with its cause and fix. `doc/crossings.rst` records each block's shortest bench at the four crossings of the specification's ranges, written by `make crossings`.
