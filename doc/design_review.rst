@@ -148,8 +148,10 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        both currents are final at the first comparison.
      - Bench ``loop`` prints the first comparison's up pulse against the set lag and both pump
        currents at that comparison against their final values, and counts the run as started in lock
-       only when they hold (rows ``lock`` and ``step_mean`` at every corner). Bench ``pump`` shows both
-       currents from pump_en.
+       only when they hold (rows ``loop_start_pulse``, ``loop_start_up``, ``loop_start_down``,
+       ``lock`` and ``step_mean`` at every corner). Bench ``pump`` shows both currents from pump_en
+       (rows ``pump_start_up`` and ``pump_start_down``), and bench ``pfd`` starts from a latch left set
+       and checks that no pulse leaves while disabled (rows ``pfd_start`` and ``pfd_held``).
    * - R18
      - ngspice drops the temperature coefficient of res_xhigh_po, so bias, pump and filter currents
        and time constants did not move with temperature in simulation.
@@ -159,16 +161,18 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        the filter's resistor type, so Icp·R holds over temperature and the resistor corner. Only the
        vpre divider, a ratio, stays res_xhigh_po.
      - Bench ``resistors`` prints each resistor type's value and its change from 27 °C at the corner
-       (row ``resistor_tc``). Bench ``ring`` at every corner and ``ring_crossings`` at the resistor
+       (row ``resistor_tc_high_po``). Bench ``ring`` at every corner and ``ring_crossings`` at the resistor
        crossings.
    * - R19
      - The whole sign-off run took 70 minutes on 8 cores, and a clean-clone CI run 42 minutes 54 seconds
        and 215 core-minutes, with three ss_hot line samples stopped at the 30-minute run limit.
      - medium
-     - The searches stop at the first aborted analysis (R28), the transient operating-point
-       fallback is bounded to 200 ns, and the line and ring benches run shorter decks.
+     - Open. The searches stop at the first aborted analysis (R28), ngspice's transient
+       operating-point fallback is bounded to 200 ns, and the own rows of the longest benches come
+       first so that their runs start early. A clean-clone run of commit 9b9fdd4 still took 46 min
+       58 s and 288 core-minutes, so a 2-core machine would need about 144 minutes.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
-       with each bench's time.
+       with each bench's time (pending row ``review_r19_ci_time``).
    * - R20
      - The band ceiling at ss_hot had 0.4% margin on the schematic, and an extracted ring runs slower.
      - medium
@@ -188,12 +192,14 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - The cell tail, the vbn diode and the replica tail are twice as wide (40/0.5), the band
        bank is at l = 0.5, and the band switches are standard-threshold devices. The ss_hot span is
        3.07.
-     - Bench ``ring`` prints the span and every band's fine range at every corner.
+     - Bench ``ring`` prints the span and every band's fine range at every corner (row
+       ``band_span_slow``, 2.5 or more at ss_hot).
    * - R23
      - The blocks other than cells and converters took 1.46 mA, twice the plan's estimate, leaving
        little of the 18 mW for the extracted load.
      - high
-     - Open at 15.64 mW (typical, schematic) against the 15.5 mW aim. The loop bench gives every
+     - Open at 15.555 mW (typical, schematic, sign-off run of commit 9b9fdd4) against the 15.5 mW
+       aim. The loop bench gives every
        block its own supply source. The pump's dump buffer runs at half its former tail current.
        The bias takes 0.83 mA and the 21 converters 0.96 mA, which is where the rest must come
        from.
