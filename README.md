@@ -79,6 +79,8 @@ The ring at every corner and crossing, from the same run:
 
 The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C, and the band weights span 1:4.39 with steps that taper from 1.278 to 1.151 toward band 7. At the 200 ps setting at tt the ring locks in band 0 at vctrl 1.02 V with a 318 µA tail, a 0.85 V swing and 0.50 of the load current in the diode (replica_dc). The ring gain near lock is 128 MHz/V at tt, 118 MHz/V at ss_hot and 151 MHz/V at ff_cold (the loop bench's search).
 
+`make crossings` ran each block's shortest bench once at the four crossings (`doc/crossings.rst`, commit 8f88b22, schematic, no mismatch). Every run finished. Dividers, filter preset, PFD, pump, tap path and bias bandwidth hold their rows there (worst: bias bandwidth 17.0 MHz and pump spur −62.3 dBc). Three cases miss: the overlap of 3.12% at ss, 125 °C with res low (row `crossing_overlap`), the replica's diode share of 0.245 at ss, −40 °C, and the converter's duty without mismatch, 47.36% at ss, −40 °C and 52.84% at ff, 125 °C, 1.71 V. All three are listed in `signoff/pending`.
+
 Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the control logic `irota_ctrl`, the loop model, the cocotb bench, the flow, the layout, the jitter bench, the 17-setting transistor sweep and three of the four planted faults. The step error and the duty rows are held by the converter, whose output crosses about 900 ps after its input with σ of 12 to 28 ps a tap. Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample.
 
 ## Sign-off
