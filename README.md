@@ -120,6 +120,8 @@ A clean clone of commit 9b9fdd4 with an empty HOME ran `bash .ci/run` (CI=true) 
 | replica_dc, bias_ac, filter_preset, resistors | 9 | 0.9 | |
 | planted fault (line_m3 again) | 1 | 4.4 | 264 s |
 
+A second clean-clone run, of commit 61a8615 (the fixes for the pending list and the planted fault), ended SIGNOFF OPEN with exit 0: 50 min 21 s and 303 core-minutes, with `make crossings` sharing the machine for its first 13 minutes.
+
 Every line run simulates the whole deck twice, because the ring-only search deck lands about 8% off the whole deck's frequency, and the ss_hot sample 5 of the line falls back to the transient operating point in every analysis (596 s for its whole deck). These are the first places to save time.
 
 ## Closed loop on transistors
