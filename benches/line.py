@@ -2,7 +2,6 @@
 """Replica line bench"""
 
 import argparse
-import re
 import sys
 from time import monotonic
 
@@ -24,30 +23,6 @@ TRIM = 3e-4
 def flight(m):
     """Time from the launch until the last trigger has surely answered, with the slow corner's converters."""
     return (3 + 2 * m) * 1e-9
-
-
-def find_lock(k, m, volts, folder):
-    """Band, vctrl and tuning slope on the ring alone, as decks.find_lock, with shorter windows.
-
-    The whole deck ran about 8% slower than the ring alone at the same vctrl (tt, seed 1), and its own
-    trim corrects that, so the search stops within 0.5%.
-    """
-    target = REFERENCE * 8 * m / k
-    control = decks.search(target, volts, settle=SETTLE, cycles=CYCLES, tolerance=5e-3)
-    log = ngspice.run(decks.ring_deck(k, m, volts, control), folder, "search")
-    found = ngspice.values(log)
-    if not {"search_band", "search_vctrl", "search_mhz"} <= found.keys():
-        raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")
-    if abs(found["search_mhz"] * 1e6 / target - 1) > 1e-2:
-        raise ngspice.SimulationError(f"the search ended at {found['search_mhz']:.3f} MHz, not {target / 1e6:.3f}; "
-                                      f"see {folder}/search.log")
-    points = np.array([(float(v), float(f)) for v, f in re.findall(r"(?m)^secant_point = (\S+) (\S+)\s*$", log)])
-    if len(points) < 2 or np.ptp(points[:, 0]) == 0:
-        raise ngspice.SimulationError(f"the search left too few points for a tuning slope; see {folder}/search.log")
-    slope = float(np.polyfit(points[:, 0], points[:, 1], 1)[0])
-    if slope <= 0:
-        raise ngspice.SimulationError(f"the ring's tuning slope is {slope:.3g} Hz/V, not positive")
-    return int(round(found["search_band"])), found["search_vctrl"], slope
 
 
 def build(m, band, vctrl, slope, ring, volts):
@@ -104,7 +79,10 @@ def main():
     # Find band and vctrl on the ring alone, then trim them on the whole deck
     print(f"line bench: m = {m}, k = {k} at {where['name']}, seed {where['seed']}", flush=True)
     started = monotonic()
-    band, vctrl, slope = find_lock(k, m, volts, folder)
+    # Stop the search within 0.5%, since the whole deck runs about 8% slower than the ring alone
+    # at the same vctrl (tt, seed 1) and its own trim corrects that
+    band, vctrl, slope, _ = decks.find_lock(k, m, volts, folder, REFERENCE, settle=SETTLE, cycles=CYCLES,
+                                            tolerance=5e-3, accept=1e-2)
     print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone", flush=True)
     deck, vectors = build(m, band, vctrl, slope, ring, volts)
     log = ngspice.run(deck, folder, "line")

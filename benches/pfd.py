@@ -67,7 +67,8 @@ def start_deck(folder, offset, name):
 * supplies, enable and edges
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-Ven en 0 PULSE(0 {{vdd}} {ENABLE} 100p 100p 1 2)
+Ven ensource 0 PULSE(0 {{vdd}} {ENABLE} 100p 100p 1 2)
+Ren ensource en 1k
 Vref refsrc 0 PULSE({{vdd}} 0 2n 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
 Vfb fbsrc 0 PULSE({{vdd}} 0 {2e-9 + offset * 1e-12} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
 Xdref refsrc refin vdd vss drive

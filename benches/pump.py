@@ -98,7 +98,8 @@ echo lock run k={k} done
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 {code_sources(8, vdd)}
-Ven en 0 {{vdd}}
+Ven ensource 0 {{vdd}}
+Ren ensource en 1k
 
 * reference and feedback edges
 Vref refsrc 0 PULSE({{vdd}} 0 2n 100p 100p {{period / 2 - 100p}} {{period}})
@@ -144,7 +145,8 @@ def start_deck(folder, vdd):
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 {code_sources(START_CODE, vdd)}
-Ven en 0 PULSE(0 {{vdd}} {enable:.6g} 100p 100p 1 2)
+Ven ensource 0 PULSE(0 {{vdd}} {enable:.6g} 100p 100p 1 2)
+Ren ensource en 1k
 
 * reference and feedback edges
 Vref refsrc 0 PULSE({{vdd}} 0 2n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})

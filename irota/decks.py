@@ -34,14 +34,18 @@ Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
 """
 
 
-def find_lock(k, m, volts, folder, reference=312.5e6):
-    """Band, vctrl and tuning slope (Hz/V) at which the ring runs at 8m/k of the reference."""
+def find_lock(k, m, volts, folder, reference=312.5e6, settle=20e-9, cycles=5, tolerance=1e-4, accept=1e-3):
+    """Band, vctrl and tuning slope (Hz/V) at which the ring runs at 8m/k of the reference.
+
+    The secant steps stop within tolerance of the target, and a result further off than accept raises.
+    """
     target = reference * 8 * m / k
-    log = ngspice.run(ring_deck(k, m, volts, search(target, volts)), folder, "search")
+    control = search(target, volts, settle=settle, cycles=cycles, tolerance=tolerance)
+    log = ngspice.run(ring_deck(k, m, volts, control), folder, "search")
     found = ngspice.values(log)
     if not {"search_band", "search_vctrl", "search_mhz"} <= found.keys():
         raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")
-    if abs(found["search_mhz"] * 1e6 / target - 1) > 1e-3:
+    if abs(found["search_mhz"] * 1e6 / target - 1) > accept:
         raise ngspice.SimulationError(f"the search ended at {found['search_mhz']:.3f} MHz, not {target / 1e6:.3f}; "
                                       f"see {folder}/search.log")
     points = [(float(v), float(f)) for v, f in re.findall(r"(?m)^secant_point = (\S+) (\S+)\s*$", log)]
