@@ -16,8 +16,10 @@ SETTLE = 8e-9
 CYCLES = 3
 LAUNCH = 21e-9
 
-# Trim the whole deck's ring to within 3e-4, which moves a 200 ps step by 0.06 ps and often saves a pass
-TRIM = 3e-4
+# Take the whole deck's pass once its ring runs within 1% of lock, and scale the cells' part of every
+# tap to lock. Scaled taps from a pass 0.58% off agreed with a trimmed pass within 0.35 ps (tt, seed 1),
+# as close as two trimmed passes agree, and from a pass 1.28% off within 0.49 ps (tt, seed 2).
+ACCEPT = 1e-2
 
 
 def flight(m):
@@ -57,7 +59,7 @@ Rtrig trig_src trig_in 200
 .ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
 .control
 set vnow = {vctrl:.6f}
-{decks.correct(ring, volts, slope, tolerance=TRIM, settle=SETTLE, cycles=CYCLES, stop=stop)}
+{decks.correct(ring, volts, slope, tolerance=ACCEPT, settle=SETTLE, cycles=CYCLES, stop=stop)}
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt {" ".join(vectors)}
@@ -79,23 +81,25 @@ def main():
     # Find band and vctrl on the ring alone, then trim them on the whole deck
     print(f"line bench: m = {m}, k = {k} at {where['name']}, seed {where['seed']}", flush=True)
     started = monotonic()
-    # Stop the search within 0.5%, since the whole deck runs about 8% slower than the ring alone
-    # at the same vctrl (tt, seed 1) and its own trim corrects that
+    # Stop the search within 0.5%, since the whole deck's ring runs up to about 1.3% off the ring alone
+    # at the same vctrl, from its finer time step and the line's load on the bias
     band, vctrl, slope, _ = decks.find_lock(k, m, volts, folder, REFERENCE, settle=SETTLE, cycles=CYCLES,
                                             tolerance=5e-3, accept=1e-2)
     print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone", flush=True)
     deck, vectors = build(m, band, vctrl, slope, ring, volts)
     log = ngspice.run(deck, folder, "line")
     trims = [value for name, value in ngspice.values_all(log) if name == "trim_hz"]
-    if not trims or abs(trims[-1] / ring - 1) > 1e-3:
+    if not trims or abs(trims[-1] / ring - 1) > ACCEPT:
         raise ngspice.SimulationError(f"the whole deck's ring did not reach {ring / 1e6:.3f} MHz; see {folder}/line.log")
     wave = waveform.read_wrdata(folder / "line.txt", vectors)
     time, half = wave.time, volts / 2
 
-    # Ring cell delay over the triggered part of the run
+    # Ring cell delay after settling, and its ratio to the locked cell delay
     ring_edges = measure.crossings(time, wave["v(ck0)"], half, "rise")
-    ring_edges = ring_edges[ring_edges > LAUNCH - 10e-9]
+    ring_edges = ring_edges[ring_edges > SETTLE]
     ring_cell = np.mean(np.diff(ring_edges)) / 16
+    locked_cell = 1 / (16 * ring)
+    factor = locked_cell / ring_cell
 
     # Line cell delay from the differential crossings of the line nodes
     stop = LAUNCH + flight(m)
@@ -103,7 +107,7 @@ def main():
     for j in range(9 * m + 2):
         crossing = measure.differential_crossings(time, wave[f"v(xline.p{j})"], wave[f"v(xline.n{j})"], "rise")
         edges.append(crossing[crossing > LAUNCH])
-    line_cell = float(np.mean([edges[j + 1][0] - edges[j][0] for j in range(1, 9 * m)]))
+    line_cell = float(np.mean([edges[j + 1][0] - edges[j][0] for j in range(1, 9 * m)])) * factor
 
     # Trigger steps, and the same taps at the output of each stage of the path
     target = 25e-12 * k
@@ -115,18 +119,20 @@ def main():
     misordered = spread.out_of_order(stages)
     for stage, tap in misordered:
         print(f"line bench: tap {tap} leaves the {stage} before its measured input, so no stage figures", flush=True)
-    figures = {} if misordered else spread.stage_spread(stages, target)
-    steps = np.diff(stages["buffer"])
+    locked = spread.scaled_cells(stages, factor)
+    figures = {} if misordered else spread.stage_spread(locked, target)
+    steps = np.diff(locked["buffer"])
     worst = measure.step_error(steps, target)
-    cells = measure.step_error(steps, m * ring_cell)
+    cells = measure.step_error(steps, m * locked_cell)
 
     print(f"line bench: finished in {monotonic() - started:.0f} s", flush=True)
     print(f"search_band = {band}")
     print(f"search_vctrl = {vctrl:.5f}")
     print(f"ring_mhz = {1e-6 / (16 * ring_cell):.4f}")
-    print(f"ring_cell_ps = {ring_cell * 1e12:.3f}")
+    print(f"cell_scale = {factor:.5f}")
+    print(f"ring_cell_ps = {locked_cell * 1e12:.3f}")
     print(f"line_cell_ps = {line_cell * 1e12:.3f}")
-    print(f"cell_gap_ps = {abs(line_cell - ring_cell) * 1e12:.3f}")
+    print(f"cell_gap_ps = {abs(line_cell - locked_cell) * 1e12:.3f}")
     for index, step in enumerate(steps):
         print(f"step{index}_ps = {step * 1e12:.3f}")
     print(f"step_mean_ps = {np.mean(steps) * 1e12:.3f}")

@@ -114,7 +114,8 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
     """Control lines that pick the band and then solve vctrl so the ring runs at target.
 
     The band is searched by successive approximation at the start voltage, keeping the nearer of the
-    two bands around the target, as the sequencer does. vctrl is then solved by secant steps. The
+    two bands around the target, as the sequencer does. The last trial that passed is the lower of
+    the two and the last that failed the upper one, so only band 0 needs a measure of its own. vctrl is then solved by secant steps. The
     deck must hold sources Vband0..2 (band code) and Vvctrl. The search prints search_band,
     search_vctrl and search_mhz.
     """
@@ -144,15 +145,19 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
             + keep("trial", "$band + $bit") + set_band("trial") + measure("ftrial", "$trial") +
             "if $ftrial <= $target\n"
             "set band = $trial\n"
+            "set flow = $ftrial\n"
+            "else\n"
+            "set fhigh = $ftrial\n"
             "end\n"
             + keep("bit", "$bit/2") +
             "end\n"
+            "if $band = 0\n"
             + set_band("band") + measure("flow") +
+            "end\n"
             "set fnear = $flow\n"
             "if $band < 7\n"
-            + keep("trial", "$band + 1") + set_band("trial") + measure("fhigh", "$trial") +
             "if abs($fhigh - $target) < abs($flow - $target)\n"
-            "set band = $trial\n"
+            + keep("band", "$band + 1") +
             "set fnear = $fhigh\n"
             "end\n"
             "end\n"

@@ -103,3 +103,23 @@ def stage_spread(stages, target):
         figures[name] = StageSpread(error=float(abs(deviation[index])), index=index, added=added, sigma=sigma)
         before = times
     return figures
+
+
+def scaled_cells(stages, factor):
+    """Tap times with the cells' part of every tap scaled by factor about the first tap.
+
+    The ring and the line share one bias, so a ring a little off its locked frequency stretches every
+    cell delay alike. Scaling the cells' part by the locked over the measured cell delay gives the taps
+    at lock, while each later stage keeps its own delay as run, since the bias does not set it.
+    """
+    if not stages or next(iter(stages)) != "cells":
+        raise MeasureError("the first stage must be the cells")
+    if not 0.9 < factor < 1.1:
+        raise MeasureError(f"scale factor {factor:.4g} is outside 0.9 to 1.1, so the ring is too far off lock")
+    cells = _times("cells", stages["cells"])
+    locked = cells[0] + (cells - cells[0]) * factor
+    scaled = {"cells": locked}
+    for name, times in stages.items():
+        if name != "cells":
+            scaled[name] = locked + _times(name, times, len(cells)) - cells
+    return scaled

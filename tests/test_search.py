@@ -44,6 +44,26 @@ def test_search_finds_band_and_vctrl(tmp_path):
     assert found["search_vctrl"] == pytest.approx(312.5 * 1.45 / 288 - 0.6, abs=1e-3)
     assert found["search_mhz"] == pytest.approx(312.5, rel=2e-4)
 
+    # The band trials 4, 2 and 3 hold both bands around the target, so only the secant adds analyses
+    secants = re.findall(r"(?m)^secant_point = ", log)
+    assert log.count("No. of Data Rows") == 3 + len(secants) - 1
+
+
+def test_search_measures_band_zero_itself(tmp_path):
+    # Band 0 runs at 300 MHz at 0.85 V and band 1 at 360 MHz, so every trial fails and band 0 is nearer
+    log = ngspice.run(oscillator(decks.search(TARGET, 1.8), unit=300e6), tmp_path, "search")
+    found = ngspice.values(log)
+    assert found["search_band"] == 0
+    assert found["search_vctrl"] == pytest.approx(312.5 * 1.45 / 300 - 0.6, abs=1e-3)
+    secants = re.findall(r"(?m)^secant_point = ", log)
+    assert log.count("No. of Data Rows") == 4 + len(secants) - 1
+
+
+def test_search_takes_the_upper_band_when_nearer(tmp_path):
+    # Band 2 runs at 290.4 MHz and band 3 at 319.4 MHz at 0.85 V, so the upper band is nearer
+    log = ngspice.run(oscillator(decks.search(TARGET, 1.8), unit=240e6, ratio=1.1), tmp_path, "search")
+    assert ngspice.values(log)["search_band"] == 3
+
 
 def test_search_stops_at_an_aborted_analysis(tmp_path):
     # Two unequal sources in parallel make every transient abort at its operating point

@@ -162,3 +162,29 @@ def test_out_of_order_refuses_garbled_input():
         spread.out_of_order({"cells": cells, "converter": cells[:9] + 1e-12})
     with pytest.raises(MeasureError):
         spread.out_of_order({"cells": cells, "converter": np.full(10, np.nan)})
+
+
+def test_scaled_cells_stretch_only_the_cells():
+    print("scaled cells: 200 ps cells at a factor of 1.01, converter delays kept")
+    stages = {"cells": np.array([0, 200, 400]) * 1e-12, "converter": np.array([50, 260, 455]) * 1e-12,
+              "buffer": np.array([80, 300, 480]) * 1e-12}
+    scaled = spread.scaled_cells(stages, 1.01)
+    assert scaled["cells"] == pytest.approx(np.array([0, 202, 404]) * 1e-12, abs=1e-16)
+    assert scaled["converter"] == pytest.approx(np.array([50, 262, 459]) * 1e-12, abs=1e-16)
+    assert scaled["buffer"] == pytest.approx(np.array([80, 302, 484]) * 1e-12, abs=1e-16)
+
+    # A slow ring shrinks the cells' part the other way
+    slow = spread.scaled_cells(stages, 0.99)
+    assert np.diff(slow["cells"]) == pytest.approx([198e-12, 198e-12], abs=1e-16)
+
+
+def test_scaled_cells_refuse_bad_input():
+    stages = {"cells": [0.0, 2e-10, 4e-10], "buffer": [1e-10, 3e-10, 5e-10]}
+    with pytest.raises(MeasureError, match="outside 0.9 to 1.1"):
+        spread.scaled_cells(stages, 1.2)
+    with pytest.raises(MeasureError, match="first stage"):
+        spread.scaled_cells({"buffer": stages["buffer"], "cells": stages["cells"]}, 1.0)
+    with pytest.raises(MeasureError):
+        spread.scaled_cells({"cells": stages["cells"], "buffer": [1e-10, 3e-10]}, 1.0)
+    with pytest.raises(MeasureError, match="NaN"):
+        spread.scaled_cells({"cells": [0.0, float("nan"), 4e-10]}, 1.0)
