@@ -4,6 +4,7 @@
 import argparse
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -118,34 +119,42 @@ Cfb8 fb8 0 20f
 """
 
 
-def transistor_deck(k, m, band, vstart, volts, lag, cycles):
-    """Ten reference cycles on transistors, started in lock with the feedback lagging by lag.
-
-    A first short run finds where the dividers put their first edges. The reference is then delayed
-    so that its divided edge leads a feedback edge by lag, and the pump is enabled just after that
-    first comparison, so the run starts in lock with a known phase error.
-    """
+def align_deck(k, m, band, vstart, volts):
+    """The start of the transistor run without delay, to find where the dividers put their first edges."""
     period = k / REFERENCE
-    half = volts / 2
+    vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)"]
+    deck = f"""Irota closed loop on transistors, first divider edges, k = {k}, m = {m}
+{top(k, m, band, volts)}
+.ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
+{COUNTER.format(volts=volts)}
+.control
+tran 50p {START + 2 * period:.4g}
+set wr_singlescale
+set wr_vecnames
+wrdata align.txt {" ".join(vectors)}
+.endc
+.end
+"""
+    return deck, vectors
+
+
+def transistor_deck(k, m, band, vstart, volts, start, cycles):
+    """Ten reference cycles on transistors, started in lock with the reference delayed and the pump
+    enabled as start (an Alignment) gives, so the run starts with a known phase error."""
+    period = k / REFERENCE
     currents = [vector for pair in switch_currents().values() for vector in pair]
     vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "v(pump_en)", "i(Vdd)",
                "v(trig_in)", "v(xtop.up)", "v(xtop.dn)"] + [f"v(trig{i})" for i in range(10)]
     vectors += [f"i(Vdd_{block})" for block in BLOCKS] + currents
     stop = START + 2 * period + (cycles + 1.5) * period
-    keep = "let scratch = {1}\nset {0} = \"$&scratch\"\n"
     deck = f"""Irota closed loop on transistors, k = {k}, m = {m}
 {top(k, m, band, volts)}
 .ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
 {COUNTER.format(volts=volts)}
 .control
 save all {" ".join(currents)}
-tran 50p {START + 2 * period:.4g}
-meas tran first_fb when v(xtop.fb)={half:.4f} rise=1 td={START:.4g}
-meas tran first_ref when v(xtop.ref_k)={half:.4f} rise=1
-{keep.format("shift", f"first_fb - {lag:.5g} - first_ref")}{keep.format("delay", f"$shift - {period:.6g}*floor($shift/{period:.6g})")}{keep.format("enable", f"first_ref + $delay + {lag:.5g} + 2n")}echo align_delay = $delay
-echo pump_enable = $enable
-alter @Vref[pulse] = [ 0 {volts} $delay 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
-alter @Vpump[pulse] = [ 0 {volts} $enable 100p 100p 1 2 ]
+alter @Vref[pulse] = [ 0 {volts} {start.delay:.6g} 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
+alter @Vpump[pulse] = [ 0 {volts} {start.enable:.6g} 100p 100p 1 2 ]
 tran 50p {stop:.4g}
 set wr_singlescale
 set wr_vecnames
@@ -283,23 +292,47 @@ def main():
         full(k, m, band, vstart, volts, args.full, folder)
         return 0
 
-    # Run ten reference cycles on transistors, started in lock
+    # Find the first divider edges, then align the reference and the pump enable to them
     lag = 0.02 * period
     cycles = 10
-    deck, vectors = transistor_deck(k, m, band, vstart, volts, lag, cycles)
-    print(f"transistor run: {cycles} reference cycles from a {lag * 1e12:.0f} ps lag", flush=True)
+    deck, vectors = align_deck(k, m, band, vstart, volts)
+    print("alignment run: first divider edges", flush=True)
     started = clock.monotonic()
-    log = ngspice.run(deck, folder, "transistor")
-    seconds = clock.monotonic() - started
-    found = ngspice.values(log)
-    if "pump_enable" not in found:
-        raise ngspice.SimulationError(f"the alignment run printed no pump_enable; see {folder}/transistor.log")
+    ngspice.run(deck, folder, "align")
+    aligned = waveform.read_wrdata(folder / "align.txt", vectors)
+    half = volts / 2
+    edges = {vector: measure.crossings(aligned.time, aligned[vector], half, "rise") for vector in vectors}
+    start = loopstart.alignment(edges["v(xtop.ref_k)"], edges["v(xtop.fb)"], START, lag, period)
+    print(f"alignment run took {clock.monotonic() - started:.0f} s", flush=True)
+
+    # Delays of the dividers after start-up, for the behavioural ones
+    ref_delay = loopstart.divider_delay(edges["v(ref_in)"], edges["v(xtop.ref_k)"], START)
+    fb_delay = loopstart.divider_delay(edges["v(xtop.ck0)"], edges["v(xtop.fb)"], START)
+
+    # Run ten reference cycles on transistors, started in lock, and settle the behavioural loop beside it
+    deck, vectors = transistor_deck(k, m, band, vstart, volts, start, cycles)
+    table = tuning_table(slope, vstart, ring)
+    offset = 2 * m
+    settling, settle_vectors = settling_deck(k, m, table, (ref_delay, fb_delay), vstart, offset, args.settle,
+                                             volts)
+    print(f"transistor run: {cycles} reference cycles from a {lag * 1e12:.0f} ps lag, reference delayed by "
+          f"{start.delay * 1e9:.3f} ns, pump enabled at {start.enable * 1e9:.3f} ns", flush=True)
+    print(f"settling run: {args.settle * 1e6:.1f} us from a phase error of {offset} ring cycles", flush=True)
+
+    def timed(item):
+        text, name = item
+        begun = clock.monotonic()
+        ngspice.run(text, folder, name)
+        return clock.monotonic() - begun
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        seconds, settle_seconds = pool.map(timed, [(deck, "transistor"), (settling, "settle")])
+    print(f"transistor run took {seconds:.0f} s, settling run {settle_seconds:.0f} s", flush=True)
     wave = waveform.read_wrdata(folder / "loop.txt", vectors)
-    time, half = wave.time, volts / 2
-    print(f"transistor run took {seconds:.0f} s", flush=True)
+    time = wave.time
+    enable = start.enable
 
     # Count and phase over the ten cycles after the pump is enabled
-    enable = found["pump_enable"]
     ref_edges = measure.crossings(time, wave["v(xtop.ref_k)"], half, "rise")
     fb_edges = measure.crossings(time, wave["v(xtop.fb)"], half, "rise")
     ring_edges = measure.crossings(time, wave["v(xtop.ck0)"], half, "rise")
@@ -346,21 +379,7 @@ def main():
     block_currents = {block: -loopstart.mean_current(time, wave[f"i(Vdd_{block})"], *window) for block in BLOCKS}
     total = -sum(loopstart.mean_current(time, wave[supply], *window) for supply in supplies)
 
-    # Delays of the dividers, for the behavioural ones
-    ref_in = measure.crossings(time, wave["v(ref_in)"], half, "rise")
-    ck0 = ring_edges
-    ref_delay = float(np.min([edge - ref_in[ref_in < edge][-1] for edge in ref_edges]))
-    fb_delay = float(np.min([edge - ck0[ck0 < edge][-1] for edge in fb_edges if np.any(ck0 < edge)]))
-
-    # Settle from a phase error with the behavioural oscillator and dividers
-    table = tuning_table(slope, vstart, ring)
-    offset = 2 * m
-    deck, vectors = settling_deck(k, m, table, (ref_delay, fb_delay), vstart, offset, args.settle, volts)
-    print(f"settling run: {args.settle * 1e6:.1f} us from a phase error of {offset} ring cycles", flush=True)
-    started = clock.monotonic()
-    ngspice.run(deck, folder, "settle")
-    print(f"settling run took {clock.monotonic() - started:.0f} s", flush=True)
-    settle = waveform.read_wrdata(folder / "settle.txt", vectors)
+    settle = waveform.read_wrdata(folder / "settle.txt", settle_vectors)
     state = measure.lock_state(measure.crossings(settle.time, settle["v(ref_k)"], half, "rise"),
                                measure.crossings(settle.time, settle["v(fb)"], half, "rise"), ring,
                                measure.crossings(settle.time, settle["v(ring)"], half, "rise"), period)
@@ -370,6 +389,11 @@ def main():
     print(f"preset_vctrl = {vstart:.4f}")
     print(f"ring_gain_mhz_per_v = {slope / 1e6:.2f}")
     print(f"transistor_seconds = {seconds:.0f}")
+    print(f"settle_seconds = {settle_seconds:.0f}")
+    print(f"align_delay_ns = {start.delay * 1e9:.4f}")
+    print(f"pump_enable_ns = {start.enable * 1e9:.4f}")
+    print(f"ref_div_delay_ps = {ref_delay * 1e12:.1f}")
+    print(f"fb_div_delay_ps = {fb_delay * 1e12:.1f}")
     print(f"transistor_count = {counted}")
     print(f"transistor_ring_mhz = {ring_cycles / (ref_edges[-1] - ref_edges[0]) / 1e6:.3f}")
     print(f"transistor_phase_first_ps = {phase[0] * 1e12:.1f}")

@@ -95,3 +95,45 @@ def current_error_pct(time, current, window, final):
     if settled == 0:
         raise MeasureError("the final current is zero")
     return float((early / settled - 1) * 100)
+
+
+@dataclass(frozen=True)
+class Alignment:
+    reference: float
+    feedback: float
+    delay: float
+    enable: float
+
+
+def alignment(ref_edges, fb_edges, start, lag, period, margin=2e-9):
+    """Reference delay that puts a divided reference edge lag ahead of a feedback edge, and the pump enable.
+
+    The first feedback edge after start and the first divided reference edge of a run without delay
+    set it: delaying the reference by delay (under one comparison period) moves every divided
+    reference edge by as much, so the first one after the delay leads a feedback edge by lag. The
+    pump is enabled margin after that first comparison.
+    """
+    ref_edges = _edges("ref_edges", ref_edges)
+    fb_edges = _edges("fb_edges", fb_edges)
+    if lag <= 0 or period <= 0 or lag >= period / 2:
+        raise MeasureError("lag and period must be positive, with lag under half a period")
+    late = fb_edges[fb_edges > start]
+    if len(ref_edges) == 0 or len(late) == 0:
+        raise MeasureError(f"need a divided reference edge and a feedback edge after {start:.6g} s")
+    reference, feedback = float(ref_edges[0]), float(late[0])
+    shift = feedback - lag - reference
+    delay = shift - period * np.floor(shift / period)
+    return Alignment(reference, feedback, float(delay), float(reference + delay + lag + margin))
+
+
+def divider_delay(input_edges, output_edges, after):
+    """Least delay from an input edge to the next output edge, over the output edges after a time."""
+    input_edges = _edges("input_edges", input_edges)
+    output_edges = _edges("output_edges", output_edges)
+    if len(input_edges) == 0:
+        raise MeasureError("input_edges holds no edges")
+    later = output_edges[(output_edges > after) & (output_edges > input_edges[0])]
+    if len(later) == 0:
+        raise MeasureError(f"no output edge after {after:.6g} s with an input edge before it")
+    previous = input_edges[np.searchsorted(input_edges, later) - 1]
+    return float(np.min(later - previous))

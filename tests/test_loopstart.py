@@ -155,3 +155,42 @@ def test_current_error_refuses_zero_empty_or_garbled_input():
         loopstart.current_error_pct(time, broken, (0, 50e-9), (200e-9, 300e-9))
     with pytest.raises(MeasureError):
         loopstart.current_error_pct(time[:-2], np.ones_like(time), (0, 50e-9), (200e-9, 290e-9))
+
+
+def test_alignment_puts_the_reference_lag_ahead():
+    print("alignment: feedback at 40 ns, divided reference at 31 ns, lag 512 ps")
+    found = loopstart.alignment([31e-9, 56.6e-9], [12e-9, 40e-9, 65.6e-9], 30e-9, 512e-12, PERIOD)
+    assert found.feedback == pytest.approx(40e-9)
+    assert found.reference == pytest.approx(31e-9)
+    assert found.delay == pytest.approx(40e-9 - 512e-12 - 31e-9, abs=1e-15)
+    assert found.enable == pytest.approx(40e-9 + 2e-9, abs=1e-15)
+
+    # A feedback edge before the reference wraps the delay into the next period
+    early = loopstart.alignment([45e-9], [40e-9], 30e-9, 512e-12, PERIOD)
+    assert early.delay == pytest.approx(40e-9 - 512e-12 - 45e-9 + PERIOD, abs=1e-15)
+    assert 0 <= early.delay < PERIOD
+
+
+def test_alignment_refuses_bad_input():
+    with pytest.raises(MeasureError, match="after"):
+        loopstart.alignment([31e-9], [12e-9], 30e-9, 512e-12, PERIOD)
+    with pytest.raises(MeasureError, match="lag"):
+        loopstart.alignment([31e-9], [40e-9], 30e-9, -1e-12, PERIOD)
+    with pytest.raises(MeasureError):
+        loopstart.alignment([31e-9, float("nan")], [40e-9], 30e-9, 512e-12, PERIOD)
+
+
+def test_divider_delay_takes_the_least():
+    print("divider delay: input every 3.2 ns, outputs 410 and 380 ps after their inputs, both orders")
+    inputs = np.arange(20) * 3.2e-9
+    first = np.array([inputs[4] + 410e-12, inputs[12] + 380e-12])
+    second = np.array([inputs[4] + 380e-12, inputs[12] + 410e-12])
+    assert loopstart.divider_delay(inputs, first, 1e-9) == pytest.approx(380e-12, abs=1e-16)
+    assert loopstart.divider_delay(inputs, second, 1e-9) == pytest.approx(380e-12, abs=1e-16)
+
+    # Output edges before the given time are left out
+    assert loopstart.divider_delay(inputs, second, 20e-9) == pytest.approx(410e-12, abs=1e-16)
+    with pytest.raises(MeasureError, match="no output edge"):
+        loopstart.divider_delay(inputs, first, 50e-9)
+    with pytest.raises(MeasureError, match="no edges"):
+        loopstart.divider_delay([], first, 1e-9)
