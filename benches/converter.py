@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from irota import measure, ngspice, waveform  # noqa: E402
@@ -14,24 +16,24 @@ BANDS = [3, 4, 5, 6, 7]
 GUESSES = [0.5, 1.2]
 CYCLES = 10
 SETTLE = 8
-GUESS_CYCLES = 5
-GUESS_SETTLE = 5
+GUESS_LENGTH = 5
+GUESS_START = 1e-9
 CLOCKS = [f"v(ck{i})" for i in range(8)]
 
 
-def deck(folder, points, name, steps=200, cycles=CYCLES, settle=SETTLE):
+def deck(folder, points, name, steps=200, length=CYCLES + SETTLE):
     logic_high = ngspice.corner()["vdd"]
     runs = "".join(f"""
 alter vband0 dc={logic_high * (band & 1)}
 alter vband1 dc={logic_high * ((band >> 1) & 1)}
 alter vband2 dc={logic_high * ((band >> 2) & 1)}
 alter vcontrol dc={vctrl:.5f}
-tran {1 / TARGET / steps:.4g} {(cycles + settle) / TARGET:.4g}
+tran {1 / TARGET / steps:.4g} {length / TARGET:.4g}
 wrdata {folder}/{name}{index}.txt v(xring.p1) v(xring.n1) {" ".join(CLOCKS)}
 """ for index, (band, vctrl) in enumerate(points))
     return f"""* Converters on the ring at 625 MHz
 {ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
-.option method=trap
+.option method=trap klu
 vsupply vdd 0 {{vdd}}
 vcontrol vsource 0 dc 0.85
 rcontrol vsource vctrl 1k
@@ -59,23 +61,37 @@ def read(folder, name):
     return waveform.read_wrdata(folder / f"{name}.txt", ["v(xring.p1)", "v(xring.n1)", *CLOCKS])
 
 
+def guess_frequency(data):
+    """Mean frequency over the whole ring cycles after GUESS_START."""
+    difference = data["v(xring.p1)"] - data["v(xring.n1)"]
+    cycles = int(np.sum(measure.crossings(data.time, difference, 0.0, "rise") >= GUESS_START)) - 1
+    if cycles < 2:
+        raise measure.MeasureError(f"{max(cycles, 0)} whole ring cycles after {GUESS_START * 1e9:.0f} ns "
+                                   f"of a {data.time[-1] * 1e9:.1f} ns guess, need 2")
+    return measure.frequency(data.time, difference, 0.0, cycles)
+
+
 def main():
     folder = ngspice.workdir("converter")
     where = ngspice.corner()
     print(f"converter: corner {where['name']}, seed {where['seed'] or 'none'}", flush=True)
 
-    # Find a band that holds 625 MHz inside the control window, at the 50 steps a cycle that frequency needs
+    # Find a band that holds 625 MHz inside the control window, at the 50 steps a cycle that frequency needs.
+    # Each guess starts from its own operating point, where the bias is settled. Chained in one transient,
+    # the bias took 13 to 16 ns after each change of band or vctrl to bring the ring within 0.5%.
     points = [(band, vctrl) for band in BANDS for vctrl in GUESSES]
-    ngspice.run(deck(folder, points, "guess", steps=50, cycles=GUESS_CYCLES, settle=GUESS_SETTLE), folder, "guess")
-    found = [measure.frequency(d.time, d["v(xring.p1)"] - d["v(xring.n1)"], 0.0, GUESS_CYCLES)
-             for d in (read(folder, f"guess{index}") for index in range(len(points)))]
+    ngspice.run(deck(folder, points, "guess", steps=50, length=GUESS_LENGTH), folder, "guess")
+    found = [guess_frequency(read(folder, f"guess{index}")) for index in range(len(points))]
+
     # Take the band that holds 625 MHz nearest the middle of the window
     choice = None
     middle = sum(GUESSES) / 2
     for number, band in enumerate(BANDS):
         low, high = found[2 * number], found[2 * number + 1]
-        vctrl = GUESSES[0] + (TARGET - low) * (GUESSES[1] - GUESSES[0]) / (high - low)
         print(f"converter: band {band} spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz", flush=True)
+        if high <= low:
+            raise measure.MeasureError(f"band {band} does not rise with vctrl")
+        vctrl = GUESSES[0] + (TARGET - low) * (GUESSES[1] - GUESSES[0]) / (high - low)
         inside = GUESSES[0] <= vctrl <= GUESSES[1]
         if inside and (choice is None or abs(vctrl - middle) < abs(choice[1] - middle)):
             choice = band, vctrl
