@@ -4,8 +4,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from irota import measure, ngspice, waveform  # noqa: E402
@@ -17,7 +15,6 @@ GUESSES = [0.5, 1.2]
 CYCLES = 10
 SETTLE = 8
 GUESS_LENGTH = 5
-GUESS_START = 1e-9
 CLOCKS = [f"v(ck{i})" for i in range(8)]
 
 
@@ -62,12 +59,12 @@ def read(folder, name):
 
 
 def guess_frequency(data):
-    """Mean frequency over the whole ring cycles after GUESS_START."""
+    """Mean frequency over every whole ring cycle of a guess."""
     difference = data["v(xring.p1)"] - data["v(xring.n1)"]
-    cycles = int(np.sum(measure.crossings(data.time, difference, 0.0, "rise") >= GUESS_START)) - 1
+    cycles = len(measure.crossings(data.time, difference, 0.0, "rise")) - 1
     if cycles < 2:
-        raise measure.MeasureError(f"{max(cycles, 0)} whole ring cycles after {GUESS_START * 1e9:.0f} ns "
-                                   f"of a {data.time[-1] * 1e9:.1f} ns guess, need 2")
+        raise measure.MeasureError(f"{max(cycles, 0)} whole ring cycles in a {data.time[-1] * 1e9:.1f} ns guess, "
+                                   "need 2")
     return measure.frequency(data.time, difference, 0.0, cycles)
 
 
@@ -77,8 +74,9 @@ def main():
     print(f"converter: corner {where['name']}, seed {where['seed'] or 'none'}", flush=True)
 
     # Find a band that holds 625 MHz inside the control window, at the 50 steps a cycle that frequency needs.
-    # Each guess starts from its own operating point, where the bias is settled. Chained in one transient,
-    # the bias took 13 to 16 ns after each change of band or vctrl to bring the ring within 0.5%.
+    # Each guess starts from its own operating point, because chained in one transient the bias took 13 to
+    # 16 ns after each change to bring the ring within 0.5%. The first cycle of a guess runs fast and the
+    # next ones slow, so the mean over every whole cycle of 8 ns stays within 0.25% of a settled reading.
     points = [(band, vctrl) for band in BANDS for vctrl in GUESSES]
     ngspice.run(deck(folder, points, "guess", steps=50, length=GUESS_LENGTH), folder, "guess")
     found = [guess_frequency(read(folder, f"guess{index}")) for index in range(len(points))]

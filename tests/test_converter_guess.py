@@ -31,10 +31,17 @@ def test_guess_frequency_of_a_steady_ring():
     assert converter.guess_frequency(data) == pytest.approx(625e6, rel=1e-3)
 
 
-def test_guess_frequency_leaves_out_the_start():
-    print("guess frequency: 2.2 GHz start, then 600 MHz")
-    data = ring(lambda time: np.where(time < converter.GUESS_START, 2.2e9, 600e6))
-    assert converter.guess_frequency(data) == pytest.approx(600e6, rel=1e-3)
+def test_guess_frequency_spans_every_whole_cycle():
+    print("guess frequency: 2.2 GHz for 1 ns, then 600 MHz")
+    data = ring(lambda time: np.where(time < 1e-9, 2.2e9, 600e6))
+    first, last = 1 / 2.2e9, 1e-9 + 3.8 / 600e6
+    assert converter.guess_frequency(data) == pytest.approx(5 / (last - first), rel=1e-3)
+
+
+def test_guess_frequency_leaves_out_a_partial_last_cycle():
+    print("guess frequency: 500 MHz for 6.2 ns, then 2 GHz for 0.3 ns")
+    data = ring(lambda time: np.where(time < 6.2e-9, 500e6, 2e9), stop=6.5e-9)
+    assert converter.guess_frequency(data) == pytest.approx(500e6, rel=1e-3)
 
 
 def test_guess_frequency_follows_the_sign_of_the_difference():
