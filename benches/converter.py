@@ -74,9 +74,9 @@ def main():
     print(f"converter: corner {where['name']}, seed {where['seed'] or 'none'}", flush=True)
 
     # Find a band that holds 625 MHz inside the control window, at the 50 steps a cycle that frequency needs.
-    # Each guess starts from its own operating point, because chained in one transient the bias took 13 to
-    # 16 ns after each change to bring the ring within 0.5%. The first cycle of a guess runs fast and the
-    # next ones slow, so the mean over every whole cycle of 8 ns stays within 0.25% of a settled reading.
+    # Each guess starts from its own operating point, because chained in one transient the bias took 9 to
+    # 19 ns after each change to bring the ring within 0.5%. The first cycle of a guess runs fast and the
+    # next ones slow, so the mean over every whole cycle of 8 ns stays within 0.25% of a 16 ns reading.
     points = [(band, vctrl) for band in BANDS for vctrl in GUESSES]
     ngspice.run(deck(folder, points, "guess", steps=50, length=GUESS_LENGTH), folder, "guess")
     found = [guess_frequency(read(folder, f"guess{index}")) for index in range(len(points))]
