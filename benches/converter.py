@@ -60,6 +60,8 @@ def read(folder, name):
 
 def guess_frequency(data):
     """Mean frequency over every whole ring cycle of a guess."""
+    # Count the start too, since the first cycle runs fast and the next ones slow, and over 8 ns their
+    # mean stays within 0.25% of the last five cycles of a 16 ns guess
     difference = data["v(xring.p1)"] - data["v(xring.n1)"]
     cycles = len(measure.crossings(data.time, difference, 0.0, "rise")) - 1
     if cycles < 2:
@@ -74,12 +76,16 @@ def main():
     print(f"converter: corner {where['name']}, seed {where['seed'] or 'none'}", flush=True)
 
     # Find a band that holds 625 MHz inside the control window, at the 50 steps a cycle that frequency needs.
-    # Each guess starts from its own operating point, because chained in one transient the bias took 9 to
-    # 19 ns after each change to bring the ring within 0.5%. The first cycle of a guess runs fast and the
-    # next ones slow, so the mean over every whole cycle of 8 ns stays within 0.25% of a 16 ns reading.
+    # Each guess has its own operating point, because chained in one transient the bias took 9 to 19 ns
+    # after each change to bring the ring within 0.5%.
     points = [(band, vctrl) for band in BANDS for vctrl in GUESSES]
     ngspice.run(deck(folder, points, "guess", steps=50, length=GUESS_LENGTH), folder, "guess")
-    found = [guess_frequency(read(folder, f"guess{index}")) for index in range(len(points))]
+    found = []
+    for index, (band, vctrl) in enumerate(points):
+        try:
+            found.append(guess_frequency(read(folder, f"guess{index}")))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"guess of band {band} at {vctrl} V: {error}") from None
 
     # Take the band that holds 625 MHz nearest the middle of the window
     choice = None
