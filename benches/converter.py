@@ -14,24 +14,23 @@ BANDS = [3, 4, 5, 6, 7]
 GUESSES = [0.5, 1.2]
 CYCLES = 10
 SETTLE = 8
-GUESS_CYCLES = 5
-GUESS_SETTLE = 5
+GUESS_LENGTH = 5
 CLOCKS = [f"v(ck{i})" for i in range(8)]
 
 
-def deck(folder, points, name, steps=200, cycles=CYCLES, settle=SETTLE):
+def deck(folder, points, name, steps=200, length=CYCLES + SETTLE):
     logic_high = ngspice.corner()["vdd"]
     runs = "".join(f"""
 alter vband0 dc={logic_high * (band & 1)}
 alter vband1 dc={logic_high * ((band >> 1) & 1)}
 alter vband2 dc={logic_high * ((band >> 2) & 1)}
 alter vcontrol dc={vctrl:.5f}
-tran {1 / TARGET / steps:.4g} {(cycles + settle) / TARGET:.4g}
+tran {1 / TARGET / steps:.4g} {length / TARGET:.4g}
 wrdata {folder}/{name}{index}.txt v(xring.p1) v(xring.n1) {" ".join(CLOCKS)}
 """ for index, (band, vctrl) in enumerate(points))
     return f"""* Converters on the ring at 625 MHz
 {ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
-.option method=trap
+.option method=trap klu
 vsupply vdd 0 {{vdd}}
 vcontrol vsource 0 dc 0.85
 rcontrol vsource vctrl 1k
@@ -59,23 +58,44 @@ def read(folder, name):
     return waveform.read_wrdata(folder / f"{name}.txt", ["v(xring.p1)", "v(xring.n1)", *CLOCKS])
 
 
+def guess_frequency(data):
+    """Mean frequency over every whole ring cycle of a guess."""
+    # Count the start too, since the first cycle runs fast and the next ones slow, and over 8 ns their
+    # mean stays within 0.25% of the last five cycles of a 16 ns guess
+    difference = data["v(xring.p1)"] - data["v(xring.n1)"]
+    cycles = len(measure.crossings(data.time, difference, 0.0, "rise")) - 1
+    if cycles < 2:
+        raise measure.MeasureError(f"{max(cycles, 0)} whole ring cycles in a {data.time[-1] * 1e9:.1f} ns guess, "
+                                   "need 2")
+    return measure.frequency(data.time, difference, 0.0, cycles)
+
+
 def main():
     folder = ngspice.workdir("converter")
     where = ngspice.corner()
     print(f"converter: corner {where['name']}, seed {where['seed'] or 'none'}", flush=True)
 
-    # Find a band that holds 625 MHz inside the control window, at the 50 steps a cycle that frequency needs
+    # Find a band that holds 625 MHz inside the control window, at the 50 steps a cycle that frequency needs.
+    # Each guess has its own operating point, because chained in one transient the bias took 9 to 19 ns
+    # after each change to bring the ring within 0.5%.
     points = [(band, vctrl) for band in BANDS for vctrl in GUESSES]
-    ngspice.run(deck(folder, points, "guess", steps=50, cycles=GUESS_CYCLES, settle=GUESS_SETTLE), folder, "guess")
-    found = [measure.frequency(d.time, d["v(xring.p1)"] - d["v(xring.n1)"], 0.0, GUESS_CYCLES)
-             for d in (read(folder, f"guess{index}") for index in range(len(points)))]
+    ngspice.run(deck(folder, points, "guess", steps=50, length=GUESS_LENGTH), folder, "guess")
+    found = []
+    for index, (band, vctrl) in enumerate(points):
+        try:
+            found.append(guess_frequency(read(folder, f"guess{index}")))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"guess of band {band} at {vctrl} V: {error}") from None
+
     # Take the band that holds 625 MHz nearest the middle of the window
     choice = None
     middle = sum(GUESSES) / 2
     for number, band in enumerate(BANDS):
         low, high = found[2 * number], found[2 * number + 1]
-        vctrl = GUESSES[0] + (TARGET - low) * (GUESSES[1] - GUESSES[0]) / (high - low)
         print(f"converter: band {band} spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz", flush=True)
+        if high <= low:
+            raise measure.MeasureError(f"band {band} does not rise with vctrl")
+        vctrl = GUESSES[0] + (TARGET - low) * (GUESSES[1] - GUESSES[0]) / (high - low)
         inside = GUESSES[0] <= vctrl <= GUESSES[1]
         if inside and (choice is None or abs(vctrl - middle) < abs(choice[1] - middle)):
             choice = band, vctrl
