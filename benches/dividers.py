@@ -7,19 +7,19 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from irota import ngspice  # noqa: E402
+from irota import counting, measure, ngspice, waveform  # noqa: E402
 
 REF_STATES = ["c0", "c1", "c2", "c3", "c4", "pulse", "h0", "h1"]
 FB_STATES = ["h1", "h2", "h3", "q0", "q1"]
-SETTLE_CYCLES = 2
+
+# Device bypass skips a device whose terminal voltages moved less than the Newton tolerances since its last
+# evaluation. It moves the output edges by under 0.1 ps against a run without it.
+OPTIONS = ".option klu bypass=1"
 STEPS_PER_CYCLE = 25
 
 COMMON = """
 .option method=trap
-.param period=3.2n
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclock clock 0 pulse(0 {vdd} 0.3n 100p 100p {period/2-100p} {period})
@@ -43,64 +43,67 @@ def tie(code, width):
     return " ".join("vdd" if code >> bit & 1 else "vss" for bit in range(width))
 
 
-def deck(title, name, block, settings, rates, cycles, draw):
+def draw_states(draw, settings, nodes):
+    """A random power-up level, 0 or 1, for each state node of each setting."""
+    return {n: {node: draw.choice([0, 1]) for node in nodes} for n in settings}
+
+
+def probes(settings):
+    return [f"v(clk{settings[0]})"] + [f"v({kind}{n})" for n in settings for kind in ("out", "side")]
+
+
+def deck(title, name, block, settings, states, rates, cycles):
     """One deck with an instance per setting, run for some input cycles once per input rate in MHz."""
-    lines = [f"* {title}", ngspice.header().rstrip(), ngspice.netlist(block).rstrip(), COMMON]
-    initial, probes = [], [f"v(clk{settings[0]})"]
+    lines = [f"* {title}", ngspice.header().rstrip(), ngspice.netlist(block).rstrip(), COMMON, OPTIONS,
+             f".param period={1e3 / rates[0]:.6g}n"]
+    initial = []
     for n in settings:
         lines.append(f"Xs{n} clock clk{n} vdd vss divider_source")
         if block == "ref_div":
             lines.append(f"Xd{n} clk{n} {tie(n, 5)} out{n} side{n} vdd vss ref_div")
-            states = REF_STATES
         else:
             lines.append(f"Xd{n} clk{n} {tie(n, 2)} side{n} out{n} vdd vss fb_div")
-            states = FB_STATES
         lines.append(f"Xl{n} out{n} vdd vss divider_load")
         lines.append(f"Xm{n} side{n} vdd vss divider_load")
-        initial += [f"v(xd{n}.{node})={draw.choice(['0', '{vdd}'])}" for node in states]
-        probes += [f"v(out{n})", f"v(side{n})"]
+        initial += [f"v(xd{n}.{node})={'{vdd}' if level else '0'}" for node, level in states[n].items()]
     lines += [".ic " + " ".join(initial[i:i + 6]) for i in range(0, len(initial), 6)]
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(probes)]
+    saved = " ".join(probes(settings))
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "save " + saved]
     for rate in rates:
         period = 1e3 / rate
-        control += [f"alterparam period={period:.6g}n", "reset", f"echo running {block} at {rate:g} MHz",
+
+        # Parse again only for a new rate, since a parse of the kit's devices costs about a second an instance
+        if rate != rates[0]:
+            control += [f"alterparam period={period:.6g}n", "reset"]
+        control += [f"echo running {block} at {rate:g} MHz for {cycles} cycles",
                     f"tran {period / STEPS_PER_CYCLE:.4g}n {cycles * period:.6g}n",
-                    f"wrdata {name}_{rate:g}.txt {' '.join(probes)}", "destroy all"]
+                    f"wrdata {name}_{rate:g}.txt {saved}", "destroy all"]
     return "\n".join(lines + control + [".endc"]) + "\n"
 
 
-def rising(time, wave, level):
-    """Interpolated times of the upward crossings of level."""
-    above = wave > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def ratio_ok(edges, clock, ratio, settle):
-    """True when each of three output periods at least after settle holds exactly ratio input edges."""
-    edges = edges[edges > settle]
-    if len(edges) < 4:
-        return False
-    counts = [np.count_nonzero((clock >= a) & (clock < b)) for a, b in zip(edges[:-1], edges[1:])]
-    return all(count == ratio for count in counts)
-
-
-def check(folder, name, settings, rate, ratio, side_ratio):
-    """Settings whose output ratio fails, and whether the side output (clk4 or fb8) fails anywhere."""
-    data = np.loadtxt(folder / f"{name}_{rate:g}.txt", skiprows=1)
-    time = data[:, 0]
-    level = 0.5 * data[:, 1].max()
-    clock = rising(time, data[:, 1], level)
-    settle = SETTLE_CYCLES * 1e-6 / rate
+def check(folder, name, settings, rate, cycles, ratio, side_ratio):
+    """Settings whose output ratio fails, each with the reason, and whether the side output (clk4 or fb8) fails."""
+    wave = waveform.read_wrdata(folder / f"{name}_{rate:g}.txt", probes(settings))
+    clock_wave = wave[f"v(clk{settings[0]})"]
+    level = 0.5 * clock_wave.max()
+    clock = measure.crossings(wave.time, clock_wave, level, "rise")
+    if len(clock) < cycles - 1:
+        raise measure.MeasureError(f"{name} at {rate:g} MHz: {len(clock)} input edges in {cycles} cycles")
+    settle = counting.SETTLE_CYCLES * 1e-6 / rate
     failing, side_failing = [], False
-    for column, n in enumerate(settings):
-        if not ratio_ok(rising(time, data[:, 2 + 2 * column], level), clock, ratio(n), settle):
-            failing.append(n)
-        if not ratio_ok(rising(time, data[:, 3 + 2 * column], level), clock, side_ratio, settle):
-            side_failing = True
+    for n in settings:
+        out = measure.crossings(wave.time, wave[f"v(out{n})"], level, "rise")
+        side = measure.crossings(wave.time, wave[f"v(side{n})"], level, "rise")
+        fault = counting.ratio_fault(out, clock, ratio(n), settle)
+        if fault:
+            failing.append((n, fault))
+        side_failing |= counting.ratio_fault(side, clock, side_ratio, settle) is not None
     return failing, side_failing
+
+
+def listed(failing):
+    return ", ".join(f"{n} ({fault})" for n, fault in failing) or "none"
 
 
 def main():
@@ -110,58 +113,81 @@ def main():
     draw = random.Random(options.seed)
     folder = ngspice.workdir("dividers")
 
-    # Give a count room for a power-up state of 31 and three whole output periods
-    ref_low, ref_high, ref_ends = list(range(4, 13)), list(range(13, 21)), [4, 20]
-    ref_range, fb_all, fb_sweep = [50, 400], [1, 2, 3], [1000, 1250, 1600, 2000]
-    jobs = [("ref_high", "ref_div", ref_high, [312.5], 100, "ref_div at 312.5 MHz, k from 13"),
-            ("ref_low", "ref_div", ref_low, [312.5], 75, "ref_div at 312.5 MHz, k to 12"),
-            ("ref_range", "ref_div", ref_ends, ref_range, 100, "ref_div at the ends of its input range"),
-            ("fb", "fb_div", fb_all, fb_sweep, 110, "fb_div from 1 GHz up")]
-    decks = [(deck(f"Divider testbench, {title}", name, block, settings, rates, cycles, draw), name)
-             for name, block, settings, rates, cycles, title in jobs]
-    print(f"dividers: {len(decks)} decks, power-up state seed {options.seed}", flush=True)
+    # Draw the power-up states
+    ref_all, ref_ends, ref_range = list(range(4, 21)), [4, 20], [50, 400]
+    fb_all, fb_sweep = [1, 2, 3], [1000, 1250, 1600, 2000]
+    ref_states = draw_states(draw, range(13, 21), REF_STATES)
+    ref_states.update(draw_states(draw, range(4, 13), REF_STATES))
+    end_states = draw_states(draw, ref_ends, REF_STATES)
+    fb_states = draw_states(draw, fb_all, FB_STATES)
 
-    def simulate(item):
-        text, name = item
-        print(f"running {name}", flush=True)
-        return ngspice.run(text, folder, name)
+    # Give each setting the cycles its power-up state needs, and group settings of like need
+    def ref_need(states, k):
+        return counting.ref_cycles(counting.power_up_count(states[k][f"c{bit}"] for bit in range(5)), k)
 
+    jobs = []
+    needs = [("ref", ref_states, [312.5], {k: ref_need(ref_states, k) for k in ref_all}),
+             ("ref_range", end_states, ref_range, {k: ref_need(end_states, k) for k in ref_ends}),
+             ("fb", fb_states, fb_sweep, {m: counting.fb_cycles(m) for m in fb_all})]
+    for kind, states, rates, need in needs:
+        for settings, cycles in counting.groups(need):
+            settings = sorted(settings)
+            jobs.append((f"{kind}_{'_'.join(map(str, settings))}", kind, settings, states, rates, cycles))
+    print(f"dividers: {len(jobs)} decks, power-up state seed {options.seed}", flush=True)
+
+    def simulate(job):
+        name, kind, settings, states, rates, cycles = job
+        block = "fb_div" if kind == "fb" else "ref_div"
+        title = f"Divider testbench, {block} {', '.join(map(str, settings))}"
+        print(f"running {name}: {cycles} cycles at {', '.join(f'{rate:g}' for rate in rates)} MHz", flush=True)
+        return ngspice.run(deck(title, name, block, settings, states, rates, cycles), folder, name)
+
+    # Start the longest decks first
+    order = sorted(jobs, key=lambda job: -len(job[2]) * job[5] * len(job[4]))
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            list(pool.map(simulate, decks))
+            list(pool.map(simulate, order))
     except ngspice.SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
 
+    def checked(kind, rate, ratio, side_ratio):
+        failing, side = [], False
+        for name, job_kind, settings, states, rates, cycles in jobs:
+            if job_kind == kind:
+                wrong, side_wrong = check(folder, name, settings, rate, cycles, ratio, side_ratio)
+                failing += wrong
+                side |= side_wrong
+        return sorted(failing), side
+
     figures = {}
-    failing, side = [], []
-    for name, settings in (("ref_low", ref_low), ("ref_high", ref_high)):
-        wrong, clk4 = check(folder, name, settings, 312.5, lambda k: k, 4)
-        failing += wrong
-        side.append(clk4)
-    print(f"ref_div at 312.5 MHz: k failing {failing or 'none'}, clk4 {'fails' if any(side) else 'ok'}",
-          flush=True)
-    figures["ref_div_ratio_errors"] = len(failing)
-    figures["clk4_ratio_error"] = int(any(side))
+    try:
+        failing, clk4 = checked("ref", 312.5, lambda k: k, 4)
+        print(f"ref_div at 312.5 MHz: k failing {listed(failing)}, clk4 {'fails' if clk4 else 'ok'}", flush=True)
+        figures["ref_div_ratio_errors"] = len(failing)
+        figures["clk4_ratio_error"] = int(clk4)
 
-    for rate in ref_range:
-        failing, clk4 = check(folder, "ref_range", ref_ends, rate, lambda k: k, 4)
-        print(f"ref_div at {rate} MHz: k failing {failing or 'none'}, clk4 {'fails' if clk4 else 'ok'}", flush=True)
-        figures[f"ref_div_errors_{rate}mhz"] = len(failing) + int(clk4)
+        for rate in ref_range:
+            failing, clk4 = checked("ref_range", rate, lambda k: k, 4)
+            print(f"ref_div at {rate} MHz: k failing {listed(failing)}, clk4 {'fails' if clk4 else 'ok'}", flush=True)
+            figures[f"ref_div_errors_{rate}mhz"] = len(failing) + int(clk4)
 
-    # Take the highest rate below which every rate passes
-    best, passing = 0, True
-    for rate in fb_sweep:
-        failing, fb8 = check(folder, "fb", fb_all, rate, lambda m: 8 * m, 8)
-        print(f"fb_div at {rate} MHz: m failing {failing or 'none'}, fb8 {'fails' if fb8 else 'ok'}", flush=True)
-        if rate == fb_sweep[0]:
-            figures["fb_div_ratio_errors"] = len(failing)
-            figures["fb8_ratio_error"] = int(fb8)
-        if not failing and not fb8 and passing:
-            best = rate
-        else:
-            passing = False
-    figures["fb_div_max_mhz"] = best
+        # Take the highest rate below which every rate passes
+        best, passing = 0, True
+        for rate in fb_sweep:
+            failing, fb8 = checked("fb", rate, lambda m: 8 * m, 8)
+            print(f"fb_div at {rate} MHz: m failing {listed(failing)}, fb8 {'fails' if fb8 else 'ok'}", flush=True)
+            if rate == fb_sweep[0]:
+                figures["fb_div_ratio_errors"] = len(failing)
+                figures["fb8_ratio_error"] = int(fb8)
+            if not failing and not fb8 and passing:
+                best = rate
+            else:
+                passing = False
+        figures["fb_div_max_mhz"] = best
+    except (measure.MeasureError, waveform.WaveformError) as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
 
     for key, value in figures.items():
         print(f"{key} = {value}")
