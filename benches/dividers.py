@@ -13,8 +13,9 @@ from irota import counting, measure, ngspice, waveform  # noqa: E402
 REF_STATES = ["c0", "c1", "c2", "c3", "c4", "pulse", "h0", "h1"]
 FB_STATES = ["h1", "h2", "h3", "q0", "q1"]
 
-# Device bypass skips a device whose terminal voltages moved less than the Newton tolerances since its last
-# evaluation. It moves the output edges by under 0.1 ps against a run without it.
+# Keep the kit's Newton tolerances, since looser ones miscounted at 50 MHz
+# Device bypass skips a device whose terminal voltages moved by less than those tolerances since its last
+# evaluation. With KLU it moved the output edges by under 0.1 ps against the same deck without either.
 OPTIONS = ".option klu bypass=1"
 STEPS_PER_CYCLE = 25
 

@@ -1,11 +1,11 @@
 Divider miscount under looser Newton tolerances
 ===============================================
 
-To cut the divider testbench's time, its counting decks were run with ``.option abstol=1e-10 vntol=1e-4 reltol=3e-3`` and a largest step of an eighth of the input period, in place of the kit's tolerances and a twenty-fifth.
-At tt, seed 1, the reference divider at k = 20 and 50 MHz then counted 18 input edges in its second whole output period (output edges after input edges 23, 43, 61 and 81), so the testbench reported ``ref_div_errors_50mhz = 1``.
+To cut the divider testbench's time, its reference divider decks were run with ``.option abstol=1e-10 vntol=1e-4 reltol=3e-3`` and a largest step of an eighth of the input period, in place of the kit's tolerances and a twenty-fifth.
+In that run (testbench dividers at tt, power-up seed 1, schematic) the reference divider at k = 20 and 50 MHz counted 18 input edges in its second whole output period, with output edges after input edges 23, 43, 61 and 81, so the testbench reported ``ref_div_errors_50mhz = 1``.
 The testbench of commit 7e61479, with the kit's tolerances, counts 20 in every period from the same power-up state at tt, ss_hot and ff_cold.
 
-Single decks of that instance alone, at tt, separated the settings:
+Decks of that instance alone, at tt, separated the settings:
 
 .. list-table::
    :header-rows: 1
@@ -40,4 +40,4 @@ With the looser relative tolerance and steps of 2.5 ns, the error accepted at ea
 The low end of the input range tests exactly that hold, so a count is not free of the simulator's tolerances.
 
 Every deck of the testbench now keeps the kit's tolerances and a twenty-fifth of the input period as its largest step.
-The saving comes from the length of each run, from KLU and from device bypass, which moved the output edges by under 0.1 ps against runs without it.
+The saving comes from the length of each run, from KLU and from device bypass, which together moved the output edges by under 0.1 ps against the same decks without them.
