@@ -27,6 +27,8 @@ def ref_cycles(count, k, settle=SETTLE_CYCLES, margin=2):
         raise MeasureError(f"count {count} or k {k} is outside the {COUNT_BITS}-bit counter")
 
     # Count down to one, from 31 where the count wraps
+    # The first output edge follows input edge count - 1, because the flip-flops take their next state once
+    # as the initial conditions are released, before the first input edge.
     first = (count or 1 << COUNT_BITS) - 1
 
     # Wait a period more for an edge within the settling time, because it is not counted
