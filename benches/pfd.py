@@ -32,7 +32,7 @@ def deck(folder):
     return f"""* PFD dead zone and reset pulse
 {ngspice.header()}
 {ngspice.netlist('pfd', 'pump')}
-.option method=trap
+.option method=trap klu
 .param offset=0
 
 {DRIVE}
@@ -61,7 +61,7 @@ def start_deck(folder, offset, name):
     return f"""* PFD start from a set latch
 {ngspice.header()}
 {ngspice.netlist('pfd', 'pump')}
-.option method=trap
+.option method=trap klu
 
 {DRIVE}
 * supplies, enable and edges

@@ -40,7 +40,7 @@ echo point band={band} vctrl={vctrl} done
 """)
     return f"""* Ring bands at three control voltages
 {header}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
-.option method=trap
+.option method=trap klu
 
 * drive the supply and the filter-like control node
 vsupply vdd 0 {{vdd}}

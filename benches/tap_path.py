@@ -15,7 +15,7 @@ RISE_AFTER = 0.5e-9
 FALL_AFTER = 2.5e-9
 
 COMMON = """
-.option method=trap
+.option method=trap klu
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vedge edge 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
