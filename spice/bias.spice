@@ -53,27 +53,28 @@ Xsel5 band0 bandn1 band2 seln5 vdd vss bias_nand3
 Xsel6 bandn0 band1 band2 seln6 vdd vss bias_nand3
 Xsel7 band0 band1 band2 seln7 vdd vss bias_nand3
 
-* band weights 16, 20.45, 25.9, 32.6, 40.6, 50.2, 61, 70.2 (/16), one branch on
-* The steps shrink toward band 7, because the cell's frequency saturates near 720 MHz at ss_hot
-* and the top bands would otherwise lose their overlap there.
+* band weights 16, 20.28, 25.57, 32, 39.72, 48.82, 58.71, 68.4 (/16), one branch on
+* The bank widths are 1.306 times the weights.
+* The steps shrink toward band 7, because the cell's frequency follows its tail current less
+* closely above about 650 MHz at ss and 125 C, where the top bands would otherwise lose their overlap.
 * The bank is at l=0.5 to keep the gate load of bandy low for the bias bandwidth. Band 7 loses
 * about 3% of its weight to channel-length modulation, which the overlap allows.
 * The switches are standard-threshold devices, because lvt switches leaked 120 uA at ff and 125 C.
-Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.44 l=0.5 ad=6.2176 as=6.2176 pd=43.46 ps=43.46
+Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.89 l=0.5 ad=6.0581 as=6.0581 pd=42.36 ps=42.36
 Xsw0 vbn seln0 bankd0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27.4 l=0.5 ad=7.946 as=7.946 pd=55.38 ps=55.38
+Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.48 l=0.5 ad=7.6792 as=7.6792 pd=53.54 ps=53.54
 Xsw1 vbn seln1 bankd1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34.71 l=0.5 ad=10.0659 as=10.0659 pd=70.0 ps=70.0
+Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33.38 l=0.5 ad=9.6802 as=9.6802 pd=67.34 ps=67.34
 Xsw2 vbn seln2 bankd2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=43.68 l=0.5 ad=12.6672 as=12.6672 pd=87.94 ps=87.94
+Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=41.78 l=0.5 ad=12.1162 as=12.1162 pd=84.14 ps=84.14
 Xsw3 vbn seln3 bankd3 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54.4 l=0.5 ad=15.776 as=15.776 pd=109.38 ps=109.38
+Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=51.86 l=0.5 ad=15.0394 as=15.0394 pd=104.3 ps=104.3
 Xsw4 vbn seln4 bankd4 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=67.27 l=0.5 ad=19.5083 as=19.5083 pd=135.12 ps=135.12
+Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63.74 l=0.5 ad=18.4846 as=18.4846 pd=128.06 ps=128.06
 Xsw5 vbn seln5 bankd5 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81.74 l=0.5 ad=23.7046 as=23.7046 pd=164.06 ps=164.06
+Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=76.65 l=0.5 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
 Xsw6 vbn seln6 bankd6 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=94.07 l=0.5 ad=27.2803 as=27.2803 pd=188.72 ps=188.72
+Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=89.31 l=0.5 ad=25.8999 as=25.8999 pd=179.2 ps=179.2
 Xsw7 vbn seln7 bankd7 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * tail bias
@@ -84,7 +85,7 @@ Xrtail reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd
 Xreplica vdd rep reptail vbp vdd vss delay_cell_side $ the cell's own side, so sizes follow it
 
 * low level reference, a load diode at fixed current density
-Xlowd low low vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/7 of a load diode
+Xlowd low low vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of a load diode
 Xlows low refb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * replica amplifier, vbp carries the dominant pole
