@@ -37,7 +37,7 @@ Xgma vss vctrl gmsa gmsa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6
 Xgmb gmx vpre gmsb gmsb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xrgm gmsa gmsb vss sky130_fd_pr__res_high_po w=0.35 l=124 $ sets Gm, same type and width as rref
 Xngmx gmx gmx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=14.8 l=1 ad=4.292 as=4.292 pd=30.18 ps=30.18 $ band unit, re-centre the bands here
+Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=14.6 l=1 ad=4.234 as=4.234 pd=29.78 ps=29.78 $ band unit, re-centre the bands here
 Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.00 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the bank
 
 * band select decode
@@ -80,9 +80,12 @@ Xsw7 vbn seln7 bankd7 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd
 * tail bias
 Xnvbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half a tail
 
-* half-cell replica
-Xrtail reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as the cell tail
-Xreplica vdd rep reptail vbp vdd vss delay_cell_side $ the cell's own side, so sizes follow it
+* half-cell replica at half width, so it runs at the cell's current density on half the current
+* Its devices must stay exactly half of the tail and of each device in delay_cell_side.
+Xrtail reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xrin rep vdd reptail vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.5 ad=2.465 as=2.465 pd=17.58 ps=17.58
+Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrload rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * low level reference, a load diode at fixed current density
 Xlowd low low vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/6 of a load diode
