@@ -69,4 +69,6 @@ The ring and crossing testbenches give these figures before (commit 7e61479) and
 The smaller diode has costs that stay within their rows.
 At the 200 ps setting at tt the diode's share of the load current fell from 0.502 to 0.427 and the gap between the ring's low level and a settled line node rose from 1.51 to 1.74 mV (replica testbench, commit ff36cd8).
 At ss, -40 C, 1.71 V, res high the share is 0.215 (the same testbench run by hand on commit ff36cd8) against 0.245 in the crossing record of commit 8f88b22.
+Under mismatch the bank devices move each band by about 1%, so the worst overlap at ss_hot in the ring testbench is 5.76% with seed 1 and 4.84% with seed 2 (bands 1 and 2), against 5.46% and 4.56% before (hand runs of commits ff36cd8 and 7e61479).
+The ring rows run without mismatch, and the bank's mismatch is left open.
 Band 0 at ss_hot now needs 1.313 V for 312.5 MHz against 1.269 V before, so the replica testbench, which holds band 0, stops at its 1.3 V limit at ss_hot, where the loop uses band 1.
