@@ -15,4 +15,4 @@ At the new 312.5 MHz point at tt (vctrl 1.050 V) the bias takes 664 uA in the sa
 These currents put the closed loop near 14.9 mW at tt (0.17 mA less in the bias and about 0.18 mA less in the 21 cells that run).
 The loop testbench was not run on this commit, so the power figure stays at 15.555 mW until it is.
 The bias bandwidth did not suffer. The bias AC testbench gives 26.5 MHz at tt, 22.8 MHz at ss_hot and 29.9 MHz at ff_cold, against 23.7, 19.7 and 26.3 MHz before (commits ff36cd8 and 7e61479).
-A power-up transient of the bias alone (supply ramped in 1 us) releases the start-up node to under 5 mV and settles the replica within 9 mV of its reference at tt and ss, -40 C in band 0 and at ss_hot and ff, 125 C, 1.71 V in band 7.
+A power-up transient of the bias alone (supply ramped in 1 us, commit ff36cd8) releases the start-up node to under 5 mV and settles the replica within 9 mV of its reference at tt and ss, -40 C in band 0 and at ss_hot and ff, 125 C, 1.71 V in band 7.
