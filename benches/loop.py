@@ -14,6 +14,7 @@ LEAVES = ("delay_cell", "converter", "bias", "pfd", "pump", "filter", "ref_div",
           "trig_buf")
 REFERENCE = 312.5e6
 START = 30e-9  # time for the ring to start and the dividers to give their first edges
+WINDOW = (120e-9, 320e-9)  # two whole trigger periods for the power
 
 # Start the reference counter at a count of one, as a reset would. From its operating point it can
 # start anywhere up to 31, and its first divided edge would then come as late as 100 ns.
@@ -146,7 +147,7 @@ def transistor_deck(k, m, band, vstart, volts, start, cycles):
     vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "v(pump_en)", "i(Vdd)",
                "v(trig_in)", "v(xtop.up)", "v(xtop.dn)"] + [f"v(trig{i})" for i in range(10)]
     vectors += [f"i(Vdd_{block})" for block in BLOCKS] + currents
-    stop = START + 2 * period + (cycles + 1.5) * period
+    stop = max(start.enable + (cycles + 1.5) * period, WINDOW[1] + 5e-9)
     deck = f"""Irota closed loop on transistors, k = {k}, m = {m}
 {top(k, m, band, volts)}
 .ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
@@ -253,7 +254,7 @@ Rpre vpre_src vpre 2k
 
 .ic v(vctrl)={vstart:.5f} v(xfilter.zero)={vstart:.5f}
 .control
-tran 100p {stop:.4g}
+tran 250p {stop:.4g}
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt {" ".join(vectors)}
@@ -363,7 +364,7 @@ def main():
     clean_start = all(abs(start_figures[name]) <= limit for name, limit in START_LIMITS.items())
 
     # Steps and power with triggers at 10 MHz, over two whole trigger periods
-    window = (120e-9, 320e-9)
+    window = WINDOW
     triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
     launches = measure.crossings(time, wave["v(trig_in)"], half, "rise")
     means = []

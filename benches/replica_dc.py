@@ -62,7 +62,7 @@ op
 print v(staticn) v(vbp) v(vbn) v(xbias.rep) v(xbias.low)
 print @m.{probe[0]}[id] @m.{probe[1]}[id]
 print @m.{probe[0]}[gm] @m.{probe[0]}[gds] @m.{probe[1]}[gds]
-print @m.xbias.xrtail.msky130_fd_pr__nfet_01v8[id]
+print @m.xstatic.xtail.msky130_fd_pr__nfet_01v8[id]
 print i(vsupply)
 .endc
 """
@@ -107,7 +107,7 @@ def main():
     vdd = ngspice.corner()["vdd"]
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"ring_f_mhz = {frequency / 1e6:.2f}")
-    print(f"tail_ua = {found['@m.xbias.xrtail.msky130_fd_pr__nfet_01v8[id]'] * 1e6:.1f}")
+    print(f"tail_ua = {found['@m.xstatic.xtail.msky130_fd_pr__nfet_01v8[id]'] * 1e6:.1f}")
     print(f"vbp_v = {found['v(vbp)']:.4f}")
     print(f"vbn_v = {found['v(vbn)']:.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
