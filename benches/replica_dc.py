@@ -12,14 +12,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from irota import measure, ngspice, waveform  # noqa: E402
 
 TARGET = 312.5e6
-BAND = 0
+BANDS = (0, 1, 2)
+WINDOW = (0.5, 1.2)
 GUESSES = [0.6, 1.0]
 CYCLES = 8
 PFET = "msky130_fd_pr__pfet_01v8_lvt"
 NAMES = ["v(xring.p1)", "v(xring.n1)", "i(vsupply)"]
 
 
-def deck(folder, points, name):
+def deck(folder, points, name, band):
     logic_high = ngspice.corner()["vdd"]
     runs = "".join(f"""
 alter vcontrol dc={vctrl:.5f}
@@ -34,9 +35,9 @@ vsupply vdd 0 {{vdd}}
 vcontrol vsource 0 dc 0.85
 rcontrol vsource vctrl 1k
 ccontrol vctrl 0 2.5p
-vband0 bandsource0 0 dc {logic_high * (BAND & 1)}
-vband1 bandsource1 0 dc {logic_high * ((BAND >> 1) & 1)}
-vband2 bandsource2 0 dc {logic_high * ((BAND >> 2) & 1)}
+vband0 bandsource0 0 dc {logic_high * (band & 1)}
+vband1 bandsource1 0 dc {logic_high * ((band >> 1) & 1)}
+vband2 bandsource2 0 dc {logic_high * ((band >> 2) & 1)}
 rband0 bandsource0 band0 1k
 rband1 bandsource1 band1 1k
 rband2 bandsource2 band2 1k
@@ -78,18 +79,23 @@ def frequencies(folder, name, count):
 
 def main():
     folder = ngspice.workdir("replica_dc")
-    print(f"replica_dc: corner {ngspice.corner()['name']}, band {BAND}", flush=True)
+    print(f"replica_dc: corner {ngspice.corner()['name']}", flush=True)
 
-    # Find vctrl for 312.5 MHz from two points
-    ngspice.run(deck(folder, GUESSES, "guess"), folder, "guess")
-    low, high = frequencies(folder, "guess", 2)
-    vctrl = GUESSES[0] + (TARGET - low) * (GUESSES[1] - GUESSES[0]) / (high - low)
-    if not 0.4 <= vctrl <= 1.3:
-        raise measure.MeasureError(f"312.5 MHz needs vctrl {vctrl:.3f} V in band {BAND}")
-    print(f"replica_dc: vctrl {vctrl:.4f} V for 312.5 MHz", flush=True)
+    # Find vctrl for 312.5 MHz from two points, in the lowest band that holds it inside the control window
+    for band in BANDS:
+        ngspice.run(deck(folder, GUESSES, "guess", band), folder, "guess")
+        low, high = frequencies(folder, "guess", 2)
+        if high <= low:
+            raise measure.MeasureError(f"band {band} does not speed up with vctrl")
+        vctrl = GUESSES[0] + (TARGET - low) * (GUESSES[1] - GUESSES[0]) / (high - low)
+        print(f"replica_dc: band {band} needs vctrl {vctrl:.4f} V for 312.5 MHz", flush=True)
+        if WINDOW[0] <= vctrl <= WINDOW[1]:
+            break
+    else:
+        raise measure.MeasureError(f"no band of {BANDS} holds 312.5 MHz inside vctrl {WINDOW[0]} to {WINDOW[1]} V")
 
     # Run the ring there and take the operating point
-    log = ngspice.run(deck(folder, [vctrl], "final"), folder, "final")
+    log = ngspice.run(deck(folder, [vctrl], "final", band), folder, "final")
     found = {name.lower(): float(number) for name, number in
              re.findall(r"(?m)^\s*(\S+) = ([-+0-9.eE]+)\s*$", log)}
     data = waveform.read_wrdata(folder / "final0.txt", NAMES)
@@ -105,6 +111,7 @@ def main():
         + found[f"@m.xstatic.xsidep.xload.{PFET}[gds]"]
     settled = found["v(staticn)"]
     vdd = ngspice.corner()["vdd"]
+    print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"ring_f_mhz = {frequency / 1e6:.2f}")
     print(f"tail_ua = {found['@m.xstatic.xtail.msky130_fd_pr__nfet_01v8[id]'] * 1e6:.1f}")
