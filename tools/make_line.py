@@ -4,6 +4,9 @@
 from pathlib import Path
 
 CELLS = 27
+END_CELLS = 2
+LEADS = 3
+BRIDGE = 4
 TRIGGERS = 10
 WIRE = "10f"
 BIAS_WIRE = "20f"
@@ -19,10 +22,14 @@ def uses(node):
 
 
 def segment(cell):
-    """Bias segment of a line cell: a always on, b on for m >= 2, c only for m = 3."""
+    """Bias segment of a line cell: a always on, b on for m >= 2, c only for m = 3.
+
+    Segment b runs two cells past node 18, its last tap at m = 2, because a tapped node followed by
+    only one running cell and then an off cell moved its converter by 0.45 ps.
+    """
     if cell <= 10:
         return "a"
-    return "b" if cell <= 19 else "c"
+    return "b" if cell <= 20 else "c"
 
 
 def main():
@@ -37,52 +44,60 @@ def main():
              "Xm1n m1b m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
              "Xm1p m1b m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26",
              "",
-             "* pass bias to segment b when m1 is set",
+             "* join segment b to segment a when m1 is set, and segment c to segment b when m0 is set too",
              "* Bias nets carry no DC current, so a transmission gate passes vbn and vbc exactly; an off segment is pulled to vss.",
+             "* While the edge runs through a segment its tails hold that segment's bias about 0.3 mV low, and the dip moves",
+             "* on with the edge. Through a gate of w=1 the next segment's bias fell twice as far as it took over, which",
+             "* slowed the first cells of segment b by 0.3 ps, so each joint is four w=100 gates, about 8 ohm.",
              ]
-    for net in ("vbn", "vbc"):
+    for net, source in (("vbn", "vbn_a"), ("vbc", "vbc")):
+        for part in range(BRIDGE):
+            lines += [
+                f"Xsb{net}n{part} {source} m1 {net}_b vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58",
+                f"Xsb{net}p{part} {source} m1b {net}_b vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58",
+                f"Xsc{net}n{part} {net}_b m0 {net}_c vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58",
+                f"Xsc{net}p{part} {net}_b m0b {net}_c vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58",
+            ]
         lines += [
-            f"Xsb{net}n {net} m1 {net}_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate-only load, size for settling",
-            f"Xsb{net}p {net} m1b {net}_b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
             f"Xsb{net}d {net}_b m1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an off segment at vss",
-            f"Xsc{net}n {net}_b m0 {net}_c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ segment c needs m0 too",
-            f"Xsc{net}p {net}_b m0b {net}_c vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
             f"Xsc{net}d {net}_c m0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
             f"Xsc{net}e {net}_c m1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42",
         ]
     lines += ["", "* pass bias to segment a and the lead cells, always on",
-              "* Segment a takes vbn through its own gate and plates, like segments b and c, so every line cell sees",
-              "* the same bias as the edge passes. The ring's vbn sees those plates only through the gate, as it",
-              "* already did through segment b's gate at m = 2 and 3.",
+              "* The ring's vbn sees the plates of every segment only through this narrow gate, so its pole stays where",
+              "* the bias bandwidth needs it.",
               "Xsavbnn vbn vdd vbn_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
               "Xsavbnp vbn vss vbn_a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
     lines += ["", "* bias wire loads"]
     for net in ("vbn", "vbp", "vbc", "vbn_a", "vbn_b", "vbc_b", "vbn_c", "vbc_c"):
         lines.append(f"Cw{net} {net} vss {BIAS_WIRE}")
     lines += ["", "* hold the line's tail and converter biases",
-              "* Behind its switch a segment's bias is kicked by its own tails as the edge passes, which slowed",
-              "* segments b and c by 8 to 12 ps at m = 3. MIM plates on the switched nets and on vbc keep the kick small.",
+              "* The tails and converters pull a segment's bias down as the edge passes. MIM plates on the segment nets",
+              "* and on vbc keep the dip small.",
               "* The shared vbn gets none, because its pole sets the bias bandwidth that the loop relies on."]
     for net in ("vbc", "vbn_a", "vbn_b", "vbc_b", "vbn_c", "vbc_c"):
         for plate in range(DECOUPLING):
             lines.append(f"Xdec{net}_{plate} {net} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF each")
 
     lines += ["", "* receive the trigger", "Xrx trig_in lp0 ln0 vdd vss receiver", "",
-              "* launch and lead cells, node 0 is the second lead's output"]
-    chain = [("launch", "lp0", "ln0", "lp1", "ln1"), ("lead1", "lp1", "ln1", "lp2", "ln2"),
-             ("lead2", "lp2", "ln2", "p0", "n0")]
-    for name, inp, inn, outp, outn in chain:
-        lines.append(f"X{name} {inp} {inn} {outp} {outn} vbn_a vbp vdd vss delay_cell")
-    lines += ["", "* line cells 1 to 27 and the end cell"]
-    for cell in range(1, CELLS + 2):
-        bias = f"vbn_{segment(min(cell, CELLS))}"
-        name = f"Xcell{cell}" if cell <= CELLS else "Xend"
+              "* launch and lead cells, node 0 is the last lead's output",
+              "* Three lead cells, because the receiver's full-swing edge still shaped node 0 after two, and converter 0",
+              "* then switched 0.5 ps early."]
+    for lead in range(LEADS + 1):
+        name = f"lead{lead}" if lead else "launch"
+        output = f"lp{lead + 1} ln{lead + 1}" if lead < LEADS else "p0 n0"
+        lines.append(f"X{name} lp{lead} ln{lead} {output} vbn_a vbp vdd vss delay_cell")
+    lines += ["", "* line cells 1 to 27 and the end cells",
+              "* Two end cells, because the last cell runs fast into its light load and slows the cell before it by",
+              "* 0.5 ps, which with one end cell was cell 27 and moved trigger 9 at m = 3."]
+    for cell in range(1, CELLS + END_CELLS + 1):
+        bias = f"vbn_{segment(cell)}"
+        name = f"Xcell{cell}" if cell <= CELLS else f"Xend{cell - CELLS}"
         lines.append(f"{name} p{cell - 1} n{cell - 1} p{cell} n{cell} {bias} vbp vdd vss delay_cell")
 
     lines += ["", "* converters on every cell output"]
-    nodes = [("l1", "lp1", "ln1", "a"), ("l2", "lp2", "ln2", "a")]
-    nodes += [(str(j), f"p{j}", f"n{j}", segment(max(min(j, CELLS), 1)) if j > 0 else "a") for j in range(0, CELLS + 2)]
-    nodes[-1] = (str(CELLS + 1), f"p{CELLS + 1}", f"n{CELLS + 1}", "c")
+    nodes = [(f"l{lead}", f"lp{lead}", f"ln{lead}", "a") for lead in range(1, LEADS + 1)]
+    nodes += [(str(j), f"p{j}", f"n{j}", segment(max(j, 1))) for j in range(0, CELLS + END_CELLS + 1)]
     for label, plus, minus, seg in nodes:
         bias = "vbc" if seg == "a" else f"vbc_{seg}"
         lines.append(f"Xconv{label} {plus} {minus} c{label} {bias} vdd vss converter")
