@@ -4,7 +4,6 @@
 from pathlib import Path
 
 CELLS = 27
-END_CELLS = 2
 LEADS = 3
 BRIDGE = 4
 TRIGGERS = 10
@@ -87,17 +86,15 @@ def main():
         name = f"lead{lead}" if lead else "launch"
         output = f"lp{lead + 1} ln{lead + 1}" if lead < LEADS else "p0 n0"
         lines.append(f"X{name} lp{lead} ln{lead} {output} vbn_a vbp vdd vss delay_cell")
-    lines += ["", "* line cells 1 to 27 and the end cells",
-              "* Two end cells, because the last cell runs fast into its light load and slows the cell before it by",
-              "* 0.5 ps, which with one end cell was cell 27 and moved trigger 9 at m = 3."]
-    for cell in range(1, CELLS + END_CELLS + 1):
+    lines += ["", "* line cells 1 to 27 and the end cell"]
+    for cell in range(1, CELLS + 2):
         bias = f"vbn_{segment(cell)}"
-        name = f"Xcell{cell}" if cell <= CELLS else f"Xend{cell - CELLS}"
+        name = f"Xcell{cell}" if cell <= CELLS else "Xend"
         lines.append(f"{name} p{cell - 1} n{cell - 1} p{cell} n{cell} {bias} vbp vdd vss delay_cell")
 
     lines += ["", "* converters on every cell output"]
     nodes = [(f"l{lead}", f"lp{lead}", f"ln{lead}", "a") for lead in range(1, LEADS + 1)]
-    nodes += [(str(j), f"p{j}", f"n{j}", segment(max(j, 1))) for j in range(0, CELLS + END_CELLS + 1)]
+    nodes += [(str(j), f"p{j}", f"n{j}", segment(max(j, 1))) for j in range(0, CELLS + 2)]
     for label, plus, minus, seg in nodes:
         bias = "vbc" if seg == "a" else f"vbc_{seg}"
         lines.append(f"Xconv{label} {plus} {minus} c{label} {bias} vdd vss converter")
