@@ -4,7 +4,7 @@
 from pathlib import Path
 
 CELLS = 27
-LEADS = 3
+LEADS = 2
 BRIDGE = 4
 TRIGGERS = 10
 WIRE = "10f"
@@ -79,9 +79,7 @@ def main():
             lines.append(f"Xdec{net}_{plate} {net} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF each")
 
     lines += ["", "* receive the trigger", "Xrx trig_in lp0 ln0 vdd vss receiver", "",
-              "* launch and lead cells, node 0 is the last lead's output",
-              "* Three lead cells, because the receiver's full-swing edge still shaped node 0 after two, and converter 0",
-              "* then switched 0.5 ps early."]
+              "* launch and lead cells, node 0 is the last lead's output"]
     for lead in range(LEADS + 1):
         name = f"lead{lead}" if lead else "launch"
         output = f"lp{lead + 1} ln{lead + 1}" if lead < LEADS else "p0 n0"
