@@ -4,7 +4,6 @@
 from pathlib import Path
 
 CELLS = 27
-LEADS = 2
 BRIDGE = 4
 TRIGGERS = 10
 WIRE = "10f"
@@ -45,9 +44,9 @@ def main():
              "",
              "* join segment b to segment a when m1 is set, and segment c to segment b when m0 is set too",
              "* Bias nets carry no DC current, so a transmission gate passes vbn and vbc exactly; an off segment is pulled to vss.",
-             "* While the edge runs through a segment its tails hold that segment's bias about 0.3 mV low, and the dip moves",
-             "* on with the edge. Through a gate of w=1 the next segment's bias fell twice as far as it took over, which",
-             "* slowed the first cells of segment b by 0.3 ps, so each joint is four w=100 gates, about 8 ohm.",
+             "* While the edge runs through a segment its tails hold that segment's bias below its rest, and the dip moves on",
+             "* with the edge. Through a joint of w=40 the next segment's bias still fell twice as far as the dip it took",
+             "* over, and its first cells ran 0.3 ps slow, so each joint is four w=100 gates, about 8 ohm.",
              ]
     for net, source in (("vbn", "vbn_a"), ("vbc", "vbc")):
         for part in range(BRIDGE):
@@ -79,11 +78,11 @@ def main():
             lines.append(f"Xdec{net}_{plate} {net} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF each")
 
     lines += ["", "* receive the trigger", "Xrx trig_in lp0 ln0 vdd vss receiver", "",
-              "* launch and lead cells, node 0 is the last lead's output"]
-    for lead in range(LEADS + 1):
-        name = f"lead{lead}" if lead else "launch"
-        output = f"lp{lead + 1} ln{lead + 1}" if lead < LEADS else "p0 n0"
-        lines.append(f"X{name} lp{lead} ln{lead} {output} vbn_a vbp vdd vss delay_cell")
+              "* launch and lead cells, node 0 is the second lead's output"]
+    chain = [("launch", "lp0", "ln0", "lp1", "ln1"), ("lead1", "lp1", "ln1", "lp2", "ln2"),
+             ("lead2", "lp2", "ln2", "p0", "n0")]
+    for name, inp, inn, outp, outn in chain:
+        lines.append(f"X{name} {inp} {inn} {outp} {outn} vbn_a vbp vdd vss delay_cell")
     lines += ["", "* line cells 1 to 27 and the end cell"]
     for cell in range(1, CELLS + 2):
         bias = f"vbn_{segment(cell)}"
@@ -91,7 +90,7 @@ def main():
         lines.append(f"{name} p{cell - 1} n{cell - 1} p{cell} n{cell} {bias} vbp vdd vss delay_cell")
 
     lines += ["", "* converters on every cell output"]
-    nodes = [(f"l{lead}", f"lp{lead}", f"ln{lead}", "a") for lead in range(1, LEADS + 1)]
+    nodes = [("l1", "lp1", "ln1", "a"), ("l2", "lp2", "ln2", "a")]
     nodes += [(str(j), f"p{j}", f"n{j}", segment(max(j, 1))) for j in range(0, CELLS + 2)]
     for label, plus, minus, seg in nodes:
         bias = "vbc" if seg == "a" else f"vbc_{seg}"
