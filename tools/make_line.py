@@ -4,6 +4,7 @@
 from pathlib import Path
 
 CELLS = 27
+END_CELLS = 2
 BRIDGE = 4
 TRIGGERS = 10
 WIRE = "10f"
@@ -83,15 +84,17 @@ def main():
              ("lead2", "lp2", "ln2", "p0", "n0")]
     for name, inp, inn, outp, outn in chain:
         lines.append(f"X{name} {inp} {inn} {outp} {outn} vbn_a vbp vdd vss delay_cell")
-    lines += ["", "* line cells 1 to 27 and the end cell"]
-    for cell in range(1, CELLS + 2):
+    lines += ["", "* line cells 1 to 27 and the end cells",
+              "* Two end cells, because the last cell runs fast into its light load and slows the cell before it by",
+              "* 0.4 to 0.55 ps. With one end cell that was cell 27, and the last step at m = 3 moved with the corner."]
+    for cell in range(1, CELLS + END_CELLS + 1):
         bias = f"vbn_{segment(cell)}"
-        name = f"Xcell{cell}" if cell <= CELLS else "Xend"
+        name = f"Xcell{cell}" if cell <= CELLS else f"Xend{cell - CELLS}"
         lines.append(f"{name} p{cell - 1} n{cell - 1} p{cell} n{cell} {bias} vbp vdd vss delay_cell")
 
     lines += ["", "* converters on every cell output"]
     nodes = [("l1", "lp1", "ln1", "a"), ("l2", "lp2", "ln2", "a")]
-    nodes += [(str(j), f"p{j}", f"n{j}", segment(max(j, 1))) for j in range(0, CELLS + 2)]
+    nodes += [(str(j), f"p{j}", f"n{j}", segment(max(j, 1))) for j in range(0, CELLS + END_CELLS + 1)]
     for label, plus, minus, seg in nodes:
         bias = "vbc" if seg == "a" else f"vbc_{seg}"
         lines.append(f"Xconv{label} {plus} {minus} c{label} {bias} vdd vss converter")
