@@ -25,12 +25,13 @@ A third lead cell placed node 0 one cell further from the receiver and brought t
 That cell and its converter would run at every setting and draw about 0.35 mA, estimated from the per-block currents of the last sign-off run, while the power at the 200 ps setting already stands at 15.555 mW against the plan's 15.5 mW.
 So the line keeps two lead cells, and converter 0 still makes the first step about 0.5 ps long.
 
-The end cell runs fast into its light load, so at m = 3 cell 27 is 0.55 ps slow and converter 27 switches 0.55 ps early, and the two nearly cancel in the last step.
-A second end cell moved the slow cell to cell 28, which no trigger taps, but the last step then carried the whole rise along the line.
-With the third lead cell in place, the spread at m = 3 was 0.838 ps with two end cells (commit 47da849) and 0.695 ps with one (the netlist of commit 16e0acd), so the line keeps one end cell.
+The end cell runs fast into its light load and slows the cell before it, cell 27, by 0.4 to 0.55 ps.
+At tt converter 27 switched 0.55 ps early and nearly cancelled that in the last step at m = 3, with a spread of 0.606 ps (commit 928f6ad), but at ff_cold it did not, and the spread was 1.099 ps there (commit 16b65a4, the same netlist), against 1.418 ps on commit 79446c7.
+A second end cell moves the slow cell to cell 28, which no trigger taps.
 
-With the joints and segment b through cell 20, the line testbench at tt without mismatch gives a spread of 0.718 ps at m = 2 and 0.606 ps at m = 3 (commit 928f6ad, schematic).
-At m = 2 the first step is the longest, from converter 0, and the rise along the line adds 0.38 ps from the second step to the last.
-At m = 1 the joints are off, and the spread is 0.714 ps against 0.715 ps before, with the line cell delay 0.014 ps from the ring's against 0.003 ps before (tt, commits 928f6ad and 79446c7).
+With the joints, segment b through cell 20 and two end cells, the line testbench without mismatch gives a spread of 0.714 ps at m = 2 and 0.731 ps at m = 3 at tt, and 0.578 and 0.649 ps at m = 3 at ss_hot and ff_cold (netlist of commit 977c3fd, schematic).
+At m = 2 the first step is the longest, from converter 0, and the rise along the line adds about 0.36 ps from the second step to the last.
+At m = 1 the joints are off, and the spread is 0.710 ps against 0.715 ps before, with the line cell delay 0.001 ps from the ring's against 0.003 ps before (tt, commits 977c3fd and 79446c7).
 The rise along the line (cause 4) is most of what remains at m = 3, and it was not mended.
 vbp is the replica amplifier's output and holds the pole that the bias bandwidth rests on, so a plate on it, directly or behind a gate, would slow the ring's bias.
+The second end cell adds two load gates to vbp.
