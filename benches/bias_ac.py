@@ -10,14 +10,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from irota import ngspice  # noqa: E402
 
-CELLS = 39
 BANDS = [0, 7]
+
+
+def count(subcircuit):
+    """Instances of a block in the ring and the line, as their netlists hold them."""
+    return sum(sum(1 for line in (ngspice.SPICE / f"{level}.spice").read_text().splitlines()
+                   if line.split() and line.split()[0][0] in "Xx" and line.split()[-1] == subcircuit)
+               for level in ("ring", "line"))
+
+
+# Every cell and converter of the ring and the line loads the bias. The line's tails are tied to vbn
+# directly here, which is the heavier load, since in the line they sit behind the segment gates.
+CELLS = count("delay_cell")
+CONVERTERS = count("converter")
 
 
 def deck(folder):
     logic_high = ngspice.corner()["vdd"]
     cells = "\n".join(f"xcell{i} vdd held out{i}p out{i}n vbn vbp vdd 0 delay_cell" for i in range(1, CELLS))
-    converters = "\n".join(f"xconv{i} vdd held conv{i} vbc vdd 0 converter" for i in range(CELLS))
+    converters = "\n".join(f"xconv{i} vdd held conv{i} vbc vdd 0 converter" for i in range(CONVERTERS))
     runs = "".join(f"""
 alter vband0 dc={logic_high * (band & 1)}
 alter vband1 dc={logic_high * ((band >> 1) & 1)}
