@@ -10,7 +10,8 @@ from irota import measure, ngspice, waveform  # noqa: E402
 
 TARGET = 625e6
 TOLERANCE = 0.02
-RETRIM = 0.01
+RETRIM = 0.003
+TRIM_CYCLES = 4
 BANDS = [3, 4, 5, 6, 7]
 GUESSES = [0.5, 1.2]
 CYCLES = 10
@@ -105,17 +106,18 @@ def main():
         raise measure.MeasureError("no band reaches 625 MHz inside vctrl 0.5 to 1.2 V")
     print(f"converter: band {choice[0]}, vctrl {choice[1]:.4f} V for 625 MHz", flush=True)
 
-    # Measure every converter there, once more from the guesses' slope if the ring is over 1% off,
-    # since the coarse guesses read the ring about 1% slow
+    # Trim vctrl from a short run at the final step, since the coarse guesses read the ring about 1% slow
+    ngspice.run(deck(folder, [choice], "trim", length=SETTLE + TRIM_CYCLES), folder, "trim")
+    data = read(folder, "trim0")
+    frequency = measure.frequency(data.time, data["v(xring.p1)"] - data["v(xring.n1)"], 0.0, TRIM_CYCLES)
+    if abs(frequency / TARGET - 1) > RETRIM:
+        choice = choice[0], choice[1] + (TARGET - frequency) / slope
+        print(f"converter: ring at {frequency / 1e6:.1f} MHz, trimmed to vctrl {choice[1]:.4f} V", flush=True)
+
+    # Measure every converter there
     ngspice.run(deck(folder, [choice], "final"), folder, "final")
     data = read(folder, "final0")
     frequency = measure.frequency(data.time, data["v(xring.p1)"] - data["v(xring.n1)"], 0.0, CYCLES)
-    if abs(frequency / TARGET - 1) > RETRIM:
-        choice = choice[0], choice[1] + (TARGET - frequency) / slope
-        print(f"converter: ring at {frequency / 1e6:.1f} MHz, again at vctrl {choice[1]:.4f} V", flush=True)
-        ngspice.run(deck(folder, [choice], "final"), folder, "final")
-        data = read(folder, "final0")
-        frequency = measure.frequency(data.time, data["v(xring.p1)"] - data["v(xring.n1)"], 0.0, CYCLES)
     if abs(frequency / TARGET - 1) > TOLERANCE:
         raise measure.MeasureError(f"ring runs at {frequency / 1e6:.1f} MHz, not within {TOLERANCE:.0%} of 625 MHz")
     duties = [measure.duty(data.time, data[clock], where["vdd"] / 2, CYCLES) for clock in CLOCKS]

@@ -138,7 +138,7 @@ def start_deck(folder, vdd):
     vectors = ["v(ref)", "v(fb)", "v(en)"] + currents["up"] + currents["down"]
     return f"""* Pump currents from enable
 {ngspice.header()}{ngspice.netlist('pfd', 'pump', 'filter')}
-.option method=trap
+.option method=trap klu
 
 {DRIVE}
 * supplies, code and enable
@@ -203,7 +203,7 @@ echo ring point vctrl={point} done
 """)
     return f"""* Ring gain at the corner
 {ngspice.header()}{ngspice.netlist('delay_cell', 'converter', 'bias', 'tap_mux')}{ngspice.levels('ring')}
-.option method=trap
+.option method=trap klu
 
 * supply, control and band
 Vdd vdd 0 {{vdd}}

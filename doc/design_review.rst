@@ -31,15 +31,18 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        the triggers move by 4 to 15 ps before any mismatch.
      - high
      - Every tapped converter drives exactly three equal mux-input loads, real or dummy (the mux's own
-       input gate held off), each with one tap wire of one length.
+       input gate held off), each with one tap wire of one length. The line's segments hang off one
+       another through wide transmission gates, and segment b runs to cell 20, so no segment's bias
+       sags behind a narrow gate as the edge passes.
      - Benches ``line``, ``line_m2`` and ``line_m3`` without mismatch print all nine steps (rows
        ``line_spread_m1``, ``line_spread_m2``, ``line_spread_m3``, 1 ps or less).
    * - R3
      - CMOS edges into the launch cell shape node 0, and at m = 3 cell 27 drives no next cell, so
        the first and last steps are off by 7 to 42 ps.
      - medium
-     - Two lead cells with converters between the launch cell and node 0, and an end cell with its
-       converter after cell 27.
+     - Two lead cells with converters between the launch cell and node 0, and two end cells with
+       their converters after cell 27, since one end cell running into a light load made cell 27
+       0.4 to 0.55 ps slow.
      - The same line runs. ``line_m3`` runs at k = 20, so its step 8 to 9 is the case named.
    * - R4
      - The loop locks the ring's mean cell delay, and a line cell's delay follows its own node load

@@ -11,3 +11,7 @@ They hold vctrl within 0.5 to 1.2 V and stop when the target needs a voltage out
 The fallback is bounded to 200 ns in the configuration's ``[spice]`` init and in hand runs, which let the same search finish in 5 min 54 s with band 0 at 0.653 V.
 The start-up pull-up is now two w = 1.5, l = 6 devices in series.
 ``tests/test_search.py`` covers the aborted analysis, the flat output and the window on small oscillator decks.
+
+A later sign-off run (commit 0ae328c) still met a failed operating point in one sample, the line testbench at ss_hot, seed 5: with the ring held by its initial condition, gmin and source stepping failed in all eight analyses (a plain operating point of the same deck converged in 386 iterations), and the fallback made the run take 964 s instead of about 200 s.
+A fallback of 50 ns cut the hand run of that sample to 458 s, but its figures moved far (cells' step error 29.7 ps against 9.6 ps, the whole deck's ring 4.4% slow in its first pass), because the MIM plates on vbc and on the line's segment bias nets charge with time constants of tens of nanoseconds.
+The fallback stays at 200 ns.
