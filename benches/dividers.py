@@ -83,8 +83,11 @@ def deck(title, name, block, settings, states, rates, cycles):
     return "\n".join(lines + control + [".endc"]) + "\n"
 
 
-def check(folder, name, settings, rate, cycles, ratio, side_ratio):
-    """Settings whose output ratio fails, each with the reason, and whether the side output (clk4 or fb8) fails."""
+def check(folder, name, settings, rate, cycles, ratio, side_ratio, skip=()):
+    """Settings whose output ratio fails, each with the reason, and whether the side output (clk4 or fb8) fails.
+
+    Settings in skip are left out, because another deck holds their run.
+    """
     wave = waveform.read_wrdata(folder / f"{name}_{rate:g}.txt", probes(settings))
     clock_wave = wave[f"v(clk{settings[0]})"]
     level = 0.5 * clock_wave.max()
@@ -93,7 +96,7 @@ def check(folder, name, settings, rate, cycles, ratio, side_ratio):
         raise measure.MeasureError(f"{name} at {rate:g} MHz: {len(clock)} input edges in {cycles} cycles")
     settle = counting.SETTLE_CYCLES * 1e-6 / rate
     failing, side_failing = [], False
-    for n in settings:
+    for n in (n for n in settings if n not in skip):
         out = measure.crossings(wave.time, wave[f"v(out{n})"], level, "rise")
         side = measure.crossings(wave.time, wave[f"v(side{n})"], level, "rise")
         fault = counting.ratio_fault(out, clock, ratio(n), settle)
@@ -152,11 +155,38 @@ def main():
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
 
+    # Run again, over the window of the longest power-up count, each reference setting whose window
+    # held too few output periods, because a drawn state can settle to another count (seen at ss, -40 C)
+    again = {}
+    try:
+        for name, kind, settings, states, rates, cycles in jobs:
+            if kind != "fb":
+                for rate in rates:
+                    wrong, _ = check(folder, name, settings, rate, cycles, lambda k: k, 4)
+                    again.setdefault(kind, set()).update(n for n, fault in wrong if "whole output periods" in fault)
+    except (measure.MeasureError, waveform.WaveformError) as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        return 1
+    retries = []
+    for kind, states, rates, _ in needs:
+        settings = sorted(again.get(kind, ()))
+        if settings:
+            cycles = max(counting.ref_cycles(0, k) for k in settings)
+            retries.append((f"{kind}_again_{'_'.join(map(str, settings))}", kind, settings, states, rates, cycles))
+    if retries:
+        try:
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                list(pool.map(simulate, retries))
+        except ngspice.SimulationError as error:
+            print(f"simulation failed: {error}", file=sys.stderr)
+            return 1
+
     def checked(kind, rate, ratio, side_ratio):
         failing, side = [], False
-        for name, job_kind, settings, states, rates, cycles in jobs:
+        for name, job_kind, settings, states, rates, cycles in jobs + retries:
             if job_kind == kind:
-                wrong, side_wrong = check(folder, name, settings, rate, cycles, ratio, side_ratio)
+                skip = () if "_again_" in name else again.get(kind, ())
+                wrong, side_wrong = check(folder, name, settings, rate, cycles, ratio, side_ratio, skip)
                 failing += wrong
                 side |= side_wrong
         return sorted(failing), side

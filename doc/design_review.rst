@@ -138,7 +138,9 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        two-sided folds into a transimpedance stage, a resistor-held fold, followers into a
        cross-coupled stage) and none came near 150 ps and 0.7 ps within the power budget, so the
        folded converter stays (failure notes on converter attempts). The trigger buffer's first
-       stage is at twice the minimum length (σ 1.0 to 2.1 ps, was 4.5 ps).
+       stage is at twice the minimum length (σ 0.95 to 2.3 ps, was 4.5 ps). In the sign-off run of
+       commit ac20358 the step error is 37.4 to 106.2 ps and the duty 45.1 to 60.0% over the 15
+       samples.
      - Bench ``line`` prints, for each sample, the worst step of the cells alone and the error that
        converter, mux and buffer each add (rows ``step_error`` at every corner, five samples). Bench
        ``converter`` at every corner with five samples (rows ``duty_low`` and ``duty_high``).
@@ -172,8 +174,14 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - medium
      - Open. The searches stop at the first aborted analysis (R28), ngspice's transient
        operating-point fallback is bounded to 200 ns, and the own rows of the longest benches come
-       first so that their runs start early. A clean-clone run of commit 9b9fdd4 still took 46 min
-       58 s and 288 core-minutes, so a 2-core machine would need about 144 minutes.
+       first so that their runs start early. The line bench runs its whole deck once when its ring
+       lands within 1% of lock and scales the cells' part of each tap to lock, the band search
+       reuses its trials, the dividers run only the cycles each power-up state needs, the loop's
+       settling run goes beside its transistor run, and more decks solve with KLU. A clean-clone run
+       of commit ac20358 took 29 min 53 s and 210 core-minutes (the run before, 202), against 46 min
+       58 s and 288 before, so a 2-core machine would need about 105 minutes. The line's ss_hot
+       sample 5 alone takes about 1,000 s, because its operating point falls back to the transient
+       operating point in every analysis.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
        with each bench's time (pending row ``review_r19_ci_time``).
    * - R20
@@ -194,18 +202,17 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - high
      - The cell tail, the vbn diode and the replica tail are twice as wide (40/0.5), the band
        bank is at l = 0.5, and the band switches are standard-threshold devices. The ss_hot span is
-       3.07.
+       3.15 (sign-off run of commit ac20358).
      - Bench ``ring`` prints the span and every band's fine range at every corner (row
        ``band_span_slow``, 2.5 or more at ss_hot).
    * - R23
      - The blocks other than cells and converters took 1.46 mA, twice the plan's estimate, leaving
        little of the 18 mW for the extracted load.
      - high
-     - Open at 15.555 mW (typical, schematic, sign-off run of commit 9b9fdd4) against the 15.5 mW
-       aim. The loop bench gives every
-       block its own supply source. The pump's dump buffer runs at half its former tail current.
-       The bias takes 0.83 mA and the 21 converters 0.96 mA, which is where the rest must come
-       from.
+     - The loop bench gives every block its own supply source. The pump's dump buffer runs at half
+       its former tail current, and the replica is half a cell on a half-width tail, which cut the
+       bias from 0.83 to 0.66 mA. Power is 14.950 mW at typical (schematic, sign-off run of commit
+       ac20358), under the 15.5 mW aim.
      - Bench ``loop`` prints each block's supply current at typical, and power (row ``power``).
    * - R24
      - A 5 µm² converter pair alone gives σ of 1.3 ps, and the cells measured 1.4 to 2.0 ps a step.
@@ -233,8 +240,11 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - high
      - The reference sums a PTAT share and a Vgs/R share of res_high_po and stays near 23 µA from
        −40 to 125 °C. The band weights span 1:4.39 with steps tapering from 1.278 to 1.151. c stays
-       within 1.25 to 2.16 V at every corner and crossing. The overlap at ss, 125 °C with res low
-       is 3.12%, because the cell stops speeding up near 720 MHz there, and stays open.
+       within 1.26 to 2.27 V at every corner and crossing. The cell stopped speeding up near 720
+       MHz at ss, 125 °C with res low, where the overlap was 3.12%; a narrower load diode (W = 6) and
+       a wider vbp device (W = 14) with refitted weights (1:4.28) keep it rising, and the worst
+       overlap at the crossings is 5.73% (ff, 125 °C, 1.71 V), floor 307.0 MHz and ceiling 761.2
+       MHz (sign-off run of commit ac20358). The top bands' fine range stays under the plan's 1.3.
      - Bench ``ring_crossings`` runs the four crossing points itself and prints the worst floor,
        ceiling and overlap (rows ``crossing_floor``, ``crossing_ceiling``, ``crossing_overlap``).
        ``make crossings`` records each block's shortest bench there (``doc/crossings.rst``).

@@ -16,20 +16,20 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `spice/`
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (10 fF on every ring and line node, 20 fF on the bias nets). Nothing is drawn or extracted yet, and the loop model is not built, so the specification's model rows are open. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit 9b9fdd4 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
+Every figure below is from the schematic with estimated wire loads (10 fF on every ring and line node, 20 fF on the bias nets). Nothing is drawn or extracted yet, and the loop model is not built, so the specification's model rows are open. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit ac20358 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
 
 | Row of the specification | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
-| Band 0 floor over vctrl 0.5 to 1.2 V (ring) | ≤ 312.5 MHz | 271.1 MHz | ff_cold | met |
-| Band 7 ceiling (ring) | ≥ 625 MHz | 709.7 MHz | ss_hot | met, 13.6% margin |
-| Overlap of adjacent bands (ring) | ≥ 5% | 6.02% | ss_hot | met |
-| Mean trigger step, 200 ps setting (loop, transistor run) | 196 to 204 ps | 199.51 (tt), 199.41 (ss_hot), 200.59 (ff_cold) | ff_cold | met |
+| Band 0 floor over vctrl 0.5 to 1.2 V (ring) | ≤ 312.5 MHz | 269.3 MHz | ff_cold | met |
+| Band 7 ceiling (ring) | ≥ 625 MHz | 722.5 MHz | ss_hot | met, 15.6% margin |
+| Overlap of adjacent bands (ring) | ≥ 5% | 6.43% | ss_hot | met |
+| Mean trigger step, 200 ps setting (loop, transistor run) | 196 to 204 ps | 199.30 (tt), 199.23 (ss_hot), 200.58 (ff_cold) | ss_hot | met |
 | Mean step within ±2 ps (stretch) | 198 to 202 ps | as above | | met |
-| Worst adjacent-tap step error under mismatch (line, 5 samples a corner) | ≤ 8 ps | 33.4 to 109.7 ps | ss_hot | **unmet** |
-| Converter duty at 625 MHz under mismatch (converter, 5 samples a corner) | 47 to 53% | 45.07 to 59.98% | ss_hot, ff_cold | **unmet** |
+| Worst adjacent-tap step error under mismatch (line, 5 samples a corner) | ≤ 8 ps | 37.4 to 106.2 ps | ss_hot | **unmet** |
+| Converter duty at 625 MHz under mismatch (converter, 5 samples a corner) | 47 to 53% | 45.10 to 60.04% | ff_cold, ss_hot | **unmet** |
 | Phase margin, lock time, bandwidth, settings locked (model) | the specification's | none | | **not built** |
-| Reference spur at k = 8, 17 and 20 (pump) | ≤ −35 dBc | −72.6 dBc | tt | met |
-| Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 15.555 mW | tt | met |
+| Reference spur at k = 8, 17 and 20 (pump) | ≤ −35 dBc | −72.7 dBc | tt | met |
+| Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 14.950 mW | tt | met |
 | Lock on transistors at typical (loop) | locked | 1 | tt | met |
 | Lock on transistors at every corner (loop) | locked | 1, 1, 1 | | met |
 | Model against transistors on a phase step | ≤ 20% | none | | **not built** |
@@ -42,17 +42,17 @@ The project's own rows hold the design-review cases (`doc/design_review.rst`). R
 
 | Own row (bench) | Limit | Figure | Status |
 |---|---|---|---|
-| Ring minimum against a settled line low level, tt (replica_dc) | ≤ 5 mV | 1.51 mV | met |
-| Diode share of the load current at the low level, tt (replica_dc) | 0.35 to 0.65 | 0.502 | met |
-| Band 0 floor at the four crossings (ring_crossings) | ≤ 312.5 MHz | 308.9 MHz (ff, 125 °C, 1.71 V) | met, 1.1% margin |
-| Band 7 ceiling at the four crossings (ring_crossings) | ≥ 625 MHz | 718.2 MHz (ss, 125 °C, res low) | met |
-| Overlap at the four crossings (ring_crossings) | ≥ 5% | 3.12% (ss, 125 °C, res low) | **unmet** |
-| Band span at ss_hot (ring) | ≥ 2.5 | 3.07 | met |
+| Ring minimum against a settled line low level, tt (replica_dc) | ≤ 5 mV | 1.74 mV | met |
+| Diode share of the load current at the low level, tt (replica_dc) | 0.35 to 0.65 | 0.427 | met |
+| Band 0 floor at the four crossings (ring_crossings) | ≤ 312.5 MHz | 307.0 MHz (ff, 125 °C, 1.71 V) | met, 1.8% margin |
+| Band 7 ceiling at the four crossings (ring_crossings) | ≥ 625 MHz | 761.2 MHz (ss, 125 °C, res low) | met |
+| Overlap at the four crossings (ring_crossings) | ≥ 5% | 5.73% (ff, 125 °C, 1.71 V) | met |
+| Band span at ss_hot (ring) | ≥ 2.5 | 3.15 | met |
 | res_high_po change from 27 °C at ss_hot and ff_cold (resistors) | ≥ 2% | 5.64%, 2.61% | met |
-| Line cell delay against the ring's mean cell delay, tt (line) | ≤ 0.5 ps | 0.05 ps | met |
-| Spread of the nine steps without mismatch, m = 1, 2, 3, tt (line) | ≤ 1 ps | 0.74, 1.22, 1.33 ps | **unmet at m = 2 and 3** |
-| Worst step against m ring cell delays, m = 2, 3, tt (line) | ≤ 2 ps | 1.05, 0.71 ps | met |
-| Bias bandwidth from vctrl, every corner (bias_ac) | ≥ 15 MHz | 19.7 MHz (ss_hot) | met |
+| Line cell delay against the ring's mean cell delay, tt (line) | ≤ 0.5 ps | 0.13 ps | met |
+| Spread of the nine steps without mismatch, m = 1, 2, 3, tt (line) | ≤ 1 ps | 0.70, 0.74, 0.92 ps | met |
+| Worst step against m ring cell delays, m = 2, 3, tt (line) | ≤ 2 ps | 0.59, 0.86 ps | met |
+| Bias bandwidth from vctrl, every corner (bias_ac) | ≥ 15 MHz | 22.3 MHz (ss_hot) | met |
 | Divider ratios, every k and m, every corner (dividers) | 0 wrong | 0 | met |
 | Filter preset from either rail, every corner (filter_preset) | ≤ 3.28 µs | 0.97 µs (ss_hot) | met |
 | Pump up against down current, 0.5 to 1.2 V (pump) | ≤ 5% | 2.01% (ff_cold) | met |
@@ -60,28 +60,28 @@ The project's own rows hold the design-review cases (`doc/design_review.rst`). R
 | PFD reset pulse (pfd) | 150 to 300 ps | 166.5 to 280.6 ps | met |
 | Edge to pump switch (pfd) | ≤ 1 ns | 148 ps (ss_hot) | met |
 | First comparison from a set latch, and no pulse while disabled (pfd) | within 10%, 0 ps | −2.46%, 0 ps | met |
-| First comparison of the transistor run against its lag (loop) | within 10% | 3.54% (ff_cold) | met |
-| Pump currents at that comparison against final (loop) | within 2% | 0.02%, −0.03% | met |
+| First comparison of the transistor run against its lag (loop) | within 10% | 2.09% (ss_hot) | met |
+| Pump currents at that comparison against final (loop) | within 2% | −0.01%, −0.02% | met |
 | Trigger rise and fall into 50 fF (tap_path) | ≤ 150 ps | 112.6 and 97.9 ps (ss_hot) | met |
 | Mux select delay difference (tap_path) | ≤ 1 ps | 0.01 ps | met |
 
 The ring at every corner and crossing, from the same run:
 
-| Point | Floor (MHz) | Ceiling (MHz) | Overlap | Span | c = I0/Gm | α(0.5 V), band 0 |
-|---|---|---|---|---|---|---|
-| tt | 244.3 | 928.0 | 8.03% | 3.80 | 1.38 V | 0.561 /V |
-| ss_hot | 230.8 | 709.7 | 6.02% | 3.07 | 1.69 V | 0.503 /V |
-| ff_cold | 271.1 | 1130.7 | 9.82% | 4.17 | 1.30 V | 0.557 /V |
-| ss, −40 °C, 1.71 V, res high | 228.5 | 904.7 | 9.32% | 3.96 | | |
-| ff, 125 °C, 1.71 V, res low | 308.9 | 846.3 | 5.31% | 2.74 | | |
-| ss, 125 °C, 1.71 V, res low | 276.2 | 718.2 | 3.12% | 2.60 | | |
-| ff, −40 °C, 1.89 V, res high | 230.9 | 1009.5 | 10.18% | 4.37 | | |
+| Point | Floor (MHz) | Ceiling (MHz) | Overlap | Span | Least fine range | c = I0/Gm | α(0.5 V), band 0 |
+|---|---|---|---|---|---|---|---|
+| tt | 243.3 | 901.2 | 8.46% | 3.70 | 1.20 | 1.43 V | 0.551 /V |
+| ss_hot | 229.3 | 722.5 | 6.43% | 3.15 | 1.15 | 1.75 V | 0.488 /V |
+| ff_cold | 269.3 | 1090.2 | 10.19% | 4.05 | 1.23 | 1.31 V | 0.569 /V |
+| ss, −40 °C, 1.71 V, res high | 220.9 | 872.0 | 9.94% | 3.95 | 1.23 | 1.35 V | |
+| ff, 125 °C, 1.71 V, res low | 307.0 | 849.7 | 5.73% | 2.77 | 1.14 | 2.27 V | |
+| ss, 125 °C, 1.71 V, res low | 273.3 | 761.2 | 5.81% | 2.79 | 1.11 | 1.92 V | |
+| ff, −40 °C, 1.89 V, res high | 228.6 | 968.8 | 10.56% | 4.24 | 1.24 | 1.26 V | |
 
-The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C, and the band weights span 1:4.39 with steps that taper from 1.278 to 1.151 toward band 7. At the 200 ps setting at tt the ring locks in band 0 at vctrl 1.02 V with a 318 µA tail, a 0.85 V swing and 0.50 of the load current in the diode (replica_dc). The ring gain near lock is 128 MHz/V at tt, 118 MHz/V at ss_hot and 151 MHz/V at ff_cold (the loop bench's search).
+The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C. The band weights span 1:4.28 with steps that taper from 1.268 to 1.165 toward band 7. The cell's load diode (W = 6) is narrower and its vbp device (W = 14) wider than before, so the top bands keep rising with current at 125 °C and 1.71 V, and the replica is half a cell on a half-width tail, which cut the bias's current from 0.83 to 0.66 mA. At the 200 ps setting at tt the ring locks in band 0 at vctrl 1.05 V with a 310 µA tail, a 0.84 V swing and 0.43 of the load current in the diode (replica_dc). The ring gain near lock is 123 MHz/V at tt, 113 MHz/V at ss_hot and 149 MHz/V at ff_cold (the loop bench's search).
 
-`make crossings` ran each block's shortest bench once at the four crossings (`doc/crossings.rst`, commit 8f88b22, schematic, no mismatch). Every run finished. Dividers, filter preset, PFD, pump, tap path and bias bandwidth hold their rows there (worst: bias bandwidth 17.0 MHz and pump spur −62.3 dBc). Three cases miss: the overlap of 3.12% at ss, 125 °C with res low (row `crossing_overlap`), the replica's diode share of 0.245 at ss, −40 °C, and the converter's duty without mismatch, 47.36% at ss, −40 °C and 52.84% at ff, 125 °C, 1.71 V. All three are listed in `signoff/pending`.
+`make crossings` ran each block's shortest bench once at the four crossings (`doc/crossings.rst`, commit ac20358, schematic, no mismatch). Every run finished. Ring, filter preset, PFD, pump, tap path and bias bandwidth hold their rows there (worst: bias bandwidth 18.0 MHz and pump spur −62.2 dBc). The dividers bench at ss, −40 °C reported three reference settings and the k = 20 range case with too few output periods in their windows, because a drawn power-up state settled to another count there; the bench now runs such a setting again over the window of the longest count (`doc/failures/dividers-power-up-window.rst`). Two cases miss and are listed in `signoff/pending`: the replica's diode share of 0.209 at ss, −40 °C, and the converter's duty without mismatch, 47.33% at ss, −40 °C and 52.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch.
 
-Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the control logic `irota_ctrl`, the loop model, the cocotb bench, the flow, the layout, the jitter bench, the 17-setting transistor sweep and three of the four planted faults. The step error and the duty rows are held by the converter, whose output crosses about 900 ps after its input with σ of 12 to 28 ps a tap. Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample.
+Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the control logic `irota_ctrl`, the loop model, the cocotb bench, the flow, the layout, the jitter bench, the 17-setting transistor sweep and three of the four planted faults. The step error and the duty rows are held by the converter, whose output crosses about 900 ps after its input with σ of 15 to 34 ps a tap (line bench, run of commit ac20358). Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample.
 
 ## Sign-off
 
@@ -102,27 +102,33 @@ Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `m
 
 ## CI time
 
-A clean clone of commit 9b9fdd4 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 46 min 58 s of wall time and 17,295 s of CPU (288 core-minutes, 613% of a core). That is over the budget of 30 minutes and 200 core-minutes, and a 2-core machine would need about 144 minutes, past CI's 120, so the budget stays open in `signoff/pending`. Each bench's runs in that sign-off run, summed over its corners and samples (wall time of each run on the loaded machine):
+A clean clone of commit ac20358 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 29 min 53 s of wall time and 12,626 s of CPU (210 core-minutes, 704% of a core), with exit 0 and SIGNOFF OPEN. The wall time is inside the budget of 30 minutes with no margin, and the CPU time is over the budget of 200 core-minutes, so the budget stays open in `signoff/pending`. A 2-core machine would need about 105 minutes, inside CI's 120. The run before it, of commit 0ae328c, took 29 min 45 s and 202 core-minutes, and per-run CPU time grows by about 5% between runs when all eight cores are busy. Each bench's runs in the run of ac20358, summed over its corners and samples (wall time of each run on the loaded machine):
 
 | Bench | Runs | Minutes, summed | Mean run |
 |---|---|---|---|
-| line | 16 | 92.7 | 348 s |
-| loop | 3 | 68.4 | 1,367 s |
-| dividers (two ngspice processes a run) | 3 | 37.9 | 758 s |
-| converter | 15 | 21.6 | 86 s |
-| pump | 3 | 9.3 | 185 s |
-| line_m3 | 1 | 7.6 | 455 s |
-| ring | 3 | 6.5 | 131 s |
-| line_m2 | 1 | 6.5 | 388 s |
-| ring_crossings | 1 | 6.1 | 363 s |
-| pfd | 3 | 5.8 | 117 s |
-| tap_path | 3 | 4.1 | 81 s |
-| replica_dc, bias_ac, filter_preset, resistors | 9 | 0.9 | |
-| planted fault (line_m3 again) | 1 | 4.4 | 264 s |
+| line | 16 | 78.6 | 295 s |
+| loop (two ngspice processes for part of a run) | 3 | 62.8 | 1,255 s |
+| dividers (two ngspice processes a run) | 3 | 15.2 | 303 s |
+| converter | 15 | 14.8 | 59 s |
+| pump | 3 | 8.3 | 165 s |
+| ring | 3 | 6.5 | 130 s |
+| ring_crossings | 1 | 6.4 | 382 s |
+| pfd | 3 | 4.3 | 86 s |
+| line_m2, line_m3 | 2 | 7.9 | 236 s |
+| tap_path | 3 | 2.0 | 41 s |
+| replica_dc, bias_ac, filter_preset, resistors | 9 | 1.1 | |
+| planted fault (line_m3 again) | 1 | 2.7 | 160 s |
 
-A second clean-clone run, of commit 61a8615 (the fixes for the pending list and the planted fault), ended SIGNOFF OPEN with exit 0: 50 min 21 s and 303 core-minutes, with `make crossings` sharing the machine for its first 13 minutes.
+The line's ss_hot sample 5 takes 997 s of this, against 180 to 400 s for the others, because its operating point with the ring held by its initial condition fails gmin and source stepping in every analysis and falls back to the 200 ns transient operating point (a 50 ns fallback left the bias's MIM plates uncharged and moved the figures; see `doc/failures/search-failed-analysis.rst`). With that sample at the others' mean the run would have taken about 198 core-minutes.
 
-Every line run simulates the whole deck twice, because the ring-only search deck lands about 8% off the whole deck's frequency, and the ss_hot sample 5 of the line falls back to the transient operating point in every analysis (596 s for its whole deck). These are the first places to save time.
+Against the run of commit 9b9fdd4 (46 min 58 s, 288 core-minutes), the time came from the benches, with every check kept:
+
+- The line bench runs the whole deck once when its ring lands within 1% of lock, and scales the cells' part of every tap to lock (`irota.spread.scaled_cells`). Scaled taps from a pass 0.58% off agreed with a trimmed pass within 0.35 ps, as close as two trimmed passes agree. A run in one paused transient saved nothing (`doc/failures/line-trim-one-run.rst`).
+- The band search reuses the frequencies of its successive-approximation trials, which hold both bands around the target, so only band 0 needs a measure of its own.
+- The dividers bench gives each setting only the cycles its power-up state needs, in decks grouped by need, with KLU and device bypass (about a third of its CPU time). A setting whose window holds too few output periods runs again over the longest window, which no CI corner needed.
+- The converter bench's guesses are 8 ns long and read the mean over every whole cycle, and a four-cycle run at the final step trims vctrl before the final run.
+- The loop bench's alignment run is a deck of its own, which also gives the dividers' delays, so the settling run runs beside the transistor run at a 250 ps step (within 3 ps of a 100 ps step over the first microsecond), and the transistor run ends 11.5 periods after the pump is enabled.
+- The ring, PFD, tap-path and pump start decks solve with KLU, with the same figures.
 
 ## Closed loop on transistors
 
@@ -131,39 +137,39 @@ A whole settling on transistors is too long for CI. The typical closed-loop deck
 1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the ring's tuning slope from a search on the ring and bias, each divider's least delay after start-up from the alignment run). It starts at the preset band and vctrl with the feedback two ring cycles late, runs 6 µs and judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). It runs beside the transistor run, as a second ngspice process.
 2. The alignment run finds where the dividers put their first edges. The transistor run then starts the whole core in lock at the same band and vctrl, with the reference delayed so that the feedback is 512 ps (2% of the period) late, and runs ten reference cycles. The PFD is held cleared and the pump steers into its dump node until pump_en rises just after the first aligned comparison, so the run starts from a known state. It must count ten feedback edges, correct the phase with the right sign, give a first net up pulse within 10% of the lag seen at the PFD, and have both pump currents within 2% of their final values at that comparison. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges, and every block has its own supply source.
 
-`locked` is 1 only when both runs pass. The figures of the sign-off run of commit 9b9fdd4:
+`locked` is 1 only when both runs pass. The figures of the sign-off run of commit ac20358:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Preset band, vctrl (search on ring and bias) | 0, 1.021 V | 1, 0.706 V | 0, 0.777 V |
-| Ring gain near lock | 128 MHz/V | 118 MHz/V | 151 MHz/V |
-| Settling run: lock time, final phase error | 3.38 µs, −97 ps | 4.43 µs, −168 ps | 2.51 µs, −29 ps |
+| Preset band, vctrl (search on ring and bias) | 0, 1.047 V | 1, 0.762 V | 0, 0.788 V |
+| Ring gain near lock | 123 MHz/V | 113 MHz/V | 149 MHz/V |
+| Settling run: lock time, final phase error | 3.41 µs, −98 ps | 4.46 µs, −173 ps | 2.51 µs, −30 ps |
 | Transistor run: feedback edges in ten cycles | 10 | 10 | 10 |
-| Transistor run: lag, first and tenth cycle | 501.4, −3.3 ps | 502.4, 61.9 ps | 519.4, −26.1 ps |
-| First comparison: net up pulse against the lag | −1.31% | 1.93% | 3.54% |
-| First comparison: up and down current against final | 0.00%, 0.00% | 0.00%, −0.03% | 0.02%, 0.01% |
-| Transistor run: vctrl change | +2.4 mV | +2.6 mV | +1.4 mV |
-| Transistor run: wall time | 897 s | 933 s | 1,148 s |
-| Step mean (transistor run) | 199.51 ps | 199.41 ps | 200.59 ps |
-| Power (transistor run) | 15.555 mW | 14.696 mW | 16.610 mW |
+| Transistor run: lag, first and tenth cycle | 505.5, 0.8 ps | 503.1, 79.4 ps | 512.3, −14.0 ps |
+| First comparison: net up pulse against the lag | −1.77% | 2.09% | 1.12% |
+| First comparison: up and down current against final | −0.01%, 0.00% | 0.01%, −0.02% | 0.00%, 0.00% |
+| Transistor run: vctrl change | +2.6 mV | +2.8 mV | +1.6 mV |
+| Transistor run, settling run: wall time | 768 s, 196 s | 670 s, 194 s | 897 s, 198 s |
+| Step mean (transistor run) | 199.30 ps | 199.23 ps | 200.58 ps |
+| Power (transistor run) | 14.950 mW | 14.197 mW | 15.921 mW |
 | locked | 1 | 1 | 1 |
 
 The supply current of each block at tt, from the same run:
 
 | Block | mA |
 |---|---|
-| Ring cells | 2.521 |
-| Ring converters | 0.589 |
-| Line cells (launch, two lead cells, cells 1 to 10) | 4.135 |
+| Ring cells | 2.459 |
+| Ring converters | 0.591 |
+| Line cells (launch, two lead cells, cells 1 to 10) | 4.027 |
 | Line converters | 0.389 |
-| Bias | 0.832 |
-| Dividers | 0.088 |
+| Bias | 0.664 |
+| Dividers | 0.089 |
 | Pump | 0.061 |
 | Trigger buffers | 0.015 |
 | PFD | 0.009 |
 | Receiver | 0.002 |
 | Tap mux, filter | 0.000 |
-| Total | 8.642 |
+| Total | 8.306 |
 
 ![Closed loop at typical](doc/lock.png)
 
