@@ -51,7 +51,7 @@ spice/line.spice: tools/make_line.py
 clean:
 	rm -rf build
 
-# Each block's shortest bench at the four crossings, recorded in doc/crossings.rst (about an hour on 4 cores)
+# Each block's shortest bench at the four crossings, recorded in doc/crossings.rst (17 minutes as tools/crossings.py -j 8 on commit ac20358)
 crossings: netlists
 	$(RUN) tools/crossings.py -j 4
 
