@@ -146,13 +146,18 @@ def main():
         print(f"running {name}: {cycles} cycles at {', '.join(f'{rate:g}' for rate in rates)} MHz", flush=True)
         return ngspice.run(deck(title, name, block, settings, states, rates, cycles), folder, name)
 
-    # Start the longest decks first
-    order = sorted(jobs, key=lambda job: -len(job[2]) * job[5] * len(job[4]))
-    try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            list(pool.map(simulate, order))
-    except ngspice.SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
+    def simulate_all(batch):
+        """Run a batch of decks two at a time, the longest first; False when one failed."""
+        order = sorted(batch, key=lambda job: -len(job[2]) * job[5] * len(job[4]))
+        try:
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                list(pool.map(simulate, order))
+        except ngspice.SimulationError as error:
+            print(f"simulation failed: {error}", file=sys.stderr)
+            return False
+        return True
+
+    if not simulate_all(jobs):
         return 1
 
     # Run again, over the window of the longest power-up count, each reference setting whose window
@@ -173,13 +178,8 @@ def main():
         if settings:
             cycles = max(counting.ref_cycles(0, k) for k in settings)
             retries.append((f"{kind}_again_{'_'.join(map(str, settings))}", kind, settings, states, rates, cycles))
-    if retries:
-        try:
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                list(pool.map(simulate, retries))
-        except ngspice.SimulationError as error:
-            print(f"simulation failed: {error}", file=sys.stderr)
-            return 1
+    if retries and not simulate_all(retries):
+        return 1
 
     def checked(kind, rate, ratio, side_ratio):
         failing, side = [], False

@@ -120,14 +120,19 @@ Cfb8 fb8 0 20f
 """
 
 
+def started(k, m, band, vstart, volts):
+    """The whole core at the preset vctrl, its ring kicked and its reference counter at one."""
+    return f"""{top(k, m, band, volts)}
+.ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
+{COUNTER.format(volts=volts)}"""
+
+
 def align_deck(k, m, band, vstart, volts):
     """The start of the transistor run without delay, to find where the dividers put their first edges."""
     period = k / REFERENCE
     vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)"]
     deck = f"""Irota closed loop on transistors, first divider edges, k = {k}, m = {m}
-{top(k, m, band, volts)}
-.ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
-{COUNTER.format(volts=volts)}
+{started(k, m, band, vstart, volts)}
 .control
 tran 50p {START + 2 * period:.4g}
 set wr_singlescale
@@ -149,9 +154,7 @@ def transistor_deck(k, m, band, vstart, volts, start, cycles):
     vectors += [f"i(Vdd_{block})" for block in BLOCKS] + currents
     stop = max(start.enable + (cycles + 1.5) * period, WINDOW[1] + 5e-9)
     deck = f"""Irota closed loop on transistors, k = {k}, m = {m}
-{top(k, m, band, volts)}
-.ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
-{COUNTER.format(volts=volts)}
+{started(k, m, band, vstart, volts)}
 .control
 save all {" ".join(currents)}
 alter @Vref[pulse] = [ 0 {volts} {start.delay:.6g} 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
@@ -171,9 +174,7 @@ def full_deck(k, m, band, vstart, volts, stop):
     vectors = ["v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "i(Vdd)", "v(trig_in)"]
     vectors += [f"v(trig{i})" for i in range(10)] + [f"i(Vdd_{block})" for block in BLOCKS]
     deck = f"""Irota closed loop on transistors, whole settling, k = {k}, m = {m}
-{top(k, m, band, volts)}
-.ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
-{COUNTER.format(volts=volts)}
+{started(k, m, band, vstart, volts)}
 .control
 alter @Vpump[pulse] = [ 0 {volts} 0 100p 100p 1 2 ]
 alter @Vref[pulse] = [ 0 {volts} {0.2 * k / REFERENCE:.4g} 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
