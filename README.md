@@ -132,7 +132,7 @@ Against the run of commit 9b9fdd4 (46 min 58 s, 288 core-minutes), the time came
 
 ## Closed loop on transistors
 
-A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor runs (an 81 ns alignment run, then about 335 ns for ten reference cycles) take 900 to 1,150 s of one core (ngspice 45 with KLU, one thread), about 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
+A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor runs (an 81 ns alignment run, then about 335 ns for ten reference cycles) took 840 to 1,220 s of one core together in the clean-clone sign-off run of commit 06662e7 (ngspice 45 with KLU, one thread), about 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
 
 1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the ring's tuning slope from a search on the ring and bias, each divider's least delay after start-up from the alignment run). It starts at the preset band and vctrl with the feedback two ring cycles late, runs 6 µs and judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). It runs beside the transistor run, as a second ngspice process.
 2. The alignment run finds where the dividers put their first edges. The transistor run then starts the whole core in lock at the same band and vctrl, with the reference delayed so that the feedback is 512 ps (2% of the period) late, and runs ten reference cycles. The PFD is held cleared and the pump steers into its dump node until pump_en rises just after the first aligned comparison, so the run starts from a known state. It must count ten feedback edges, correct the phase with the right sign, give a first net up pulse within 10% of the lag seen at the PFD, and have both pump currents within 2% of their final values at that comparison. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges, and every block has its own supply source.
