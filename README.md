@@ -102,7 +102,7 @@ Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `m
 
 ## CI time
 
-A clean clone of commit ac20358 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 29 min 53 s of wall time and 12,626 s of CPU (210 core-minutes, 704% of a core), with exit 0 and SIGNOFF OPEN. The wall time is inside the budget of 30 minutes with no margin, and the CPU time is over the budget of 200 core-minutes, so the budget stays open in `signoff/pending`. A 2-core machine would need about 105 minutes, inside CI's 120. The run before it, of commit 0ae328c, took 29 min 45 s and 202 core-minutes, and per-run CPU time grows by about 5% between runs when all eight cores are busy. Each bench's runs in the run of ac20358, summed over its corners and samples (wall time of each run on the loaded machine):
+A clean clone of commit ac20358 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 29 min 53 s of wall time and 12,626 s of CPU (210 core-minutes, 704% of a core), with exit 0 and SIGNOFF OPEN. The wall time is inside the budget of 30 minutes with no margin, and the CPU time is over the budget of 200 core-minutes, so the budget stays open in `signoff/pending`. A 2-core machine would need about 105 minutes, inside CI's 120. A later clean-clone run, of commit 06662e7 (the same decks, with the dividers' rerun of short windows), took 29 min 56 s and 201 core-minutes with the same verdict, and the run before ac20358, of commit 0ae328c, 29 min 45 s and 202 core-minutes, and per-run CPU time grows by about 5% between runs when all eight cores are busy. Each bench's runs in the run of ac20358, summed over its corners and samples (wall time of each run on the loaded machine):
 
 | Bench | Runs | Minutes, summed | Mean run |
 |---|---|---|---|
