@@ -21,6 +21,10 @@ LAUNCH = 21e-9
 # as close as two trimmed passes agree, and from a pass 1.28% off within 0.49 ps (tt, seed 2).
 ACCEPT = 1e-2
 
+# Start the ring by a kick, not by a forced operating point, in the search and in the whole deck. The
+# settle of 8 ns leaves the kicked ring's period within about 0.3% over three cycles, inside the search's
+# 0.5%, and the whole deck's taps are scaled to lock in any case.
+
 
 def flight(m):
     """Time from the launch until the last trigger has surely answered, with the slow corner's converters."""
@@ -56,8 +60,7 @@ Rtrig trig_src trig_in 200
 
 * pulse generator inputs on the triggers
 {"".join(f"Ctrig{i} trig{i} 0 50f{chr(10)}" for i in range(10))}
-.ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
-.control
+{decks.kick()}.control
 set vnow = {vctrl:.6f}
 {decks.correct(ring, volts, slope, tolerance=ACCEPT, settle=SETTLE, cycles=CYCLES, stop=stop)}
 set wr_singlescale
@@ -84,7 +87,7 @@ def main():
     # Stop the search within 0.5%, since the whole deck's ring runs up to about 1.3% off the ring alone
     # at the same vctrl, from its finer time step and the line's load on the bias
     band, vctrl, slope, _ = decks.find_lock(k, m, volts, folder, REFERENCE, settle=SETTLE, cycles=CYCLES,
-                                            tolerance=5e-3, accept=1e-2)
+                                            tolerance=5e-3, accept=1e-2, start=decks.kick())
     print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone", flush=True)
     deck, vectors = build(m, band, vctrl, slope, ring, volts)
     log = ngspice.run(deck, folder, "line")

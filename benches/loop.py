@@ -128,13 +128,17 @@ def started(k, m, band, vstart, volts):
 
 
 def align_deck(k, m, band, vstart, volts):
-    """The start of the transistor run without delay, to find where the dividers put their first edges."""
+    """The start of the transistor run without delay, to find where the dividers put their first edges.
+
+    It ends 1.2 comparison periods after START, which holds one divided reference and one feedback edge
+    after START for the alignment and the dividers' delays.
+    """
     period = k / REFERENCE
     vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)"]
     deck = f"""Irota closed loop on transistors, first divider edges, k = {k}, m = {m}
 {started(k, m, band, vstart, volts)}
 .control
-tran 50p {START + 2 * period:.4g}
+tran 50p {START + 1.2 * period:.4g}
 set wr_singlescale
 set wr_vecnames
 wrdata align.txt {" ".join(vectors)}

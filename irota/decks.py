@@ -12,7 +12,22 @@ def supply():
     return "Vdd vdd 0 {vdd}\n"
 
 
-def ring_deck(k, m, volts, control):
+def forced(volts, ring="xring"):
+    """A ring start with one cell's outputs held apart in the operating point, so the ring starts as one wave."""
+    return f".ic v({ring}.p0)={volts} v({ring}.n0)={volts - 0.8}\n"
+
+
+def kick(ring="xring"):
+    """A ring start by a 40 fC differential current kick, with the operating point left free.
+
+    The forced start made the operating point fail gmin and source stepping at ss_hot under mismatch
+    seed 5, so every analysis fell back to a 200 ns transient operating point. After a kick the ring's
+    period wobbles by about 0.5% until 20 ns, against 0.2% after a forced start from 9 ns.
+    """
+    return f"Ikick {ring}.n0 {ring}.p0 pulse(0 200u 0 20p 20p 200p 1)\n"
+
+
+def ring_deck(k, m, volts, control, start=None):
     """Ring and bias with the feedback divider as ck0's load, vctrl from a source, for a search."""
     return f"""Irota ring search, k = {k}, m = {m}
 {ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div")}{ngspice.levels("ring")}
@@ -26,22 +41,22 @@ Xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
 Cvpre vpre 0 1p
 Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
-.ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
-.control
+{start or forced(volts)}.control
 {control}
 .endc
 .end
 """
 
 
-def find_lock(k, m, volts, folder, reference=312.5e6, settle=20e-9, cycles=5, tolerance=1e-4, accept=1e-3):
+def find_lock(k, m, volts, folder, reference=312.5e6, settle=20e-9, cycles=5, tolerance=1e-4, accept=1e-3,
+              start=None):
     """Band, vctrl and tuning slope (Hz/V) at which the ring runs at 8m/k of the reference.
 
     The secant steps stop within tolerance of the target, and a result further off than accept raises.
     """
     target = reference * 8 * m / k
     control = search(target, volts, settle=settle, cycles=cycles, tolerance=tolerance)
-    log = ngspice.run(ring_deck(k, m, volts, control), folder, "search")
+    log = ngspice.run(ring_deck(k, m, volts, control, start), folder, "search")
     found = ngspice.values(log)
     if not {"search_band", "search_vctrl", "search_mhz"} <= found.keys():
         raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")

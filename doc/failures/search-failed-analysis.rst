@@ -15,3 +15,11 @@ The start-up pull-up is now two w = 1.5, l = 6 devices in series.
 A later sign-off run (commit 0ae328c) still met a failed operating point in one sample, the line testbench at ss_hot, seed 5: with the ring held by its initial condition, gmin and source stepping failed in all eight analyses (a plain operating point of the same deck converged in 386 iterations), and the fallback made the run take 964 s instead of about 200 s.
 A fallback of 50 ns cut the hand run of that sample to 458 s, but its figures moved far (cells' step error 29.7 ps against 9.6 ps, the whole deck's ring 4.4% slow in its first pass), because the MIM plates on vbc and on the line's segment bias nets charge with time constants of tens of nanoseconds.
 The fallback stays at 200 ns.
+
+The forced start was the cause.
+Holding p0 at the supply and n0 0.8 V below it made the operating point fail at that draw in most analyses, while the same deck with no initial condition converged at once.
+A gmin of 1e-10 S instead of 1e-12 S did not mend it: in a grid of four band codes and six vctrl values at that draw, half the operating points still fell back.
+The line testbench now starts its ring, in the search and in the whole deck, with a 40 fC differential current kick (200 µA for 200 ps into p0 and out of n0) and leaves the operating point free.
+A hand run of ss_hot, seed 5, then took 125 s with no fallback, and its worst step error was 63.9 ps against 69.5 ps in the sign-off run of commit 06662e7, which had started from the fallback's operating point.
+After a kick the ring's period wobbles by about 0.5% until 20 ns, against about 0.2% after a forced start from 9 ns, so the closed-loop testbench, which needs vctrl within 0.01%, keeps the forced start and its longer settle.
+Device bypass (``.option bypass=1``), tried on the same sample for speed, made the ring alone run at 279.9 MHz instead of 268.9 MHz at band 0 and 0.85 V (4.1% fast), so no timing deck uses it.
