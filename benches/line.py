@@ -21,17 +21,22 @@ LAUNCH = 21e-9
 # as close as two trimmed passes agree, and from a pass 1.28% off within 0.49 ps (tt, seed 2).
 ACCEPT = 1e-2
 
-# Start the ring by a kick, not by a forced operating point, in the search and in the whole deck. The
-# settle of 8 ns leaves the kicked ring's period within about 0.3% over three cycles, inside the search's
-# 0.5%, and the whole deck's taps are scaled to lock in any case.
-
 
 def flight(m):
     """Time from the launch until the last trigger has surely answered, with the slow corner's converters."""
     return (3 + 2 * m) * 1e-9
 
 
-def build(m, band, vctrl, slope, ring, volts):
+def starts(volts):
+    """Ring starts to try in turn: forced, kicked, then forced with the full operating-point fallback.
+
+    After a kick the settle of 8 ns leaves the ring's period within about 0.3% over three cycles,
+    inside the search's 0.5%, and the whole deck's taps are scaled to lock in any case.
+    """
+    return [decks.forced(volts), decks.kick(), decks.forced(volts)]
+
+
+def build(m, band, vctrl, slope, ring, volts, start, fallback):
     nodes = [f"xline.p{j}" for j in range(9 * m + 2)] + [f"xline.n{j}" for j in range(9 * m + 2)]
     taps = [f"v(xline.c{m * i})" for i in range(10)] + [f"v(xline.mux{i})" for i in range(10)]
     vectors = ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + taps + [f"v({node})" for node in nodes]
@@ -60,8 +65,8 @@ Rtrig trig_src trig_in 200
 
 * pulse generator inputs on the triggers
 {"".join(f"Ctrig{i} trig{i} 0 50f{chr(10)}" for i in range(10))}
-{decks.kick()}.control
-set vnow = {vctrl:.6f}
+{start}.control
+{fallback}set vnow = {vctrl:.6f}
 {decks.correct(ring, volts, slope, tolerance=ACCEPT, settle=SETTLE, cycles=CYCLES, stop=stop)}
 set wr_singlescale
 set wr_vecnames
@@ -87,10 +92,11 @@ def main():
     # Stop the search within 0.5%, since the whole deck's ring runs up to about 1.3% off the ring alone
     # at the same vctrl, from its finer time step and the line's load on the bias
     band, vctrl, slope, _ = decks.find_lock(k, m, volts, folder, REFERENCE, settle=SETTLE, cycles=CYCLES,
-                                            tolerance=5e-3, accept=1e-2, start=decks.kick())
+                                            tolerance=5e-3, accept=1e-2, starts=starts(volts))
     print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone", flush=True)
-    deck, vectors = build(m, band, vctrl, slope, ring, volts)
-    log = ngspice.run(deck, folder, "line")
+    vectors = build(m, band, vctrl, slope, ring, volts, "", "")[1]
+    log = decks.first_clean(lambda start, fallback: build(m, band, vctrl, slope, ring, volts, start, fallback)[0],
+                            folder, "line", starts(volts))
     trims = [value for name, value in ngspice.values_all(log) if name == "trim_hz"]
     if not trims or abs(trims[-1] / ring - 1) > ACCEPT:
         raise ngspice.SimulationError(f"the whole deck's ring did not reach {ring / 1e6:.3f} MHz; see {folder}/line.log")

@@ -20,14 +20,45 @@ def forced(volts, ring="xring"):
 def kick(ring="xring"):
     """A ring start by a 40 fC differential current kick, with the operating point left free.
 
-    The forced start made the operating point fail gmin and source stepping at ss_hot under mismatch
-    seed 5, so every analysis fell back to a 200 ns transient operating point. After a kick the ring's
-    period wobbles by about 0.5% until 20 ns, against 0.2% after a forced start from 9 ns.
+    After a kick the ring's period wobbles by about 0.5% until 20 ns, against 0.2% after a forced start
+    from 9 ns.
     """
     return f"Ikick {ring}.n0 {ring}.p0 pulse(0 200u 0 20p 20p 200p 1)\n"
 
 
-def ring_deck(k, m, volts, control, start=None):
+# Neither start converges everywhere: under mismatch the forced operating point failed gmin and source
+# stepping at ss_hot, seed 5, and the free one at ff_cold, seeds 3 and 4, each falling back to the 200 ns
+# transient operating point in most analyses of a search (about 40 s each on the ring alone, minutes on
+# the whole line). A run that may retry bounds that fallback to 1 ns, so a failed operating point costs
+# little and shows in the log, and the next start is tried. The last start keeps the full fallback.
+QUICK_FALLBACK = "optran 1 1 1 1n 1n 0\n"
+FALLBACK = "Transient op started"
+
+
+def first_clean(deck, folder, name, starts):
+    """Log of deck(start, fallback) for the first start whose operating points all converge.
+
+    Every start but the last runs with QUICK_FALLBACK and is dropped if its log shows the transient
+    fallback or the run fails (its log is kept as NAME.startN.log). The last start runs with the
+    configured fallback, and its log or its error stands.
+    """
+    for number, start in enumerate(starts, 1):
+        if number == len(starts):
+            return ngspice.run(deck(start, ""), folder, name)
+        try:
+            log = ngspice.run(deck(start, QUICK_FALLBACK), folder, name)
+            if FALLBACK not in log:
+                return log
+            reason = "an operating point fell back to a transient"
+        except ngspice.SimulationError as error:
+            reason = str(error)
+        kept = folder / f"{name}.start{number}.log"
+        (folder / f"{name}.log").replace(kept)
+        print(f"{name}: start {number} of {len(starts)} dropped, {reason}; see {kept}", flush=True)
+    raise ValueError("no start given")
+
+
+def ring_deck(k, m, volts, control, start=None, fallback=""):
     """Ring and bias with the feedback divider as ck0's load, vctrl from a source, for a search."""
     return f"""Irota ring search, k = {k}, m = {m}
 {ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div")}{ngspice.levels("ring")}
@@ -42,21 +73,24 @@ Cvpre vpre 0 1p
 Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
 {start or forced(volts)}.control
-{control}
+{fallback}{control}
 .endc
 .end
 """
 
 
 def find_lock(k, m, volts, folder, reference=312.5e6, settle=20e-9, cycles=5, tolerance=1e-4, accept=1e-3,
-              start=None):
+              starts=None):
     """Band, vctrl and tuning slope (Hz/V) at which the ring runs at 8m/k of the reference.
 
     The secant steps stop within tolerance of the target, and a result further off than accept raises.
+    starts are ring starts to try in turn (see first_clean); the default is the forced start alone.
     """
     target = reference * 8 * m / k
     control = search(target, volts, settle=settle, cycles=cycles, tolerance=tolerance)
-    log = ngspice.run(ring_deck(k, m, volts, control, start), folder, "search")
+    starts = starts or [forced(volts)]
+    log = first_clean(lambda start, fallback: ring_deck(k, m, volts, control, start, fallback), folder, "search",
+                      starts)
     found = ngspice.values(log)
     if not {"search_band", "search_vctrl", "search_mhz"} <= found.keys():
         raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")
