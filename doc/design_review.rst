@@ -172,18 +172,18 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - The whole sign-off run took 70 minutes on 8 cores, and a clean-clone CI run 42 minutes 54 seconds
        and 215 core-minutes, with three ss_hot line samples stopped at the 30-minute run limit.
      - medium
-     - Open. The searches stop at the first aborted analysis (R28), ngspice's transient
-       operating-point fallback is bounded to 200 ns, and the own rows of the longest benches come
-       first so that their runs start early. The line bench runs its whole deck once when its ring
-       lands within 1% of lock and scales the cells' part of each tap to lock, the band search
-       reuses its trials, the dividers run only the cycles each power-up state needs, the loop's
-       settling run goes beside its transistor run, and more decks solve with KLU. A clean-clone run
-       of commit ac20358 took 29 min 53 s and 210 core-minutes (the run before, 202), against 46 min
-       58 s and 288 before, so a 2-core machine would need about 105 minutes. The line's ss_hot
-       sample 5 alone takes about 1,000 s, because its operating point falls back to the transient
-       operating point in every analysis.
+     - The searches stop at the first aborted analysis (R28), ngspice's transient operating-point
+       fallback is bounded to 200 ns, and the own rows of the longest benches come first so that
+       their runs start early. The line bench runs its whole deck once when its ring lands within 1%
+       of lock and scales the cells' part of each tap to lock, and it tries its ring starts in turn
+       with a 1 ns fallback, so a mismatch draw whose operating point fails no longer falls back in
+       every analysis. The band search reuses its trials, the dividers run only the cycles each
+       power-up state needs, the loop's settling run goes beside its transistor run and its
+       alignment run ends 1.2 periods after the start, and more decks solve with KLU. A clean-clone
+       run of commit c485075 took 23 min 49 s and 165 core-minutes, so a 2-core machine would need
+       about 83 minutes.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
-       with each bench's time (pending row ``review_r19_ci_time``).
+       with each bench's time.
    * - R20
      - The band ceiling at ss_hot had 0.4% margin on the schematic, and an extracted ring runs slower.
      - medium
@@ -255,11 +255,13 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - high
      - The start-up pull-up is two w = 1.5, l = 6 devices in series, with an lvt sensor. Every
        search and trim stops at the first aborted analysis or failed measure with a clear error,
-       and holds vctrl within 0.5 to 1.2 V.
+       and holds vctrl within 0.5 to 1.2 V. An operating point that fails under a mismatch draw is
+       retried from another ring start instead of falling back to a transient in every analysis.
      - ``tests/test_search.py`` runs the search and the trim on small oscillator decks: a known
        answer, a deck whose every analysis aborts (one transient, then a clear error), a flat output
-       (one transient, then a clear error) and a target outside the control window. Bench ``line``
-       at ss_hot with five samples finishes.
+       (one transient, then a clear error) and a target outside the control window.
+       ``tests/test_starts.py`` covers the line's ring starts tried in turn. Bench ``line`` at ss_hot
+       with five samples finishes.
    * - R29
      - With the wider band map, the nearest band at the preset voltage can be 11.4% from the target
        against a fixed cal_fail limit of 12.5%.

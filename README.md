@@ -16,7 +16,7 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `spice/`
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (10 fF on every ring and line node, 20 fF on the bias nets). Nothing is drawn or extracted yet, and the loop model is not built, so the specification's model rows are open. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit ac20358 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
+Every figure below is from the schematic with estimated wire loads (10 fF on every ring and line node, 20 fF on the bias nets). Nothing is drawn or extracted yet, and the loop model is not built, so the specification's model rows are open. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit c485075 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
 
 | Row of the specification | Limit | Figure | Worst at | Status |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The reference current sums a share proportional to absolute temperature and a Vg
 
 `make crossings` ran each block's shortest bench once at the four crossings (`doc/crossings.rst`, commit ac20358, schematic, no mismatch). Every run finished. Ring, filter preset, PFD, pump, tap path and bias bandwidth hold their rows there (worst: bias bandwidth 18.0 MHz and pump spur −62.2 dBc). The dividers bench at ss, −40 °C reported three reference settings and the k = 20 range case with too few output periods in their windows, because a drawn power-up state settled to another count there; the bench now runs such a setting again over the window of the longest count (`doc/failures/dividers-power-up-window.rst`). Two cases miss and are listed in `signoff/pending`: the replica's diode share of 0.209 at ss, −40 °C, and the converter's duty without mismatch, 47.33% at ss, −40 °C and 52.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch.
 
-Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the control logic `irota_ctrl`, the loop model, the cocotb bench, the flow, the layout, the jitter bench, the 17-setting transistor sweep and three of the four planted faults. The step error and the duty rows are held by the converter, whose output crosses about 900 ps after its input with σ of 15 to 34 ps a tap (line bench, run of commit ac20358). Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample.
+Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the control logic `irota_ctrl`, the loop model, the cocotb bench, the flow, the layout, the jitter bench, the 17-setting transistor sweep and three of the four planted faults. The step error and the duty rows are held by the converter, whose output crosses about 900 ps after its input with σ of 15 to 34 ps a tap (line bench, run of commit c485075). Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample.
 
 ## Sign-off
 
@@ -102,54 +102,53 @@ Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `m
 
 ## CI time
 
-A clean clone of commit ac20358 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 29 min 53 s of wall time and 12,626 s of CPU (210 core-minutes, 704% of a core), with exit 0 and SIGNOFF OPEN. The wall time is inside the budget of 30 minutes with no margin, and the CPU time is over the budget of 200 core-minutes, so the budget stays open in `signoff/pending`. A 2-core machine would need about 105 minutes, inside CI's 120. A later clean-clone run, of commit 06662e7 (the same decks, with the dividers' rerun of short windows), took 29 min 56 s and 201 core-minutes with the same verdict, and the run before ac20358, of commit 0ae328c, 29 min 45 s and 202 core-minutes, and per-run CPU time grows by about 5% between runs when all eight cores are busy. Each bench's runs in the run of ac20358, summed over its corners and samples (wall time of each run on the loaded machine):
+A clean clone of commit c485075 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 23 min 49 s of wall time and 9,902 s of CPU (165 core-minutes, 692% of a core), with exit 0 and SIGNOFF OPEN (41 of 55 specification items met, the rest listed in `signoff/pending`). Both are inside the budget of 30 minutes and 200 core-minutes. A 2-core machine would need about 83 minutes, inside CI's 120. Per-run CPU time varied by about 5% between clean-clone runs of the same decks on this machine. Each bench's runs in that run, summed over its corners and samples (wall time of each run on the loaded machine):
 
 | Bench | Runs | Minutes, summed | Mean run |
 |---|---|---|---|
-| line | 16 | 78.6 | 295 s |
-| loop (two ngspice processes for part of a run) | 3 | 62.8 | 1,255 s |
-| dividers (two ngspice processes a run) | 3 | 15.2 | 303 s |
-| converter | 15 | 14.8 | 59 s |
-| pump | 3 | 8.3 | 165 s |
-| ring | 3 | 6.5 | 130 s |
-| ring_crossings | 1 | 6.4 | 382 s |
-| pfd | 3 | 4.3 | 86 s |
-| line_m2, line_m3 | 2 | 7.9 | 236 s |
-| tap_path | 3 | 2.0 | 41 s |
-| replica_dc, bias_ac, filter_preset, resistors | 9 | 1.1 | |
-| planted fault (line_m3 again) | 1 | 2.7 | 160 s |
+| line | 16 | 53.6 | 201 s |
+| loop (two ngspice processes for part of a run) | 3 | 49.3 | 986 s |
+| dividers (two ngspice processes a run) | 3 | 14.4 | 288 s |
+| converter | 15 | 13.4 | 54 s |
+| line_m2, line_m3 | 2 | 7.8 | 234 s |
+| pump | 3 | 6.9 | 138 s |
+| ring_crossings | 1 | 5.6 | 336 s |
+| ring | 3 | 4.8 | 96 s |
+| pfd | 3 | 3.6 | 72 s |
+| tap_path | 3 | 1.7 | 34 s |
+| replica_dc, bias_ac, filter_preset, resistors | 9 | 1.2 | |
+| planted fault (line_m3 again) | 1 | 2.4 | 143 s |
 
-The line's ss_hot sample 5 takes 997 s of this, against 180 to 400 s for the others, because its operating point with the ring held by its initial condition fails gmin and source stepping in every analysis and falls back to the 200 ns transient operating point (a 50 ns fallback left the bias's MIM plates uncharged and moved the figures; see `doc/failures/search-failed-analysis.rst`). With that sample at the others' mean the run would have taken about 198 core-minutes.
-
-Against the run of commit 9b9fdd4 (46 min 58 s, 288 core-minutes), the time came from the benches, with every check kept:
+Earlier clean-clone runs took 46 min 58 s and 288 core-minutes (commit 9b9fdd4), 29 min 53 s and 210 (ac20358), 29 min 56 s and 201 (06662e7), and 28 min 5 s and 197 (42d3699, the line's ring started by a kick alone, which fell back to the transient operating point at ff_cold, seeds 3 and 4). The time came from the benches, with every check kept:
 
 - The line bench runs the whole deck once when its ring lands within 1% of lock, and scales the cells' part of every tap to lock (`irota.spread.scaled_cells`). Scaled taps from a pass 0.58% off agreed with a trimmed pass within 0.35 ps, as close as two trimmed passes agree. A run in one paused transient saved nothing (`doc/failures/line-trim-one-run.rst`).
+- The line bench tries its ring starts in turn, in the search and in the whole deck: held apart in the operating point first, then kicked, each with the transient operating-point fallback bounded to 1 ns, and the full 200 ns fallback only for a last try (`irota.decks.first_clean`). No single start converges at every mismatch draw, and a fallback in every analysis had made ss_hot sample 5 take about 1,000 s (`doc/failures/search-failed-analysis.rst`). In the run of c485075 only that sample dropped its first start, in its search.
 - The band search reuses the frequencies of its successive-approximation trials, which hold both bands around the target, so only band 0 needs a measure of its own.
 - The dividers bench gives each setting only the cycles its power-up state needs, in decks grouped by need, with KLU and device bypass (about a third of its CPU time). A setting whose window holds too few output periods runs again over the longest window, which no CI corner needed.
 - The converter bench's guesses are 8 ns long and read the mean over every whole cycle, and a four-cycle run at the final step trims vctrl before the final run.
-- The loop bench's alignment run is a deck of its own, which also gives the dividers' delays, so the settling run runs beside the transistor run at a 250 ps step (within 3 ps of a 100 ps step over the first microsecond), and the transistor run ends 11.5 periods after the pump is enabled.
-- The ring, PFD, tap-path and pump start decks solve with KLU, with the same figures.
+- The loop bench's alignment run is a deck of its own, which also gives the dividers' delays, so the settling run runs beside the transistor run at a 250 ps step (within 3 ps of a 100 ps step over the first microsecond), and the transistor run ends 11.5 periods after the pump is enabled. The alignment run ends 1.2 comparison periods after its 30 ns start, which holds the edges it needs, and gave the same alignment at tt as a run of two periods.
+- The ring, PFD, tap-path and pump start decks solve with KLU, with the same figures. Device bypass is used only by the dividers, because it made a ring run 4.1% fast.
 
 ## Closed loop on transistors
 
-A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor runs (an 81 ns alignment run, then about 335 ns for ten reference cycles) took 840 to 1,220 s of one core together in the clean-clone sign-off run of commit 06662e7 (ngspice 45 with KLU, one thread), about 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
+A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor runs (a 61 ns alignment run, then about 335 ns for ten reference cycles) took 750 to 1,020 s of one core together in the clean-clone sign-off run of commit c485075 (ngspice 45 with KLU, one thread), about 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
 
 1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the ring's tuning slope from a search on the ring and bias, each divider's least delay after start-up from the alignment run). It starts at the preset band and vctrl with the feedback two ring cycles late, runs 6 µs and judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). It runs beside the transistor run, as a second ngspice process.
 2. The alignment run finds where the dividers put their first edges. The transistor run then starts the whole core in lock at the same band and vctrl, with the reference delayed so that the feedback is 512 ps (2% of the period) late, and runs ten reference cycles. The PFD is held cleared and the pump steers into its dump node until pump_en rises just after the first aligned comparison, so the run starts from a known state. It must count ten feedback edges, correct the phase with the right sign, give a first net up pulse within 10% of the lag seen at the PFD, and have both pump currents within 2% of their final values at that comparison. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges, and every block has its own supply source.
 
-`locked` is 1 only when both runs pass. The figures of the sign-off run of commit ac20358:
+`locked` is 1 only when both runs pass. The figures of the sign-off run of commit c485075:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Preset band, vctrl (search on ring and bias) | 0, 1.047 V | 1, 0.762 V | 0, 0.788 V |
 | Ring gain near lock | 123 MHz/V | 113 MHz/V | 149 MHz/V |
-| Settling run: lock time, final phase error | 3.41 µs, −98 ps | 4.46 µs, −173 ps | 2.51 µs, −30 ps |
+| Settling run: lock time, final phase error | 3.41 µs, −100 ps | 4.46 µs, −173 ps | 2.51 µs, −31 ps |
 | Transistor run: feedback edges in ten cycles | 10 | 10 | 10 |
 | Transistor run: lag, first and tenth cycle | 505.5, 0.8 ps | 503.1, 79.4 ps | 512.3, −14.0 ps |
 | First comparison: net up pulse against the lag | −1.77% | 2.09% | 1.12% |
 | First comparison: up and down current against final | −0.01%, 0.00% | 0.01%, −0.02% | 0.00%, 0.00% |
 | Transistor run: vctrl change | +2.6 mV | +2.8 mV | +1.6 mV |
-| Transistor run, settling run: wall time | 768 s, 196 s | 670 s, 194 s | 897 s, 198 s |
+| Transistor run, settling run: wall time | 632 s, 175 s | 591 s, 153 s | 796 s, 155 s |
 | Step mean (transistor run) | 199.30 ps | 199.23 ps | 200.58 ps |
 | Power (transistor run) | 14.950 mW | 14.197 mW | 15.921 mW |
 | locked | 1 | 1 | 1 |
