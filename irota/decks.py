@@ -1,6 +1,7 @@
 """Deck pieces shared by the closed-loop and line benches."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -52,8 +53,9 @@ def first_clean(deck, folder, name, starts):
             reason = "an operating point fell back to a transient"
         except ngspice.SimulationError as error:
             reason = str(error)
-        kept = folder / f"{name}.start{number}.log"
-        (folder / f"{name}.log").replace(kept)
+        log_path, kept = Path(folder) / f"{name}.log", Path(folder) / f"{name}.start{number}.log"
+        if log_path.exists():
+            log_path.replace(kept)
         print(f"{name}: start {number} of {len(starts)} dropped, {reason}; see {kept}", flush=True)
     raise ValueError("no start given")
 

@@ -90,3 +90,17 @@ print level
     log = ngspice.run(text, tmp_path, "fallback")
     assert "error" not in log.lower()
     assert ngspice.values(log)["level"] == pytest.approx(1.0)
+
+
+def test_run_that_left_no_log_is_dropped(tmp_path, monkeypatch):
+    answers = [ngspice.SimulationError("ngspice is not on PATH"), CLEAN]
+
+    def run(deck, folder, name="run", timeout=None):
+        answer = answers.pop(0)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    monkeypatch.setattr(ngspice, "run", run)
+    assert decks.first_clean(deck, tmp_path, "search", ["forced", "last"]) == CLEAN
+    assert not (tmp_path / "search.start1.log").exists()
