@@ -180,8 +180,8 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        every analysis. The band search reuses its trials, the dividers run only the cycles each
        power-up state needs, the loop's settling run goes beside its transistor run and its
        alignment run ends 1.2 periods after the start, and more decks solve with KLU. A clean-clone
-       run of commit c485075 took 23 min 49 s and 165 core-minutes, so a 2-core machine would need
-       about 83 minutes.
+       run of commit c485075 took 23 min 49 s and 165 core-minutes and one of commit 11c00f0 25 min
+       57 s and 177, so a 2-core machine would need about 83 to 89 minutes.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
        with each bench's time.
    * - R20
