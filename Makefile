@@ -51,7 +51,7 @@ spice/line.spice: tools/make_line.py
 clean:
 	rm -rf build
 
-# Each block's shortest bench at the four crossings, recorded in doc/crossings.rst (17 minutes as tools/crossings.py -j 8 on commit ac20358)
+# Each block's shortest bench at the four crossings, recorded in doc/crossings.rst (17 minutes with -j 8 on commit ac20358; the target uses 4 cores)
 crossings: netlists
 	$(RUN) tools/crossings.py -j 4
 

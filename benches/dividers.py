@@ -168,7 +168,7 @@ def main():
             if kind != "fb":
                 for rate in rates:
                     wrong, _ = check(folder, name, settings, rate, cycles, lambda k: k, 4)
-                    again.setdefault(kind, set()).update(n for n, fault in wrong if "whole output periods" in fault)
+                    again.setdefault(kind, set()).update(n for n, fault in wrong if counting.SHORT_WINDOW in fault)
     except (measure.MeasureError, waveform.WaveformError) as error:
         print(f"measure failed: {error}", file=sys.stderr)
         return 1

@@ -36,10 +36,15 @@ def starts(volts):
     return [decks.forced(volts), decks.kick(), decks.forced(volts)]
 
 
-def build(m, band, vctrl, slope, ring, volts, start, fallback):
+def saved(m):
+    """Vectors the line deck writes: ring clock, trigger input, triggers, each stage's taps and every line node."""
     nodes = [f"xline.p{j}" for j in range(9 * m + 2)] + [f"xline.n{j}" for j in range(9 * m + 2)]
     taps = [f"v(xline.c{m * i})" for i in range(10)] + [f"v(xline.mux{i})" for i in range(10)]
-    vectors = ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + taps + [f"v({node})" for node in nodes]
+    return ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + taps + [f"v({node})" for node in nodes]
+
+
+def build(m, band, vctrl, slope, ring, volts, start, fallback):
+    vectors = saved(m)
     stop = LAUNCH + flight(m)
     deck = f"""Irota replica line bench, m = {m}
 {ngspice.header()}{ngspice.netlist(*LEAVES)}{ngspice.levels("ring", "line")}
@@ -74,7 +79,7 @@ wrdata line.txt {" ".join(vectors)}
 .endc
 .end
 """
-    return deck, vectors
+    return deck
 
 
 def main():
@@ -94,8 +99,8 @@ def main():
     band, vctrl, slope, _ = decks.find_lock(k, m, volts, folder, REFERENCE, settle=SETTLE, cycles=CYCLES,
                                             tolerance=5e-3, accept=1e-2, starts=starts(volts))
     print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone", flush=True)
-    vectors = build(m, band, vctrl, slope, ring, volts, "", "")[1]
-    log = decks.first_clean(lambda start, fallback: build(m, band, vctrl, slope, ring, volts, start, fallback)[0],
+    vectors = saved(m)
+    log = decks.first_clean(lambda start, fallback: build(m, band, vctrl, slope, ring, volts, start, fallback),
                             folder, "line", starts(volts))
     trims = [value for name, value in ngspice.values_all(log) if name == "trim_hz"]
     if not trims or abs(trims[-1] / ring - 1) > ACCEPT:

@@ -121,7 +121,7 @@ Cfb8 fb8 0 20f
 
 
 def started(k, m, band, vstart, volts):
-    """The whole core at the preset vctrl, its ring kicked and its reference counter at one."""
+    """The whole core at the preset vctrl, its ring held apart at the start and its reference counter at one."""
     return f"""{top(k, m, band, volts)}
 .ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
 {COUNTER.format(volts=volts)}"""

@@ -63,7 +63,7 @@ xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 * load ck0 with a stand-in for the divider input
 xdivider ck0 0 0 0 0 dividerout vdd 0 tap_mux
 
-* kick the ring off its balanced point
+* hold the ring off its balanced point at the start
 .ic v(xring.p0)={vdd} v(xring.n0)={vdd - 0.8:.3f}
 
 .control

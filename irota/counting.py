@@ -82,11 +82,15 @@ def periods(edges, clock, settle):
     return [int(np.count_nonzero((clock >= begin) & (clock < end))) for begin, end in zip(edges[:-1], edges[1:])]
 
 
+# Reason of a window too short to judge, which the dividers bench runs again over a longer window
+SHORT_WINDOW = "whole output periods"
+
+
 def ratio_fault(edges, clock, ratio, settle, whole=PERIODS):
     """None when at least whole output periods after settle each hold exactly ratio input edges, else why not."""
     counts = periods(edges, clock, settle)
     if len(counts) < whole:
-        return f"{len(counts)} whole output periods, {whole} needed"
+        return f"{len(counts)} {SHORT_WINDOW}, {whole} needed"
     if any(count != ratio for count in counts):
         return "periods of " + ", ".join(str(count) for count in counts) + " input edges"
     return None

@@ -116,6 +116,12 @@ def test_too_few_periods_fail():
     assert counting.ratio_fault([], clock(30), 4, SETTLE) == "0 whole output periods, 3 needed"
 
 
+def test_only_a_short_window_reads_as_short():
+    # The dividers bench runs a setting again only for this reason, never for a wrong count
+    assert counting.SHORT_WINDOW in counting.ratio_fault(outputs(5, 4, 3), clock(30), 4, SETTLE)
+    assert counting.SHORT_WINDOW not in counting.ratio_fault(outputs(5, 5, 4), clock(40), 4, SETTLE)
+
+
 @pytest.mark.parametrize("edges", [[1e-8, np.nan, 3e-8], [3e-8, 2e-8, 4e-8]])
 def test_garbled_edges_raise(edges):
     with pytest.raises(MeasureError):

@@ -38,6 +38,8 @@ Every figure below is from the schematic with estimated wire loads (10 fF on eve
 
 ![Ring tuning over the corners](doc/tuning.png)
 
+The tuning curves are the ring bench's, from the clean-clone sign-off run of commit ac20358 (schematic), whose ring figures the run of c485075 repeated.
+
 The project's own rows hold the design-review cases (`doc/design_review.rst`). Rows marked tt ran there without mismatch.
 
 | Own row (bench) | Limit | Figure | Status |
@@ -171,6 +173,8 @@ The supply current of each block at tt, from the same run:
 | Total | 8.306 |
 
 ![Closed loop at typical](doc/lock.png)
+
+The lock plot is the loop bench's at tt, from the clean-clone sign-off run of commit ac20358 (schematic, settling run and transistor run).
 
 `make loop-full` ran the whole loop on transistors once, at tt, for 3 µs from the preset band and vctrl with the reference 20% of a period late, on commit 9a39399, before the PFD hold, the res_high_po resistors and the new bias. It took 5,497 s. The phase error fell from 7.4 ns to 184 ps by 2.9 µs with a slow tail, and the frequency error stayed within 0.075% over the last microsecond, but the run ended before 40 periods in a row were under 256 ps, so it is not locked by the plan's definition. A longer run, about 4.5 µs, on the present design is needed to show lock on transistors alone.
 
