@@ -172,7 +172,7 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - The whole sign-off run took 70 minutes on 8 cores, and a clean-clone CI run 42 minutes 54 seconds
        and 215 core-minutes, with three ss_hot line samples stopped at the 30-minute run limit.
      - medium
-     - The searches stop at the first aborted analysis (R28), ngspice's transient operating-point
+     - Open. The searches stop at the first aborted analysis (R28), ngspice's transient operating-point
        fallback is bounded to 200 ns, and the own rows of the longest benches come first so that
        their runs start early. The line bench runs its whole deck once when its ring lands within 1%
        of lock and scales the cells' part of each tap to lock, and it tries its ring starts in turn
@@ -180,10 +180,11 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        every analysis. The band search reuses its trials, the dividers run only the cycles each
        power-up state needs, the loop's settling run goes beside its transistor run and its
        alignment run ends 1.2 periods after the start, and more decks solve with KLU. A clean-clone
-       run of commit c485075 took 23 min 49 s and 165 core-minutes and one of commit 11c00f0 25 min
-       57 s and 177, so a 2-core machine would need about 83 to 89 minutes.
+       run of commit c485075 took 23 min 49 s and 165 core-minutes, one of commit 11c00f0 25 min
+       57 s and 177, and one of commit 0b522b9, with the same decks, 30 min 31 s and 211, so the
+       budget has no margin against the machine's variation.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
-       with each bench's time.
+       with each bench's time (pending row ``review_r19_ci_time``).
    * - R20
      - The band ceiling at ss_hot had 0.4% margin on the schematic, and an extracted ring runs slower.
      - medium

@@ -104,7 +104,7 @@ Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `m
 
 ## CI time
 
-A clean clone of commit c485075 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 23 min 49 s of wall time and 9,902 s of CPU (165 core-minutes, 692% of a core), with exit 0 and SIGNOFF OPEN (41 of 55 specification items met, the rest listed in `signoff/pending`). Both are inside the budget of 30 minutes and 200 core-minutes. A later clean-clone run of commit 11c00f0, whose benches run the same decks, took 25 min 57 s and 10,612 s of CPU (177 core-minutes) with the same figures, so per-run CPU time varies by about 7% on this machine. A 2-core machine would need about 83 to 89 minutes, inside CI's 120. Each bench's runs in that run, summed over its corners and samples (wall time of each run on the loaded machine):
+A clean clone of commit c485075 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 23 min 49 s of wall time and 9,902 s of CPU (165 core-minutes, 692% of a core), with exit 0 and SIGNOFF OPEN (41 of 55 specification items met, the rest listed in `signoff/pending`). Both are inside the budget of 30 minutes and 200 core-minutes. Two later clean-clone runs whose benches run the same decks and give the same figures took 25 min 57 s and 177 core-minutes (commit 11c00f0) and 30 min 31 s and 211 core-minutes (commit 0b522b9, with every bench 11 to 57% slower than in the run of c485075 and the same operating-point retries). The budget therefore held in two of three runs and was missed in the last, so it has no margin against this shared machine's variation and stays open in `signoff/pending`. A 2-core machine would need about 83 to 106 minutes, inside CI's 120. Each bench's runs in that run, summed over its corners and samples (wall time of each run on the loaded machine):
 
 | Bench | Runs | Minutes, summed | Mean run |
 |---|---|---|---|
