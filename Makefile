@@ -5,7 +5,8 @@ RUN = PYTHONPATH=$(CURDIR) $(PYTHON)
 CORNER ?= tt
 export IROTA_CORNER = $(CORNER)
 
-.PHONY: all deps loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean crossings
+.PHONY: all deps loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean crossings \
+	model model-cases model-crossings logic
 
 # Closed loop at typical, printing lock and steps
 all: loop
@@ -18,7 +19,7 @@ check: test signoff
 
 # Install the package's Python requirements where they are missing
 deps:
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -e '.[test]'
+	$(PYTHON) -c "import numpy, pytest, cocotb" 2>/dev/null || $(PYTHON) -m pip install -q -e '.[test]'
 
 test: deps
 	$(RUN) -m pytest -q tests
@@ -41,6 +42,24 @@ dividers:
 
 pump:
 	$(RUN) benches/pump.py
+
+# Loop model at one corner, from its block measurements
+model: netlists
+	$(RUN) benches/loop.py --model
+
+# Model parameters of the three corners for the logic bench, recorded in tests/cases/
+model-cases: netlists
+	for corner in tt ss_hot ff_cold; do \
+		IROTA_CORNER=$$corner $(RUN) benches/loop.py --model --record tests/cases/model_$$corner.json || exit 1; \
+	done
+
+# Loop model at the four crossings, recorded in doc/model_crossings.rst
+model-crossings: netlists
+	$(RUN) tools/crossings.py --bench model --out doc/model_crossings.rst -j 4
+
+# Logic bench around the model and the reset test
+logic: deps
+	$(RUN) benches/logic.py
 
 # Generated netlists
 netlists: spice/line.spice

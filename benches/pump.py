@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from irota import loopstart, measure, ngspice, waveform  # noqa: E402
+from irota import blocks, loopstart, measure, ngspice, waveform  # noqa: E402
+from irota.blocks import DRIVE, bits, code_sources  # noqa: E402
 
 IU = 2e-6
 SETTINGS = {8: 1, 17: 3, 20: 3}
@@ -28,50 +29,10 @@ START_LAG = 500e-12
 START_PERIODS = 12
 SWITCHES = {"up": ("xpso", "xpsd", "pfet"), "down": ("xnso", "xnsd", "nfet")}
 
-DRIVE = """* drive inverter
-.subckt drive in out vdd vss
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-"""
-
-
-def bits(k, high):
-    """Source values of the code bits k0 to k4."""
-    return [high * ((k >> bit) & 1) for bit in range(5)]
-
-
-def code_sources(k, high):
-    return "\n".join(f"Vk{bit} k{bit} 0 {value}" for bit, value in enumerate(bits(k, high)))
-
 
 def sweep_deck():
     """Static up or down at VDD 1.71 V with vctrl held by a source."""
-    def block(up, down, probe="i(vcontrol)"):
-        lines = [f"alter vup dc={SWEEP_VDD * up}", f"alter vupb dc={SWEEP_VDD * (1 - up)}",
-                 f"alter vdn dc={SWEEP_VDD * down}", f"alter vdnb dc={SWEEP_VDD * (1 - down)}"]
-        for point in SWEEP_POINTS:
-            lines += [f"alter vcontrol dc={point}", "op", f"echo sweep up={up} down={down} vctrl={point}", f"print {probe}"]
-        return "\n".join(lines)
-
-    return f"""* Pump currents over vctrl
-{ngspice.header()}{ngspice.netlist('pump')}
-Vdd vdd 0 {SWEEP_VDD}
-Vss vss 0 0
-Vup up 0 0
-Vupb upb 0 0
-Vdn dn 0 0
-Vdnb dnb 0 0
-{code_sources(SWEEP_CODE, SWEEP_VDD)}
-Vcontrol vctrl 0 0.85
-Xpump up upb dn dnb k0 k1 k2 k3 k4 vctrl vdd vss pump
-
-.control
-{block(1, 0)}
-{block(0, 1)}
-{block(0, 0, "v(xpump.dump)-v(vctrl)")}
-.endc
-"""
+    return blocks.pump_sweep_deck(SWEEP_VDD, SWEEP_CODE, SWEEP_POINTS, dump=True)
 
 
 def lock_deck(folder, vdd, offsets, cycles, name):

@@ -33,8 +33,9 @@ XNO2 vbp ota1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XPR1 prefs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two up units
 XPR2 prefs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPRS sense vss prefs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copies the code switch drop
-* The unit current is vdd/5 over six segments equal to the filter's zero resistor, so Icp*R
-* holds over the resistor corner and temperature. res_high_po, since ngspice drops xhigh_po's coefficient.
+* The unit current is vdd/5 over six segments of the filter's zero resistor type and width, each 1/0.85
+* of its length, so Icp*R holds over the resistor corner and temperature. res_high_po, since ngspice
+* drops xhigh_po's coefficient.
 XRS1 sense rs1 vss sky130_fd_pr__res_high_po w=1.41 l=63.93
 XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=1.41 l=63.93
 XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=1.41 l=63.93
