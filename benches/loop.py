@@ -296,6 +296,7 @@ def model_bench(where, folder, record=None):
     parameters = model.Parameters.from_dict(data)
     print(f"block measurements took {clock.monotonic() - started:.0f} s", flush=True)
     if record:
+        Path(record).parent.mkdir(parents=True, exist_ok=True)
         Path(record).write_text(json.dumps(dict(data, generator=generator()), indent=1) + "\n")
         print(f"parameters recorded in {record}", flush=True)
 
