@@ -86,18 +86,18 @@ def running_start(volts):
     return ".ic " + " ".join(f"v(xring.{node})={volts - below:.4f}" for node, below in RUNNING.items()) + "\n"
 
 
-def ring_deck(folder, volts, points, steps=RING_STEPS, periods=RING_PERIODS):
+def ring_deck(folder, volts, points, steps=RING_STEPS, periods=RING_PERIODS, first=1.3, name="ring"):
     """Ring and bias with the feedback divider on ck0, one transient for each (band, vctrl) in points.
 
     Each run's step and length come from the tt guess scaled by what the run before it measured, so
     every run holds steps to a period and periods in all at any corner. The first run, with nothing
-    measured yet, is 30% longer and finer.
+    measured yet, is first times longer and finer.
     """
     lines = [f"option rshunt={RSHUNT:g}", "op", "let vpre_volts = v(vpre)", "print vpre_volts", "set scale = 1"]
     for index, (band, vctrl) in enumerate(points):
-        margin = 1.3 if index == 0 else 1
+        margin = first if index == 0 else 1
         hertz = ring_guess(band, vctrl)
-        path = Path(folder) / f"ring{index}.txt"
+        path = Path(folder) / f"{name}{index}.txt"
         lines += [f"alter Vband{bit} dc={volts * (band >> bit & 1)}" for bit in range(3)]
         lines += [f"alter Vvctrl dc={vctrl}",
                   f"let scratch = 1 / ({hertz:.6g} * $scale * {steps * margin:g})",
@@ -143,20 +143,49 @@ def ring_frequency(time, plus, minus, settle=RING_SETTLE, cycles=RING_CYCLES):
     return float(1 / period)
 
 
+def snake(bands, points):
+    """(band, vctrl) in run order: every other band runs its points downwards.
+
+    Each run then follows one that differs in vctrl alone, or in band alone at the same vctrl, so the
+    scale it takes from the run before holds at any corner.
+    """
+    return [(band, vctrl) for index, band in enumerate(bands)
+            for vctrl in (points if index % 2 == 0 else points[::-1])]
+
+
+# A run too short for its settle and cycles is run again, this many times longer, in a second deck
+RING_RETRY = 3.0
+
+
 def ring_table(folder, volts, bands=BANDS, points=RING_POINTS, name="ring_table"):
-    """vpre in V and the ring's frequency in Hz, as one list over points for each band, from one run."""
-    pairs = [(band, vctrl) for band in bands for vctrl in points]
+    """vpre in V and the ring's frequency in Hz, as one list over points for each band.
+
+    The guess that sizes the first run comes from tt, and at a crossing of the specification's ranges
+    the ring can run a third slower, so a point whose run held too few periods runs again.
+    """
+    pairs = snake(list(bands), list(points))
     files = [f"ring{index}.txt" for index in range(len(pairs))]
     log = simulate(ring_deck(folder, volts, pairs), folder, name, files, f"{len(pairs)} points")
     found = ngspice.values(log)
     if "vpre_volts" not in found:
         raise MeasureError(f"the ring table printed no vpre; see {Path(folder) / name}.log")
-    hertz = []
-    for file in files:
+    hertz, short = {}, []
+    for pair, file in zip(pairs, files):
         data = read(Path(folder) / file, RING_VECTORS)
-        hertz.append(ring_frequency(data.time, data[RING_VECTORS[0]], data[RING_VECTORS[1]]))
-    rows = [hertz[i:i + len(points)] for i in range(0, len(hertz), len(points))]
-    return found["vpre_volts"], rows
+        try:
+            hertz[pair] = ring_frequency(data.time, data[RING_VECTORS[0]], data[RING_VECTORS[1]])
+        except MeasureError as error:
+            print(f"{name}: band {pair[0]} at {pair[1]} V runs again, {error}", flush=True)
+            short.append(pair)
+
+    # Run each short one again, longer, in a deck of its own
+    for index, pair in enumerate(short):
+        retry = f"retry{index}_"
+        simulate(ring_deck(folder, volts, [pair], first=RING_RETRY, name=retry), folder, f"{name}_{retry}0",
+                 [f"{retry}0.txt"], f"band {pair[0]} at {pair[1]} V again")
+        data = read(Path(folder) / f"{retry}0.txt", RING_VECTORS)
+        hertz[pair] = ring_frequency(data.time, data[RING_VECTORS[0]], data[RING_VECTORS[1]])
+    return found["vpre_volts"], [[hertz[band, vctrl] for vctrl in points] for band in bands]
 
 
 # Pump current sweep

@@ -371,3 +371,13 @@ def test_measure_refuses_another_corner_or_unknown_bands(tmp_path, monkeypatch):
     for bands in ([8], [], [2, 2]):
         with pytest.raises(ValueError):
             blocks.measure(tmp_path, "tt", bands=bands)
+
+
+def test_snake_order_runs_neighbours_in_turn():
+    print("blocks: ring table run order")
+    order = blocks.snake([0, 1, 2], [0.25, 0.85, 1.45])
+    assert order == [(0, 0.25), (0, 0.85), (0, 1.45), (1, 1.45), (1, 0.85), (1, 0.25), (2, 0.25), (2, 0.85),
+                     (2, 1.45)]
+    for (band, vctrl), (next_band, next_vctrl) in zip(order, order[1:]):
+        assert (band == next_band) != (vctrl == next_vctrl)
+    assert blocks.snake([5], [0.5, 1.2]) == [(5, 0.5), (5, 1.2)]
