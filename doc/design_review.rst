@@ -5,7 +5,8 @@ The plan was reviewed twice before any circuit was drawn, by readers who had no 
 concrete cases by hand. Findings R1 to R10 come from the first review and changed the plan. Findings
 R11 to R15 come from a second reading of the plan and the specification. Findings R16 to R21 come from
 the review of the first closed loop, R22 to R26 from the review of that change, R27 and R28 from the
-crossing runs, and R29 from the band map that R27 widened. Each row names the test or
+crossing runs, R29 from the band map that R27 widened, R30 to R33 from the review of the corners,
+and R34 and R35 from the review of that change. Each row names the test or
 run that covers the finding, or the row of ``signoff/pending`` that holds it until the part is built.
 Rows of the project's own configuration (``signoff/irota.toml``) carry the names given here.
 
@@ -23,7 +24,7 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        current, the low level settles slowly and ring and line sit at different low levels.
      - high
      - Loads and PMOS input pairs (bias transconductor, pump buffer) are pfet_01v8_lvt. The replica
-       sets the swing near |Vtp,lvt| + 0.25 V.
+       sets the swing near \|Vtp,lvt\| + 0.25 V.
      - Bench ``replica_dc``: diode share of the load current, low-level conductance, ring minimum against
        a settled line low level (rows ``replica_diode_share`` and ``replica_low_gap``).
    * - R2
@@ -74,8 +75,11 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - medium
      - Geometric band weights 16 to 43, I0 and Gm from one resistor type and one reference, and the
        pump's unit current made as a voltage over the filter's resistor type.
-     - ``ring`` prints fine range, α and c at every corner. Model rows for bandwidth and phase margin
-       are pending until the model is built.
+     - ``ring`` prints fine range, α and c at every corner. Bench ``model`` prints every setting's band,
+       α, phase margin and bandwidth at every corner (rows ``phase_margin``, ``bandwidth_low`` and
+       ``bandwidth_high``), and ``make model-crossings`` ran it at the four crossings
+       (``doc/model_crossings.rst``). The k = 20 target between bands 0 and 1 is the logic bench's
+       ``half_step`` case, which takes the largest step at each corner.
    * - R8
      - The closed loop on transistors takes longer than signoff's 30-minute run limit.
      - medium
@@ -86,19 +90,29 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - A target outside the bands makes the sequencer relock for ever, and an early lost flag
        trips a legitimate start.
      - medium
-     - lost is armed after locked, cal_fail after eight windows, count limit 12.5%.
-     - Pending: the logic is not built yet.
+     - lost is armed after locked, cal_fail after eight windows, and the count limit follows the band
+       step (R29).
+     - Bench ``logic`` (cocotb around the loop model): ``unreachable`` (band 7 18% short at k = 4, band 0
+       20% fast at k = 8, each must raise cal_fail after one search with the loop never closed) and
+       ``start_off`` (k = 4, nearest band 11% slow, relock_en high, must lock without lost) at every
+       corner. ``start_off`` misses at ss_hot, where the top bands' fine range cannot reach 11% within
+       eight windows (failure note on the start at the slow corner, listed in ``signoff/pending``).
+       The planted fault ``lost_armed_early`` arms lost at closure and must fail ``logic_bench_tt``.
    * - R10
      - At k = 20, vctrl swings to 0.265 and 1.415 V in acquisition, outside the pump's checked window.
      - low
-     - Pump currents are measured from 0.25 to 1.45 V at 1.71 V for the model.
-     - Bench ``pump`` prints the current sweep. The model's use of it is pending.
+     - Pump currents are measured from 0.25 to 1.45 V for the model.
+     - Bench ``pump`` prints the sweep at 1.71 V. Bench ``model`` sweeps the pump from 0.25 to 1.45 V at
+       the corner's supply and scales its charge curve with it over vctrl. The comparison of the
+       model's lock time at k = 20 at ss_hot with the 17-setting transistor sweep waits for the sweep
+       (row ``sweep_settings``).
    * - R11
      - The phase-margin budget leaves out the lag of the bias amplifier, and a 4 MHz pole there costs
        about 10° at k = 20 while every static bench passes.
      - medium
      - The bias must reach 15 MHz from vctrl to the tail current at every corner.
-     - Bench ``bias_ac`` (row ``bias_bandwidth``). Its use in the model's margin is pending.
+     - Bench ``bias_ac`` (row ``bias_bandwidth``). Bench ``model`` fits one pole a band to the tail
+       current's phase over 0.2 to 3 MHz and puts it in the sampled loop's margin.
    * - R12
      - No transistor run covers m = 2 or 3, so a tap wired to the wrong node or a wrong divider ratio
        passes every row.
@@ -150,8 +164,10 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - high
      - The PFD takes pump_en and holds its reset while it is low, so both latches are cleared.
        The pump's sources stay biased and steer into the dump node while the PFD is cleared, so
-       both currents are final at the first comparison.
-     - Bench ``loop`` prints the first comparison's up pulse against the set lag and both pump
+       both currents are final at the first comparison. Because pump_en also releases the PFD,
+       irota_ctrl raises it one cycle after preset falls and never while preset is high.
+     - Bench ``logic`` checks in every closed-loop case that pump_en is never high with or just after
+       preset. Bench ``loop`` prints the first comparison's up pulse against the set lag and both pump
        currents at that comparison against their final values, and counts the run as started in lock
        only when they hold (rows ``loop_start_pulse``, ``loop_start_up``, ``loop_start_down``,
        ``lock`` and ``step_mean`` at every corner). Bench ``pump`` shows both currents from pump_en
@@ -228,8 +244,10 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        the transistor loop.
      - medium
      - Every new measurement comes with known-answer, both-orders and garbled-input tests.
-     - pytest (``tests/``). The logic in the loop bench is pending with the logic (rows
-       ``irota_ctrl`` and ``logic_bench``).
+     - pytest (``tests/``), which holds known-answer, both-order and garbled-input tests of the model
+       (``tests/test_model.py``), the block fits (``tests/test_blocks.py``) and the logic bench's
+       parsing (``tests/test_logic.py``). The logic acting in the transistor loop through d_cosim is
+       not built yet (row ``logic_in_loop`` of ``signoff/pending``).
    * - R26
      - With only leaf cells drawn, the ring's fold, hops and crossed return are never extracted.
      - medium
@@ -267,6 +285,64 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - With the wider band map, the nearest band at the preset voltage can be 11.4% from the target
        against a fixed cal_fail limit of 12.5%.
      - medium
-     - The sequencer's cal_fail limit is to follow the measured band step (half a step plus 3%). The
-       logic is not built yet.
-     - Pending with the logic (rows ``irota_ctrl`` and ``logic_bench``).
+     - The sequencer's cal_fail limit is half the largest measured band step at the preset voltage
+       plus 3%: the model bench measured 1.246 (bands 0 and 1 at ff_cold), so LIMIT_PERMILLE is 153,
+       19, 39 and 58 counts at m = 1, 2 and 3. The model uses the same limit, and a test holds the
+       two equal.
+     - Bench ``logic``: ``half_step`` at k = 8 with the target at the geometric middle of the largest
+       step at each corner must lock, and ``unreachable`` 18% and 20% beyond the bands must raise
+       cal_fail.
+   * - R30
+     - The converter still crosses about 900 ps after its input with σ of 15 to 34 ps a tap, because
+       every redesign kept nodes that rest at a rail and slew back on small lvt PMOS mirrors.
+     - high
+     - Open. The converter's next design keeps every timing node resistively loaded or settled within
+       about 50 ps, decides the edge on differential crossings and ends in one short rail-to-rail
+       stage. It waits until the rest of the specification is built, after seven recorded attempts.
+     - Benches ``converter`` and ``line`` with their per-stage figures (rows ``step_error``,
+       ``duty_low`` and ``duty_high``, held in ``signoff/pending`` with row ``review_r16_converter``).
+   * - R31
+     - The plan's step budget gave the converter less than its input pair alone, and the cells, mux
+       and buffer also missed their shares.
+     - medium
+     - Systematic at most 1 ps and σ(step) at most 2.2 ps, from σ(cell) 1.3 ps and σ(tap path) 1.2 ps
+       (converter 1.0, mux 0.4, buffer 0.5). The cell's tail grows first.
+     - Bench ``line``'s per-stage σ at every corner (row ``review_r24_sigma`` of ``signoff/pending``).
+   * - R32
+     - Three clean-clone runs of the same decks took 165 to 211 core-minutes, and the model, logic,
+       flow, layout and jitter benches were still to come.
+     - medium
+     - The budget stays 200 core-minutes, aimed at about 175, and each new bench pays for its time by
+       making the line and loop decks cheaper, never by fewer checks.
+     - ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, with each bench's time, in the README.
+   * - R33
+     - A hand check of the loop gave a bandwidth of 0.52 MHz at ss_hot with k = 4 in band 6, 4% from
+       the lower limit, and the loop bench's ring frequency counted whole cycles.
+     - low
+     - The model prints each setting's band, α and bandwidth at every corner and ran at the four
+       crossings. The measured charge curve raised the loop gain near lock, so the high end was the
+       one that missed (1.67 MHz at ff_cold) and the zero resistor fell to 12.8 kohm (failure note on
+       the loop bandwidth). The transistor run's ring frequency is measured from edge times.
+     - Bench ``model`` (rows ``bandwidth_low`` and ``bandwidth_high`` at every corner),
+       ``doc/model_crossings.rst`` from ``make model-crossings``, and ``transistor_ring_mhz`` of bench
+       ``loop``.
+   * - R34
+     - A model of nominal blocks missed the transistor run's phase-step response by 27.8% at tt,
+       because the reset overlap adds about 94 ps of net up charge a comparison.
+     - high
+     - The model's pump is the measured net charge a comparison against phase error, from a PFD and
+       pump deck with the reset overlap, scaled by the measured pump currents over vctrl, and the
+       bias lag from vctrl to frequency is in. The model starts from the transistor run's measured
+       state: the lag at the first comparison, vctrl, the C1 node and the ring's open-loop
+       frequency from edge times (failure note on the model's ring anchor).
+     - Bench ``loop`` prints both responses and ``model_error_pct`` at every corner (row
+       ``model_agreement``). ``tests/test_model.py`` holds the known answers of the charge curve and
+       of proportional loops with closed-form responses.
+   * - R35
+     - Drawing the ring before the converter fixes a converter and a tail that the converter's own
+       work will change, and with them the band unit, the model's tables and the logic's cases.
+     - medium
+     - The order stays. The converter's work redraws the converter and the tail from their layout
+       scripts and reruns every make target whose results depend on them (``model-cases``,
+       ``model-crossings``).
+     - Held with the converter (row ``review_r16_converter`` of ``signoff/pending``).
