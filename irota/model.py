@@ -17,7 +17,8 @@ PRESET_CYCLES = 256
 SETTLE_CYCLES = 64
 WINDOW_CYCLES_PER_K = 32
 
-# cal_fail limit of the band search: half the largest measured band step at the preset voltage plus 3%
+# cal_fail limit of the band search: half the largest measured band step at the preset voltage plus 3%.
+# The model bench measured 1.246 between bands 0 and 1 at ff_cold, and irota_ctrl holds the same value.
 CAL_LIMIT_PERMILLE = 153
 
 # Lock definition: the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase
@@ -494,10 +495,8 @@ class Loop:
         self.pending_feedback = []
         self.next_fb8_cycle = 4.0
         self.fb8 = 0
-        self.comparisons = []
         self.references = []
         self.feedbacks = []
-        self.closed = None
         self.ring_hz = 0.0
 
     # Ring frequency and its slope at the bias-lagged control
@@ -507,6 +506,15 @@ class Loop:
 
     def scale_ring(self, factor):
         self.scale *= _number(factor, "factor", positive=True)
+
+    def align(self, reference, lag, k, m, band):
+        """Put the first divided reference edge at reference and the first feedback edge lag after it."""
+        self.period = k / self.parameters.reference
+        self.next_reference = reference
+        frequency = self._ring(band, self.lagged)[0]
+        self.cycles = 8 * m - (reference + lag - self.parameters.feedback_delay) * frequency
+        self.next_feedback_cycle = 8 * m
+        self.next_fb8_cycle = self.cycles + 4
 
     def _solution(self, current, preset, band):
         """Closed-form trajectory over the next interval: a function of time from the interval's start."""
@@ -576,8 +584,6 @@ class Loop:
         if not enabled:
             self.up = self.down = False
             self.set_at = None
-        if enabled and self.closed is None:
-            self.closed = self.time
         changes = []
 
         # Cut long quiet stretches, so the ring's table is linearised over a small move of the lagged control
@@ -649,7 +655,6 @@ class Loop:
             lag = (self.time - start) * (1 if first == "up" else -1)
             charge = self.parameters.pump.residual(k, self.vctrl, lag)
             self.vctrl += charge / self.parameters.filter.c2
-            self.comparisons.append((self.time, lag))
             self.up = self.down = False
             self.set_at = None
 
@@ -787,13 +792,7 @@ def step_response(parameters, k, band, vctrl, node, lag, comparisons):
     m = setting(k)
     period = k / parameters.reference
     loop = Loop(parameters, vctrl=vctrl, node=node, track_fb8=False)
-    start = period / 2
-    loop.next_reference = start
-    loop.period = period
-    frequency = loop._ring(band, vctrl)[0]
-    loop.cycles = 8 * m - (start + lag - parameters.feedback_delay) * frequency
-    loop.next_feedback_cycle = 8 * m
-    loop.next_fb8_cycle = loop.cycles + 4
+    loop.align(period / 2, lag, k, m, band)
     errors = []
     while len(loop.references) < comparisons + 1:
         loop.advance(loop.time + period, k, m, band, preset=False, pump=True)
