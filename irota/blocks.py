@@ -44,14 +44,14 @@ def read(path, names):
 RING_POINTS = (0.25, 0.55, 0.85, 1.15, 1.45)
 RING_STEPS = 100
 
-# Measure two whole cycles after 1.5 periods. At tt this read all 40 points within 0.06% of runs of 12
-# periods measured over their last 6 (one cycle after 1.5 periods left two points 0.18% off, and a start
-# with one cell held apart left them 0.2 to 0.9% off, see running_start). The run ends a quarter
-# period after the last crossing needed, since the running start puts the measured cell's first
-# crossing a sixteenth of a period in.
-RING_SETTLE = 1.5
+# Measure two whole cycles after one period. At tt this read all 40 points within 0.073% of runs of
+# 12 periods measured over their last 6, and after 1.5 periods within 0.06% at 13% more cost (one cycle
+# after 1.5 periods left two points 0.18% off, and a start with one cell held apart left them 0.2 to
+# 0.9% off, see running_start). The run ends a quarter period after the last crossing needed, since
+# the running start puts the measured cell's first crossing a sixteenth of a period in.
+RING_SETTLE = 1.0
 RING_CYCLES = 2
-RING_PERIODS = 3.75
+RING_PERIODS = 3.25
 RING_VECTORS = ["v(xring.p1)", "v(xring.n1)"]
 
 # Ring frequency in MHz at tt over RING_POINTS, each band a row, used only to size the runs
@@ -87,7 +87,7 @@ def running_start(volts):
 
 
 def ring_deck(folder, volts, points, steps=RING_STEPS, periods=RING_PERIODS, first=1.3, name="ring"):
-    """Ring and bias with the feedback divider on ck0, one transient for each (band, vctrl) in points.
+    """Ring and bias with a divider input on ck0, one transient for each (band, vctrl) in points.
 
     Each run's step and length come from the tt guess scaled by what the run before it measured, so
     every run holds steps to a period and periods in all at any corner. The first run, with nothing
@@ -122,8 +122,27 @@ def ring_deck(folder, volts, points, steps=RING_STEPS, periods=RING_PERIODS, fir
                   "end",
                   f"echo ring point {index}, band {band}, vctrl {vctrl} V done"]
     control = "set wr_singlescale\nset wr_vecnames\n" + "\n".join(lines)
-    text = decks.ring_deck(8, 1, volts, control, start=running_start(volts))
-    return "Irota ring table" + text[text.index("\n"):]
+
+    # The divider's input is stood in for by a mux input, as in the ring bench. Against the feedback
+    # divider itself it moved no point by more than 0.002% at tt, and the divider's edges cost a
+    # quarter of the run.
+    return f"""Irota ring table
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
+.option method=trap klu
+{decks.supply()}
+Vvctrl vctrl_src 0 dc 0.85
+Rvctrl vctrl_src vctrl 100
+Cvctrl vctrl 0 2.5p
+{decks.code("band", ["band0", "band1", "band2"], 0, volts)}
+Xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
+Cvpre vpre 0 1p
+Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
+Xdivider ck0 0 0 0 0 divider vdd 0 tap_mux
+{running_start(volts)}.control
+{control}
+.endc
+.end
+"""
 
 
 def ring_frequency(time, plus, minus, settle=RING_SETTLE, cycles=RING_CYCLES):
