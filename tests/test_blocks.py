@@ -67,7 +67,7 @@ def test_ring_deck_sets_each_band_bit_and_point_in_order():
     assert bands == [(0, 1.8), (1, 0), (2, 1.8), (0, 0), (1, 1.8), (2, 0)]
     assert re.findall(r"alter Vvctrl dc=(\S+)", deck) == ["0.25", "1.15"]
     assert deck.count("\ntran ") == 2
-    assert "Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div" in deck
+    assert "Xdivider ck0 0 0 0 0 divider vdd 0 tap_mux" in deck
 
 
 def test_ring_deck_sizes_the_first_run_from_the_guess_with_margin():
