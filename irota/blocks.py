@@ -717,12 +717,13 @@ def divider_delays(folder, volts, code=DIVIDER_CODE, name="dividers"):
     return reference, feedback
 
 
-def measure(folder, corner, bands=None):
+def measure(folder, corner, bands=None, delays=None):
     """Every block figure the loop model takes, from decks run in folder at the run's corner.
 
     corner is the run's corner, as ngspice.corner() gives it or by name, and must be the one the decks'
     header is for. With bands, the ring table and the bias poles cover only those bands, and their
-    entries name them.
+    entries name them. delays, the reference and feedback dividers' delays (s) that a run has measured
+    already, take the place of the divider deck.
     """
     where = ngspice.corner()
     name = corner if isinstance(corner, str) else corner["name"]
@@ -741,7 +742,7 @@ def measure(folder, corner, bands=None):
     lags, charges = charge_curve(folder, volts)
     r, c1, c2 = filter_values(folder, volts)
     poles = bias_poles(folder, chosen)
-    reference_delay, feedback_delay = divider_delays(folder, volts)
+    reference_delay, feedback_delay = delays if delays is not None else divider_delays(folder, volts)
 
     ring = {"vctrl": list(RING_POINTS), "hz": hertz}
     bias = {"pole_hz": poles}
