@@ -43,7 +43,22 @@ def saved(m):
     return ["v(ck0)", "v(trig_in)"] + [f"v(trig{i})" for i in range(10)] + taps + [f"v({node})" for node in nodes]
 
 
-def build(m, band, vctrl, slope, ring, volts, start, fallback):
+def guide(m, volts, folder):
+    """A .nodeset card for the whole deck from the search's last operating point, at the band and vctrl found.
+
+    Without it the operating point took dynamic gmin stepping (15 s of the 64 s deck at tt). The
+    bias and the feedback divider come from the search, and the line from the ring's cells and its
+    select code. A search that ran from a kick leaves no guide, because its divider and ring do not
+    match the forced start.
+    """
+    points = decks.operating_point((folder / "search.log").read_text())
+    if not decks.held_apart(points):
+        print("line bench: the search ran from a kick, so the whole deck runs unguided", flush=True)
+        return ""
+    return decks.nodeset(points, ("xbias", "xfb_div")) + decks.guesses(decks.line_guesses(points, m, volts))
+
+
+def build(m, band, vctrl, slope, ring, volts, start, fallback, held=""):
     vectors = saved(m)
     stop = LAUNCH + flight(m)
     deck = f"""Irota replica line bench, m = {m}
@@ -70,7 +85,7 @@ Rtrig trig_src trig_in 200
 
 * pulse generator inputs on the triggers
 {"".join(f"Ctrig{i} trig{i} 0 50f{chr(10)}" for i in range(10))}
-{start}.control
+{held}{start}.control
 {fallback}set vnow = {vctrl:.6f}
 {decks.correct(ring, volts, slope, tolerance=ACCEPT, settle=SETTLE, cycles=CYCLES, stop=stop)}
 set wr_singlescale
@@ -98,10 +113,17 @@ def main():
     # at the same vctrl, from its finer time step and the line's load on the bias
     band, vctrl, slope, _ = decks.find_lock(k, m, volts, folder, REFERENCE, settle=SETTLE, cycles=CYCLES,
                                             tolerance=5e-3, accept=1e-2, starts=starts(volts))
-    print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone", flush=True)
+    print(f"line bench: band {band}, vctrl {vctrl:.4f} V on the ring alone, search took "
+          f"{monotonic() - started:.0f} s", flush=True)
+
+    # Guide every start but the last, which stays unguided as the last resort
+    held = guide(m, volts, folder) if decks.guiding() else ""
+    tries = [(start, held) for start in starts(volts)[:-1]] + [(starts(volts)[-1], "")]
+    begun = monotonic()
     vectors = saved(m)
-    log = decks.first_clean(lambda start, fallback: build(m, band, vctrl, slope, ring, volts, start, fallback),
-                            folder, "line", starts(volts))
+    log = decks.first_clean(lambda start, fallback: build(m, band, vctrl, slope, ring, volts, start[0], fallback,
+                                                          start[1]), folder, "line", tries)
+    print(f"line bench: whole deck took {monotonic() - begun:.0f} s", flush=True)
     trims = [value for name, value in ngspice.values_all(log) if name == "trim_hz"]
     if not trims or abs(trims[-1] / ring - 1) > ACCEPT:
         raise ngspice.SimulationError(f"the whole deck's ring did not reach {ring / 1e6:.3f} MHz; see {folder}/line.log")

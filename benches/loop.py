@@ -18,7 +18,11 @@ WINDOW = (120e-9, 320e-9)  # two whole trigger periods for the power
 
 # Start the reference counter at a count of one, as a reset would. From its operating point it can
 # start anywhere up to 31, and its first divided edge would then come as late as 100 ns.
-COUNTER = ".ic v(xtop.xref_div.c0)={volts} v(xtop.xref_div.c1)=0 v(xtop.xref_div.c2)=0 v(xtop.xref_div.c3)=0 v(xtop.xref_div.c4)=0"
+COUNTER = ".ic v({top}xref_div.c0)={volts} v({top}xref_div.c1)=0 v({top}xref_div.c2)=0 v({top}xref_div.c3)=0 v({top}xref_div.c4)=0"
+
+# Blocks whose operating point the alignment run gives the whole core, and the nodes the core holds by .ic
+GUIDED = ("xbias", "xring", "xfb_div", "xref_div", "xpfd")
+HELD = {"xtop.xring.p0", "xtop.xring.n0"} | {f"xtop.xref_div.c{bit}" for bit in range(5)}
 
 # Supply groups of the metered top level, by level and block; kit devices of a level take its None entry
 GROUPS = {
@@ -120,23 +124,52 @@ Cfb8 fb8 0 20f
 """
 
 
-def started(k, m, band, vstart, volts):
+def started(k, m, band, vstart, volts, held=""):
     """The whole core at the preset vctrl, its ring held apart at the start and its reference counter at one."""
     return f"""{top(k, m, band, volts)}
-.ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
-{COUNTER.format(volts=volts)}"""
+{held}.ic v(vctrl)={vstart:.5f} v(xtop.xfilter.zero)={vstart:.5f} v(xtop.xring.p0)={volts} v(xtop.xring.n0)={volts - 0.8}
+{COUNTER.format(top="xtop.", volts=volts)}"""
 
 
-def align_deck(k, m, band, vstart, volts):
-    """The start of the transistor run without delay, to find where the dividers put their first edges.
+def align_deck(k, m, band, vstart, volts, held=""):
+    """Ring, bias and both dividers from the whole core's start, to find where the dividers put their first edges.
 
-    It ends 1.2 comparison periods after START, which holds one divided reference and one feedback edge
-    after START for the alignment and the dividers' delays.
+    The line, pump and filter are left out, which took about three quarters of the run and do not
+    move the ring while the line is idle and the pump disabled. The PFD stays as both dividers'
+    load, held cleared as in the core, so its outputs stay still and need no pump. It ends 1.2
+    comparison periods after START, which holds one divided reference and one feedback edge after
+    START. Without mismatch its devices are those of the core, and its first feedback edge came
+    within 1 ps of the whole core's at tt.
     """
     period = k / REFERENCE
-    vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)"]
-    deck = f"""Irota closed loop on transistors, first divider edges, k = {k}, m = {m}
-{started(k, m, band, vstart, volts)}
+    vectors = ["v(ref_in)", "v(ref_k)", "v(fb)", "v(ck0)"]
+    deck = f"""Irota closed loop, first divider edges on the ring, bias and dividers, k = {k}, m = {m}
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div", "ref_div", "pfd")}{ngspice.levels("ring")}
+.option method=trap klu
+{decks.supply()}
+* reference with 100 ps edges behind 50 ohm, as the whole core has it
+Vref ref_src 0 pulse(0 {{vdd}} 0 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g})
+Rref ref_src ref_in 50
+
+* control voltage at the preset, as the filter node holds it
+Vvctrl vctrl_src 0 dc {vstart:.5f}
+Rvctrl vctrl_src vctrl 100
+Cvctrl vctrl 0 2.5p
+
+* settings from the control registers, pump disabled
+{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}{decks.code("m", ["m0", "m1"], m, volts)}{decks.code("band", ["band0", "band1", "band2"], band, volts)}{decks.code("pump", ["pump_en"], 0, volts)}
+* the core's blocks from the reference to the PFD
+Xref_div ref_in k0 k1 k2 k3 k4 ref_k clk_logic vdd 0 ref_div
+Xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
+Cvpre vpre 0 1p
+Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
+Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
+Xpfd ref_k fb pump_en up upb dn dnb vdd 0 pfd
+Cclk clk_logic 0 20f
+Cfb8 fb8 0 20f
+
+{held}.ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
+{COUNTER.format(top="", volts=volts)}
 .control
 tran 50p {START + 1.2 * period:.4g}
 set wr_singlescale
@@ -148,19 +181,35 @@ wrdata align.txt {" ".join(vectors)}
     return deck, vectors
 
 
-def transistor_deck(k, m, band, vstart, volts, start, cycles):
+def core_guess(log, m, volts):
+    """A .nodeset card for the whole core from the alignment run's operating point.
+
+    The whole core needed about 3,400 iterations of gmin stepping for its operating point (45 s at
+    tt). With the ring, bias, dividers and PFD from the alignment run and the line from the ring's
+    cells and its select code, direct iteration converges in about 200.
+    """
+    points = decks.operating_point(log)
+    return (decks.nodeset(points, GUIDED, within="xtop.", skip=HELD)
+            + decks.guesses(decks.line_guesses(points, m, volts, "xtop.xline")))
+
+
+def transistor_deck(k, m, band, vstart, volts, start, cycles, held=""):
     """Ten reference cycles on transistors, started in lock with the reference delayed and the pump
-    enabled as start (an Alignment) gives, so the run starts with a known phase error."""
+    enabled as start (an Alignment) gives, so the run starts with a known phase error.
+
+    The run ends 11 periods after the pump is enabled, the lag and the enable margin (2.5 ns) after
+    the eleventh reference edge that the count and phase need, and no earlier than the power window.
+    """
     period = k / REFERENCE
     currents = [vector for pair in switch_currents().values() for vector in pair]
     vectors = ["v(ref_in)", "v(xtop.ref_k)", "v(xtop.fb)", "v(xtop.ck0)", "v(vctrl)", "v(pump_en)", "i(Vdd)",
                "v(trig_in)", "v(xtop.up)", "v(xtop.dn)"] + [f"v(trig{i})" for i in range(10)]
     vectors += [f"i(Vdd_{block})" for block in BLOCKS] + currents
-    stop = max(start.enable + (cycles + 1.5) * period, WINDOW[1] + 5e-9)
+    stop = max(start.enable + (cycles + 1) * period, WINDOW[1] + 5e-9)
     deck = f"""Irota closed loop on transistors, k = {k}, m = {m}
-{started(k, m, band, vstart, volts)}
+{started(k, m, band, vstart, volts, held)}
 .control
-save all {" ".join(currents)}
+save {" ".join(vectors)}
 alter @Vref[pulse] = [ 0 {volts} {start.delay:.6g} 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g} ]
 alter @Vpump[pulse] = [ 0 {volts} {start.enable:.6g} 100p 100p 1 2 ]
 tran 50p {stop:.4g}
@@ -301,22 +350,27 @@ def main():
     # Find the first divider edges, then align the reference and the pump enable to them
     lag = 0.02 * period
     cycles = 10
-    deck, vectors = align_deck(k, m, band, vstart, volts)
+    guiding = decks.guiding()
+    held = ""
+    if guiding:
+        held = decks.nodeset(decks.operating_point((folder / "search.log").read_text()), ("xbias", "xfb_div"))
+    deck, vectors = align_deck(k, m, band, vstart, volts, held)
     print("alignment run: first divider edges", flush=True)
     started = clock.monotonic()
-    ngspice.run(deck, folder, "align")
+    log = ngspice.run(deck, folder, "align")
     aligned = waveform.read_wrdata(folder / "align.txt", vectors)
     half = volts / 2
     edges = {vector: measure.crossings(aligned.time, aligned[vector], half, "rise") for vector in vectors}
-    start = loopstart.alignment(edges["v(xtop.ref_k)"], edges["v(xtop.fb)"], START, lag, period)
+    start = loopstart.alignment(edges["v(ref_k)"], edges["v(fb)"], START, lag, period)
     print(f"alignment run took {clock.monotonic() - started:.0f} s", flush=True)
 
     # Delays of the dividers after start-up, for the behavioural ones
-    ref_delay = loopstart.divider_delay(edges["v(ref_in)"], edges["v(xtop.ref_k)"], START)
-    fb_delay = loopstart.divider_delay(edges["v(xtop.ck0)"], edges["v(xtop.fb)"], START)
+    ref_delay = loopstart.divider_delay(edges["v(ref_in)"], edges["v(ref_k)"], START)
+    fb_delay = loopstart.divider_delay(edges["v(ck0)"], edges["v(fb)"], START)
 
     # Run ten reference cycles on transistors, started in lock, and settle the behavioural loop beside it
-    deck, vectors = transistor_deck(k, m, band, vstart, volts, start, cycles)
+    held = core_guess(log, m, volts) if guiding else ""
+    deck, vectors = transistor_deck(k, m, band, vstart, volts, start, cycles, held)
     table = tuning_table(slope, vstart, ring)
     offset = 2 * m
     settling, settle_vectors = settling_deck(k, m, table, (ref_delay, fb_delay), vstart, offset, args.settle,

@@ -60,7 +60,128 @@ def first_clean(deck, folder, name, starts):
     raise ValueError("no start given")
 
 
-def ring_deck(k, m, volts, control, start=None, fallback=""):
+def operating_point(log):
+    """{node: volts} of the last transient operating point that ngspice printed in a log.
+
+    Branch currents are left out. A log without the table, or a table row that does not read as a
+    node and a number, raises SimulationError.
+    """
+    at = log.rfind("Initial Transient Solution")
+    if at < 0:
+        raise ngspice.SimulationError("the log holds no transient operating point")
+    lines = log[at:].split("\n")
+    heading = next((number for number, line in enumerate(lines) if line.split()[:2] == ["Node", "Voltage"]), None)
+    if heading is None or not lines[heading + 1].startswith("----"):
+        raise ngspice.SimulationError("the transient operating point has no node table")
+    points = {}
+    for line in lines[heading + 2:]:
+        if not line.strip():
+            break
+        words = line.split()
+        try:
+            name, volts = words[0].lower(), float(words[1])
+        except (IndexError, ValueError):
+            raise ngspice.SimulationError(f"unreadable operating point row {line.strip()!r}") from None
+        if len(words) != 2:
+            raise ngspice.SimulationError(f"unreadable operating point row {line.strip()!r}")
+        if "#" not in name:
+            points[name] = volts
+    if not points:
+        raise ngspice.SimulationError("the transient operating point lists no node")
+    return points
+
+
+def nodeset(points, blocks, within="", skip=()):
+    """A .nodeset card for every node inside the named instances, from an operating point.
+
+    Names take the prefix within, for a deck that holds the same instances one level down. Nodes in
+    skip are left out, since a node held by .ic must not get a second value.
+    """
+    chosen = [(within + name, volts) for name, volts in points.items()
+              if "." in name and name.split(".")[0] in blocks and within + name not in skip]
+    if not chosen:
+        raise ngspice.SimulationError(f"the operating point holds no node inside {', '.join(blocks)}")
+    return guesses(chosen)
+
+
+def guesses(pairs):
+    """A .nodeset card from (node, volts) pairs, eight to a line."""
+    pairs = list(pairs)
+    if not pairs:
+        raise ValueError("no nodes given")
+    items = [f"v({name})={volts:.6g}" for name, volts in pairs]
+    rows = [" ".join(items[start:start + 8]) for start in range(0, len(items), 8)]
+    return ".nodeset " + "\n+ ".join(rows) + "\n"
+
+
+# Last line cell of bias segments a, b and c, and of the cells before the two end cells, as
+# tools/make_line.py builds them
+SEGMENTS = (10, 20, 29)
+CELLS = 27
+
+
+def idle_segments(m, volts, line="xline"):
+    """(node, volts) guesses for the line segments that select m turns off.
+
+    An off segment's bias nets sit at vss and its cells' outputs at the supply. Their tails and
+    converters float on leakage, which direct Newton iteration cannot find unaided.
+    """
+    if m not in (1, 2, 3):
+        raise ValueError(f"m must be 1, 2 or 3, got {m}")
+    pairs = []
+    for number in range(m, 3):
+        segment = "abc"[number]
+        pairs += [(f"{line}.vbn_{segment}", 0.0), (f"{line}.vbc_{segment}", 0.0)]
+        pairs += [(f"{line}.{side}{cell}", volts) for cell in range(SEGMENTS[number - 1] + 1, SEGMENTS[number] + 1)
+                  for side in "pn"]
+    return pairs
+
+
+def held_apart(points):
+    """Whether an operating point holds the ring (xring) apart as the forced start does, p0 above n0."""
+    try:
+        return points["xring.p0"] - points["xring.n0"] > 0.4
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"the operating point has no ring node {missing}") from None
+
+
+def line_guesses(points, m, volts, line="xline"):
+    """(node, volts) guesses for the whole line with its trigger input low, from a ring's operating point.
+
+    The running segments are replicas of the ring's cells on the same bias, so each of their cells
+    takes the low level and tail voltage of the ring's cells, and each converter the nodes of the
+    ring's last converter, whose inputs have the same sense. points must hold a ring (xring, output
+    ck7) held apart by the forced start. The idle segments are guessed as idle_segments() does.
+    """
+    if m not in (1, 2, 3):
+        raise ValueError(f"m must be 1, 2 or 3, got {m}")
+    if not held_apart(points):
+        raise ngspice.SimulationError("the ring is not held apart, so its cells do not show the line's state")
+    try:
+        low = float(np.mean([points[f"xring.n{cell}"] for cell in range(1, 8)]))
+        tail = float(np.mean([points[f"xring.xcell{cell}.tail"] for cell in range(1, 7)]))
+        converter = {part: points[f"xring.xconv7.{part}"] for part in ("dn", "tail", "dp", "mid", "fold")}
+        output = points["ck7"]
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"the operating point has no ring node {missing}") from None
+    last = SEGMENTS[m - 1]
+
+    # Receiver, launch and lead cells, and the running line cells
+    pairs = [(f"{line}.lp0", 0.0), (f"{line}.ln0", volts)]
+    cells = [("launch", "lp1", "ln1"), ("lead1", "lp2", "ln2"), ("lead2", "p0", "n0")]
+    cells += [(f"cell{cell}" if cell <= CELLS else f"end{cell - CELLS}", f"p{cell}", f"n{cell}")
+              for cell in range(1, last + 1)]
+    for name, plus, minus in cells:
+        pairs += [(f"{line}.{plus}", low), (f"{line}.{minus}", volts), (f"{line}.x{name}.tail", tail)]
+
+    # Converters on every running output
+    for label in ["l1", "l2"] + [str(node) for node in range(last + 1)]:
+        pairs += [(f"{line}.xconv{label}.{part}", value) for part, value in converter.items()]
+        pairs.append((f"{line}.c{label}", output))
+    return pairs + idle_segments(m, volts, line)
+
+
+def ring_deck(k, m, volts, control, start=None, fallback="", held=""):
     """Ring and bias with the feedback divider as ck0's load, vctrl from a source, for a search."""
     return f"""Irota ring search, k = {k}, m = {m}
 {ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div")}{ngspice.levels("ring")}
@@ -74,11 +195,45 @@ Xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
 Cvpre vpre 0 1p
 Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
-{start or forced(volts)}.control
+{held}{start or forced(volts)}.control
 {fallback}{control}
 .endc
 .end
 """
+
+
+# Below this temperature leakage is too small for a guessed operating point to converge directly. At
+# ff_cold even a deck's own operating point as a .nodeset left gmin stepping in place, and that
+# stepping took a quarter to two thirds longer than without the guess, so no deck is guided there.
+GUIDE_FLOOR = 0.0
+
+
+def guiding():
+    """Whether this run's corner is warm enough for operating-point guides to help."""
+    return ngspice.corner()["temp"] >= GUIDE_FLOOR
+
+
+def divider_probe(k, m, volts, start, folder, name="probe"):
+    """A .nodeset card for the feedback divider from a short run of the ring deck, or "" if its operating point failed.
+
+    Each stage of the divider feeds its own output back through a dynamic node, so its DC solution
+    sits on leakage between the rails. Direct Newton iteration cannot find it unaided and every
+    analysis of a search fell back to dynamic gmin stepping (about 2,000 iterations). The divider's
+    solution does not depend on band or vctrl, because the start holds its clock at a rail.
+    A run that failed or fell back keeps its log as NAME.failed.log.
+    """
+    try:
+        log = ngspice.run(ring_deck(k, m, volts, "tran 10p 20p\n", start, QUICK_FALLBACK), folder, name)
+        reason = "its operating point fell back to a transient" if FALLBACK in log else ""
+    except ngspice.SimulationError as error:
+        reason = str(error)
+    if not reason:
+        return nodeset(operating_point(log), ("xfb_div",))
+    log_path = Path(folder) / f"{name}.log"
+    if log_path.exists():
+        log_path.replace(Path(folder) / f"{name}.failed.log")
+    print(f"{name}: start dropped, {reason}", flush=True)
+    return ""
 
 
 def find_lock(k, m, volts, folder, reference=312.5e6, settle=20e-9, cycles=5, tolerance=1e-4, accept=1e-3,
@@ -87,12 +242,25 @@ def find_lock(k, m, volts, folder, reference=312.5e6, settle=20e-9, cycles=5, to
 
     The secant steps stop within tolerance of the target, and a result further off than accept raises.
     starts are ring starts to try in turn (see first_clean); the default is the forced start alone.
+    Where guiding() allows, each start but the last is first probed by divider_probe, which also
+    gives the search its guide.
     """
     target = reference * 8 * m / k
     control = search(target, volts, settle=settle, cycles=cycles, tolerance=tolerance)
     starts = starts or [forced(volts)]
-    log = first_clean(lambda start, fallback: ring_deck(k, m, volts, control, start, fallback), folder, "search",
-                      starts)
+
+    # Probe the starts in turn and guide the first clean one to the divider's solution. A start whose
+    # probe fell back would fall back in the search too, so it is skipped, but never the last start.
+    tried = [(start, "") for start in starts]
+    if guiding():
+        tried = [(starts[-1], "")]
+        for number, start in enumerate(starts if len(starts) == 1 else starts[:-1], 1):
+            held = divider_probe(k, m, volts, start, folder, f"probe{number}")
+            if held:
+                tried = [(start, held)] + [(later, "") for later in starts[number:]]
+                break
+    log = first_clean(lambda start, fallback: ring_deck(k, m, volts, control, start[0], fallback, start[1]), folder,
+                      "search", tried)
     found = ngspice.values(log)
     if not {"search_band", "search_vctrl", "search_mhz"} <= found.keys():
         raise ngspice.SimulationError(f"the search found no band and vctrl; see {folder}/search.log")
@@ -161,6 +329,34 @@ def checked(probe, half, settle, cycles, stop, where):
             "end\n")
 
 
+def paused(probe, half, settle, cycles, pause, stop, where):
+    """Control lines that run a transient to stop, paused at pause, and measure two rising edges.
+
+    A ring that gave both edges by the pause is measured there and the rest of the run is dropped.
+    Otherwise the run resumes to stop and is checked as a whole, as checked() does. An analysis that
+    ended before the pause quits the run.
+    """
+    return ("let edge_a = -1\n"
+            "let edge_b = -1\n"
+            "let tend = -1\n"
+            "delete all\n"
+            f"stop when time > {pause:.6g}\n"
+            f"tran 50p {stop:.4g}\n"
+            "delete all\n"
+            "let tend = time[length(time) - 1]\n"
+            f"if tend < {min(pause, stop) * 0.999:.6g}\n"
+            f"echo search stopped: the analysis ended early at {where}\n"
+            "quit 1\n"
+            "end\n"
+            f"meas tran edge_a when {probe}={half:.4f} rise=1 td={settle:.4g}\n"
+            f"meas tran edge_b when {probe}={half:.4f} rise={cycles + 1} td={settle:.4g}\n"
+            "let early = (edge_b gt edge_a) * (edge_a gt 0) * (edge_b lt tend)\n"
+            "if early < 0.5\n"
+            "resume\n"
+            + checked(probe, half, settle, cycles, stop, where) +
+            "end\n")
+
+
 def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e-9, cycles=5):
     """Control lines that pick the band and then solve vctrl so the ring runs at target.
 
@@ -174,13 +370,16 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
     period = 1 / target
     stop = settle + (cycles + 2) * period * 1.6
 
+    # Pause each trial where a ring 10% below the target has given its edges, with 100 ps to spare.
+    # The window to stop holds rings down to about half the target, which the band trials need.
+    pause = settle + (cycles + 1) * period / 0.9 + 100e-12
+
     # Every tran opens a new plot, so the search keeps its state in shell variables
     def keep(variable, expression):
         return f"let scratch = {expression}\nset {variable} = \"$&scratch\"\n"
 
     def measure(variable, band="$band"):
-        return (f"tran 50p {stop:.4g}\n"
-                + checked(probe, half, settle, cycles, stop, f"band {band}, vctrl $vtry V")
+        return (paused(probe, half, settle, cycles, pause, stop, f"band {band}, vctrl $vtry V")
                 + keep(variable, f"{cycles}/(edge_b - edge_a)"))
 
     def set_band(variable):

@@ -46,7 +46,10 @@ def test_search_finds_band_and_vctrl(tmp_path):
 
     # The band trials 4, 2 and 3 hold both bands around the target, so only the secant adds analyses
     secants = re.findall(r"(?m)^secant_point = ", log)
-    assert log.count("No. of Data Rows") == 3 + len(secants) - 1
+    assert log.count("Initial Transient Solution") == 3 + len(secants) - 1
+
+    # Every trial ran at least 90% of the target, so each one stopped at its pause
+    assert log.count("No. of Data Rows") == 0
 
 
 def test_search_measures_band_zero_itself(tmp_path):
@@ -56,13 +59,40 @@ def test_search_measures_band_zero_itself(tmp_path):
     assert found["search_band"] == 0
     assert found["search_vctrl"] == pytest.approx(312.5 * 1.45 / 300 - 0.6, abs=1e-3)
     secants = re.findall(r"(?m)^secant_point = ", log)
-    assert log.count("No. of Data Rows") == 4 + len(secants) - 1
+    assert log.count("Initial Transient Solution") == 4 + len(secants) - 1
 
 
 def test_search_takes_the_upper_band_when_nearer(tmp_path):
     # Band 2 runs at 290.4 MHz and band 3 at 319.4 MHz at 0.85 V, so the upper band is nearer
     log = ngspice.run(oscillator(decks.search(TARGET, 1.8), unit=240e6, ratio=1.1), tmp_path, "search")
     assert ngspice.values(log)["search_band"] == 3
+
+
+def test_slow_trial_runs_on_past_its_pause(tmp_path):
+    # Band 0 runs at 200 MHz at 0.85 V, 64% of the target, so its trial resumes to the whole window
+    print("search: a trial far below the target runs on")
+    log = ngspice.run(oscillator(decks.search(TARGET, 1.8), unit=200e6, ratio=1.8), tmp_path, "search")
+    found = ngspice.values(log)
+    assert found["search_band"] == 1
+    first = re.search(r"(?m)^secant_point = (\S+) (\S+)$", log)
+    assert float(first.group(2)) == pytest.approx(200e6 * 1.8, rel=2e-3)
+    trials = log.split("Initial Transient Solution")[1:]
+    assert len(trials) >= 4
+
+    # Band trials 4 and 2 run far above the target and pause, band 1 at 360 MHz too, band 0 runs on
+    finished = ["No. of Data Rows" in trial for trial in trials[:4]]
+    assert finished == [False, False, False, True]
+
+
+def test_trial_measures_the_same_paused_or_whole(tmp_path):
+    # A 300 MHz ring gives its sixth edge after 20 ns by 40.01 ns, so a pause at 45 ns holds it
+    print("search: one trial paused and one run whole")
+    for pause, whole in ((45e-9, False), (100e-9, True), (35e-9, True)):
+        lines = decks.paused("v(ck0)", 0.9, 20e-9, 5, pause, 50e-9, "the test")
+        log = ngspice.run(oscillator(lines + "let hertz = 5/(edge_b - edge_a)\nprint hertz\n", unit=300e6),
+                          tmp_path, "trial")
+        assert ngspice.values(log)["hertz"] == pytest.approx(300e6, rel=1e-3)
+        assert ("No. of Data Rows" in log) == whole
 
 
 def test_search_stops_at_an_aborted_analysis(tmp_path):
