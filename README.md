@@ -128,8 +128,47 @@ Earlier clean-clone runs took 46 min 58 s and 288 core-minutes (commit 9b9fdd4),
 - The band search reuses the frequencies of its successive-approximation trials, which hold both bands around the target, so only band 0 needs a measure of its own.
 - The dividers bench gives each setting only the cycles its power-up state needs, in decks grouped by need, with KLU and device bypass (about a third of its CPU time). A setting whose window holds too few output periods runs again over the longest window, which no CI corner needed.
 - The converter bench's guesses are 8 ns long and read the mean over every whole cycle, and a four-cycle run at the final step trims vctrl before the final run.
-- The loop bench's alignment run is a deck of its own, which also gives the dividers' delays, so the settling run runs beside the transistor run at a 250 ps step (within 3 ps of a 100 ps step over the first microsecond), and the transistor run ends 11.5 periods after the pump is enabled. The alignment run ends 1.2 comparison periods after its 30 ns start, which holds the edges it needs, and gave the same alignment at tt as a run of two periods.
+- The loop bench's alignment run is a deck of its own, which also gives the dividers' delays, so the settling run runs beside the transistor run at a 250 ps step (within 3 ps of a 100 ps step over the first microsecond), and the transistor run ended 11.5 periods after the pump was enabled. The alignment run ends 1.2 comparison periods after its 30 ns start, which holds the edges it needs, and gave the same alignment at tt as a run of two periods.
 - The ring, PFD, tap-path and pump start decks solve with KLU, with the same figures. Device bypass is used only by the dividers, because it made a ring run 4.1% fast.
+
+The line and loop decks were then made cheaper again to pay for new benches, with every check and figure kept (R32):
+
+- Every deck's operating point is guided to its own solution by a `.nodeset`, so direct iteration converges in about 200 iterations instead of 1,900 to 3,500 of gmin stepping. Before its search the ring deck runs for 20 ps, and the feedback divider's operating point from that run guides every analysis of the search (`irota.decks.divider_probe`). The whole line deck takes the bias and divider from the search's last operating point, and its running cells and converters from the ring's, since they are replicas on the same bias, with the idle segments at vss and the supply (`irota.decks.line_guesses`). The whole core in the loop bench takes the same from the alignment run. At −40 °C no guess converged directly and a guess made gmin stepping a quarter to two thirds longer, so no deck is guided below 0 °C. A start whose probe fell back is skipped, which spares the search at ss_hot, seed 5, a whole failed pass.
+- A search trial pauses where a ring 10% below the target has given its edges (22.3 ns of 33.6 ns for the line, 41.4 ns of 55.8 ns for the loop) and runs on only for a slower ring. The band, vctrl and tuning points are the same as before.
+- The loop bench's alignment run holds the ring, bias, both dividers and the PFD instead of the whole core. Its alignment came within 1.1 ps of the whole core's at tt and 0.1 ps at ff_cold.
+- The transistor run saves only the vectors it writes and ends 11 periods after the pump is enabled, no earlier than the power window (325 ns instead of 335 ns at tt).
+
+What did not help is in the failure notes "Line testbench at a 30 ps step" (the steps moved by up to 0.85 ps), "Feedback divider's operating point from logic levels", "Partial guesses for the line deck's operating point" and "Reference source without breakpoints" (the first comparison moved by 4 percentage points).
+
+Each changed bench was run back to back with the original of commit 996b80a, one bench at one corner at a time, while other work shared this 8-core machine. CPU time of one core (user and system) for the whole bench:
+
+| Bench, corner | Original | Changed | Change |
+|---|---|---|---|
+| line m = 1, tt, seed 1 | 104.4 s | 70.8 s | −32% |
+| line m = 1, tt, seed 2 | 122.9 s | 75.2 s | −39% |
+| line m = 1, ss_hot, seed 5 | 135.8 s | 102.0 s | −25% |
+| line m = 1, ff_cold, seed 3 | 126.5 s | 90.7 s | −28% |
+| line_m2, tt | 92.9 s | 59.9 s | −36% |
+| line_m3, tt | 125.7 s | 79.9 s | −36% |
+| loop, tt | 748.4 s | 531.0 s | −29% |
+| loop, ff_cold | 867.3 s | 778.8 s | −10% |
+
+The wall time of each deck in the same runs, as the bench printed it or its files show (a search includes its 20 ps probe where one runs):
+
+| Deck | Original | Changed |
+|---|---|---|
+| line m = 1, tt, seed 1: search | 37.7 s | 20.7 s |
+| line m = 1, tt, seed 1: whole line deck | 65.3 s | 48.8 s |
+| line_m3, tt: search | 37.8 s | 26.1 s |
+| line_m3, tt: whole line deck | 86.6 s | 52.5 s |
+| loop, tt: search | 71 s | 51 s |
+| loop, tt: alignment run | 142 s | 40 s |
+| loop, tt: transistor run | 456 s | 348 s |
+| loop, ff_cold: search | 73 s | 67 s |
+| loop, ff_cold: alignment run | 129 s | 35 s |
+| loop, ff_cold: transistor run | 581 s | 588 s |
+
+Every printed step figure of the line runs stayed within 0.02 ps with the same band, and none fell back to the 200 ns transient operating point (only the 1 ns probes and dropped starts at ss_hot, seed 5, as before). The loop's figures at tt and ff_cold held: step mean within 0.06 ps, power unchanged to 1 µW, first comparison's error within 0.02 percentage points of the original's, both currents unchanged, ten feedback edges with the right sign, and `locked` 1. No clean-clone CI run has been made with these decks yet.
 
 ## Closed loop on transistors
 
