@@ -409,12 +409,6 @@ def main():
         full(k, m, band, vstart, volts, args.full, folder)
         return 0
 
-    # Measure the blocks for the model in the preset band
-    print(f"block measurements for the model in band {band}", flush=True)
-    started = clock.monotonic()
-    measured = model.Parameters.from_dict(blocks.measure(folder, where["name"], bands=[band]))
-    print(f"block measurements took {clock.monotonic() - started:.0f} s", flush=True)
-
     # Find the first divider edges, then align the reference and the pump enable to them
     lag = 0.02 * period
     cycles = 10
@@ -435,6 +429,13 @@ def main():
     # Delays of the dividers after start-up, for the behavioural ones
     ref_delay = loopstart.divider_delay(edges["v(ref_in)"], edges["v(ref_k)"], START)
     fb_delay = loopstart.divider_delay(edges["v(ck0)"], edges["v(fb)"], START)
+
+    # Measure the other blocks for the model in the preset band, with the dividers' delays just found
+    print(f"block measurements for the model in band {band}", flush=True)
+    started = clock.monotonic()
+    measured = model.Parameters.from_dict(blocks.measure(folder, where["name"], bands=[band],
+                                                         delays=(ref_delay, fb_delay)))
+    print(f"block measurements took {clock.monotonic() - started:.0f} s", flush=True)
 
     # Run ten reference cycles on transistors, started in lock, and settle the behavioural loop beside it
     held = core_guess(log, m, volts) if guiding else ""
