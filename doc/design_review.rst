@@ -188,7 +188,7 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - The whole sign-off run took 70 minutes on 8 cores, and a clean-clone CI run 42 minutes 54 seconds
        and 215 core-minutes, with three ss_hot line samples stopped at the 30-minute run limit.
      - medium
-     - Open. The searches stop at the first aborted analysis (R28), ngspice's transient operating-point
+     - The searches stop at the first aborted analysis (R28), ngspice's transient operating-point
        fallback is bounded to 200 ns, and the own rows of the longest benches come first so that
        their runs start early. The line bench runs its whole deck once when its ring lands within 1%
        of lock and scales the cells' part of each tap to lock, and it tries its ring starts in turn
@@ -202,10 +202,11 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        cheaper with every check kept: guided operating points, search trials that stop once the
        ring has given its edges, and an alignment run on the ring, bias, dividers and PFD alone. Run
        back to back with the originals, one bench at a time, the line bench took 25 to 39% less CPU
-       time at tt, ss_hot and ff_cold and the loop bench 29% less at tt and 10% less at ff_cold. No
-       clean-clone run has been made with these decks yet.
+       time at tt, ss_hot and ff_cold and the loop bench 29% less at tt and 10% less at ff_cold. With
+       these decks, and the model and logic benches and their faults added, a clean-clone run of
+       commit 397c741 took 17 min 51 s and 115.5 core-minutes.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
-       with each bench's time (pending row ``review_r19_ci_time``).
+       with each bench's time.
    * - R20
      - The band ceiling at ss_hot had 0.4% margin on the schematic, and an extracted ring runs slower.
      - medium
@@ -319,7 +320,10 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - medium
      - The budget stays 200 core-minutes, aimed at about 175, and each new bench pays for its time by
        making the line and loop decks cheaper, never by fewer checks.
-     - ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, with each bench's time, in the README.
+     - ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, with each bench's time, in the README:
+       17 min 51 s and 115.5 core-minutes for commit 397c741, with the model bench at 5.0 and the logic
+       bench at 1.9 run-minutes, paid for by the line (34.6, was 54 to 68) and the loop (33.9, was 49
+       to 62).
    * - R33
      - A hand check of the loop gave a bandwidth of 0.52 MHz at ss_hot with k = 4 in band 6, 4% from
        the lower limit, and the loop bench's ring frequency counted whole cycles.

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from irota import measure, waveform  # noqa: E402
 
 RUNS = ROOT / "build/signoff/irota/spec"
+CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 def figures(path):
@@ -70,14 +71,40 @@ def lock(out):
     print(f"wrote {out / 'lock.png'}")
 
 
+def model_step(out):
+    """Phase error at each comparison of the transistor run and of the model started from its state."""
+    fig, axes = plt.subplots(1, 3, figsize=(10, 3.2), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        text = (RUNS / "loop" / corner / "command.log").read_text()
+        pairs = [(float(simulated), float(modelled))
+                 for simulated, modelled in re.findall(r"(?m)^phase\d+_ps = (\S+) (\S+)\s*$", text)]
+        if not pairs:
+            raise SystemExit(f"no phase-step response in the loop bench's log at {corner}")
+        error = figures(RUNS / "loop" / corner / "command.log")["model_error_pct"]
+        axis.plot([simulated for simulated, _ in pairs], marker="o", markersize=3, label="transistors")
+        axis.plot([modelled for _, modelled in pairs], marker="s", markersize=3, label="model")
+        axis.set_title(f"{corner}, model_error_pct {error:.2f}", fontsize=9)
+        axis.set_xlabel("comparison after enable")
+    axes[0].set_ylabel("feedback lag at the PFD (ps)")
+    axes[0].legend(fontsize=7)
+    fig.suptitle("Phase-step response, k = 8, schematic, loop bench of the signoff run", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out / "model_step.png", dpi=90)
+    print(f"wrote {out / 'model_step.png'}")
+
+
 def main():
+    global RUNS
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
+    parser.add_argument("--runs", default=str(RUNS), help="the sign-off run's bench folders")
     args = parser.parse_args()
+    RUNS = Path(args.runs)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     tuning(out)
     lock(out)
+    model_step(out)
     return 0
 
 
