@@ -21,8 +21,8 @@ WINDOW = (120e-9, 320e-9)  # two whole trigger periods for the power
 COUNTER = ".ic v({top}xref_div.c0)={volts} v({top}xref_div.c1)=0 v({top}xref_div.c2)=0 v({top}xref_div.c3)=0 v({top}xref_div.c4)=0"
 
 # Blocks whose operating point the alignment run gives the whole core, and the nodes the core holds by .ic
-GUIDED = ("xbias", "xring", "xfb_div", "xref_div", "xpfd")
-HELD = {"xtop.xring.p0", "xtop.xring.n0"} | {f"xtop.xref_div.c{bit}" for bit in range(5)}
+GUIDED = ("xbias", "xring", "xfb_div", "xref_div", "xpfd", "xpump", "xfilter")
+HELD = {"xtop.xring.p0", "xtop.xring.n0", "xtop.xfilter.zero"} | {f"xtop.xref_div.c{bit}" for bit in range(5)}
 
 # Supply groups of the metered top level, by level and block; kit devices of a level take its None entry
 GROUPS = {
@@ -132,43 +132,43 @@ def started(k, m, band, vstart, volts, held=""):
 
 
 def align_deck(k, m, band, vstart, volts, held=""):
-    """Ring, bias and both dividers from the whole core's start, to find where the dividers put their first edges.
+    """The core without its line from the whole core's start, to find where the dividers put their first edges.
 
-    The line, pump and filter are left out, which took about three quarters of the run and do not
-    move the ring while the line is idle and the pump disabled. The PFD stays as both dividers'
-    load, held cleared as in the core, so its outputs stay still and need no pump. It ends 1.2
-    comparison periods after START, which holds one divided reference and one feedback edge after
-    START. Without mismatch its devices are those of the core, and its first feedback edge came
-    within 1 ps of the whole core's at tt.
+    The line is left out, which took about three quarters of the run and does not move the ring
+    while it is idle. The PFD stays as both dividers' load, held cleared as in the core, and the
+    pump and filter stay on vctrl, disabled, because the whole core's operating point needs theirs
+    at ss_hot. It ends 1.2 comparison periods after START, which holds one divided reference and one
+    feedback edge after START. Without mismatch its devices are those of the core, and its first
+    feedback edge came within 1.1 ps of the whole core's at tt and 0.1 ps at ff_cold.
     """
     period = k / REFERENCE
     vectors = ["v(ref_in)", "v(ref_k)", "v(fb)", "v(ck0)"]
-    deck = f"""Irota closed loop, first divider edges on the ring, bias and dividers, k = {k}, m = {m}
-{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div", "ref_div", "pfd")}{ngspice.levels("ring")}
+    deck = f"""Irota closed loop without the line, first divider edges, k = {k}, m = {m}
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div", "ref_div", "pfd", "pump", "filter")}{ngspice.levels("ring")}
 .option method=trap klu
 {decks.supply()}
 * reference with 100 ps edges behind 50 ohm, as the whole core has it
 Vref ref_src 0 pulse(0 {{vdd}} 0 100p 100p {1 / REFERENCE / 2 - 100e-12:.4g} {1 / REFERENCE:.6g})
 Rref ref_src ref_in 50
 
-* control voltage at the preset, as the filter node holds it
+* filter node held at the preset through 100 ohm
 Vvctrl vctrl_src 0 dc {vstart:.5f}
 Rvctrl vctrl_src vctrl 100
-Cvctrl vctrl 0 2.5p
 
 * settings from the control registers, pump disabled
-{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}{decks.code("m", ["m0", "m1"], m, volts)}{decks.code("band", ["band0", "band1", "band2"], band, volts)}{decks.code("pump", ["pump_en"], 0, volts)}
-* the core's blocks from the reference to the PFD
+{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}{decks.code("m", ["m0", "m1"], m, volts)}{decks.code("band", ["band0", "band1", "band2"], band, volts)}{decks.code("preset", ["preset"], 0, volts)}{decks.code("pump", ["pump_en"], 0, volts)}
+* the core's blocks but the line, as irota.spice joins them
 Xref_div ref_in k0 k1 k2 k3 k4 ref_k clk_logic vdd 0 ref_div
+Xpfd ref_k fb pump_en up upb dn dnb vdd 0 pfd
+Xpump up upb dn dnb k0 k1 k2 k3 k4 vctrl vdd 0 pump
+Xfilter vctrl preset vpre vdd 0 filter
 Xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
-Cvpre vpre 0 1p
 Xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 Xfb_div ck0 m0 m1 fb8 fb vdd 0 fb_div
-Xpfd ref_k fb pump_en up upb dn dnb vdd 0 pfd
 Cclk clk_logic 0 20f
 Cfb8 fb8 0 20f
 
-{held}.ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8}
+{held}.ic v(xring.p0)={volts} v(xring.n0)={volts - 0.8} v(xfilter.zero)={vstart:.5f}
 {COUNTER.format(top="", volts=volts)}
 .control
 tran 50p {START + 1.2 * period:.4g}
@@ -185,8 +185,8 @@ def core_guess(log, m, volts):
     """A .nodeset card for the whole core from the alignment run's operating point.
 
     The whole core needed about 3,400 iterations of gmin stepping for its operating point (45 s at
-    tt). With the ring, bias, dividers and PFD from the alignment run and the line from the ring's
-    cells and its select code, direct iteration converges in about 200.
+    tt). With every block but the line from the alignment run, and the line from the ring's cells
+    and its select code, direct iteration converges in about 200.
     """
     points = decks.operating_point(log)
     return (decks.nodeset(points, GUIDED, within="xtop.", skip=HELD)

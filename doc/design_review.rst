@@ -184,10 +184,10 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        57 s and 177, and one of commit 0b522b9, with the same decks, 30 min 31 s and 211, so the
        budget has no margin against the machine's variation. The line and loop decks were then made
        cheaper with every check kept: guided operating points, search trials that stop once the
-       ring has given its edges, and an alignment run on the ring, bias, dividers and PFD alone. Run
-       back to back with the originals, one bench at a time, the line bench took 25 to 39% less CPU
-       time at tt, ss_hot and ff_cold and the loop bench 29% less at tt and 10% less at ff_cold. No
-       clean-clone run has been made with these decks yet.
+       ring has given its edges, and an alignment run without the line. Run back to back with the
+       originals, one bench at a time, the line bench took 25 to 39% less CPU time at tt, ss_hot
+       and ff_cold and the loop bench 19 to 28% less, with a spread of about a fifth from the
+       machine's load. No clean-clone run has been made with these decks yet.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
        with each bench's time (pending row ``review_r19_ci_time``).
    * - R20

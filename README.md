@@ -135,7 +135,7 @@ The line and loop decks were then made cheaper again to pay for new benches, wit
 
 - Every deck's operating point is guided to its own solution by a `.nodeset`, so direct iteration converges in about 200 iterations instead of 1,900 to 3,500 of gmin stepping. Before its search the ring deck runs for 20 ps, and the feedback divider's operating point from that run guides every analysis of the search (`irota.decks.divider_probe`). The whole line deck takes the bias and divider from the search's last operating point, and its running cells and converters from the ring's, since they are replicas on the same bias, with the idle segments at vss and the supply (`irota.decks.line_guesses`). The whole core in the loop bench takes the same from the alignment run. At −40 °C no guess converged directly and a guess made gmin stepping a quarter to two thirds longer, so no deck is guided below 0 °C. A start whose probe fell back is skipped, which spares the search at ss_hot, seed 5, a whole failed pass.
 - A search trial pauses where a ring 10% below the target has given its edges (22.3 ns of 33.6 ns for the line, 41.4 ns of 55.8 ns for the loop) and runs on only for a slower ring. The band, vctrl and tuning points are the same as before.
-- The loop bench's alignment run holds the ring, bias, both dividers and the PFD instead of the whole core. Its alignment came within 1.1 ps of the whole core's at tt and 0.1 ps at ff_cold.
+- The loop bench's alignment run holds every block of the core but the line, with the PFD held cleared and the pump disabled as in the core. Its alignment came within 1.1 ps of the whole core's at tt and 0.1 ps at ff_cold. The pump and filter stay in it because the whole core's operating point at ss_hot needs theirs.
 - The transistor run saves only the vectors it writes and ends 11 periods after the pump is enabled, no earlier than the power window (325 ns instead of 335 ns at tt).
 
 What did not help is in the failure notes "Line testbench at a 30 ps step" (the steps moved by up to 0.85 ps), "Feedback divider's operating point from logic levels", "Partial guesses for the line deck's operating point" and "Reference source without breakpoints" (the first comparison moved by 4 percentage points).
@@ -150,8 +150,9 @@ Each changed bench was run back to back with the original of commit 996b80a, one
 | line m = 1, ff_cold, seed 3 | 126.5 s | 90.7 s | −28% |
 | line_m2, tt | 92.9 s | 59.9 s | −36% |
 | line_m3, tt | 125.7 s | 79.9 s | −36% |
-| loop, tt | 748.4 s | 531.0 s | −29% |
-| loop, ff_cold | 867.3 s | 778.8 s | −10% |
+| loop, tt | 748.4 s | 536.6 s | −28% |
+| loop, ss_hot | 644.3 s | 521.3 s | −19% |
+| loop, ff_cold | 867.3 s | 654.9 s | −24% |
 
 The wall time of each deck in the same runs, as the bench printed it or its files show (a search includes its 20 ps probe where one runs):
 
@@ -161,14 +162,19 @@ The wall time of each deck in the same runs, as the bench printed it or its file
 | line m = 1, tt, seed 1: whole line deck | 65.3 s | 48.8 s |
 | line_m3, tt: search | 37.8 s | 26.1 s |
 | line_m3, tt: whole line deck | 86.6 s | 52.5 s |
-| loop, tt: search | 71 s | 51 s |
-| loop, tt: alignment run | 142 s | 40 s |
-| loop, tt: transistor run | 456 s | 348 s |
-| loop, ff_cold: search | 73 s | 67 s |
-| loop, ff_cold: alignment run | 129 s | 35 s |
-| loop, ff_cold: transistor run | 581 s | 588 s |
+| loop, tt: search | 71 s | 44 s |
+| loop, tt: alignment run | 142 s | 27 s |
+| loop, tt: transistor run | 456 s | 380 s |
+| loop, ss_hot: search | 46 s | 48 s |
+| loop, ss_hot: alignment run | 99 s | 30 s |
+| loop, ss_hot: transistor run | 406 s | 353 s |
+| loop, ff_cold: search | 73 s | 65 s |
+| loop, ff_cold: alignment run | 129 s | 42 s |
+| loop, ff_cold: transistor run | 581 s | 456 s |
 
-Every printed step figure of the line runs stayed within 0.02 ps with the same band, and none fell back to the 200 ns transient operating point (only the 1 ns probes and dropped starts at ss_hot, seed 5, as before). The loop's figures at tt and ff_cold held: step mean within 0.06 ps, power unchanged to 1 µW, first comparison's error within 0.02 percentage points of the original's, both currents unchanged, ten feedback edges with the right sign, and `locked` 1. No clean-clone CI run has been made with these decks yet.
+An earlier run of the changed loop bench at ff_cold, whose alignment run still lacked the pump and filter, took 779 s under a load average near 3 and its transistor run 588 s, so these figures spread by about a fifth with the machine's load. The transistor run at ff_cold is only 3% shorter than before, and the rest of its difference here is load.
+
+Every printed step figure of the line runs stayed within 0.02 ps with the same band, and none fell back to the 200 ns transient operating point (only the 1 ns probes and dropped starts at ss_hot, seed 5, as before). The loop's figures at tt, ss_hot and ff_cold held: step mean within 0.06 ps, power unchanged to 1 µW, first comparison's error within 0.08 percentage points of the original's, both currents unchanged, ten feedback edges with the right sign, and `locked` 1. No clean-clone CI run has been made with these decks yet.
 
 ## Closed loop on transistors
 
