@@ -13,6 +13,8 @@ supply, while its tails and converters float on leakage, and direct iteration do
 state unaided. At ss_hot, seed 1, the same guess still took gmin stepping, and it converged only
 with the running cells and converters of the line as well. Those are replicas of the ring's cells on
 the same bias, so the ring's low level, tail and last converter from the search now stand for them.
+The whole core in the loop testbench needs the same, and at ss_hot also the pump and filter, so its
+alignment run keeps every block but the line.
 
 At ff_cold, seed 3, no guess helps. Even the deck's own operating point, without the nets at the top
 level, left dynamic gmin stepping failing and true gmin stepping to finish (about 3,500 iterations, as
