@@ -204,7 +204,7 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        originals, one bench at a time, the line bench took 25 to 39% less CPU time at tt, ss_hot
        and ff_cold and the loop bench 19 to 28% less, with a spread of about a fifth from the
        machine's load. With these decks, and the model and logic benches and their faults added, a
-       clean-clone run of commit 397c741 took 17 min 51 s and 115.5 core-minutes.
+       clean-clone run of commit afd443c took 17 min 34 s and 108.8 core-minutes.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
        with each bench's time.
    * - R20
@@ -321,8 +321,8 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - The budget stays 200 core-minutes, aimed at about 175, and each new bench pays for its time by
        making the line and loop decks cheaper, never by fewer checks.
      - ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, with each bench's time, in the README:
-       17 min 51 s and 115.5 core-minutes for commit 397c741, with the model bench at 5.0 and the logic
-       bench at 1.9 run-minutes, paid for by the line (34.6, was 54 to 68) and the loop (33.9, was 49
+       17 min 34 s and 108.8 core-minutes for commit afd443c, with the model bench at 5.9 and the logic
+       bench at 1.5 run-minutes, paid for by the line (30.3, was 54 to 68) and the loop (28.9, was 49
        to 62).
    * - R33
      - A hand check of the loop gave a bandwidth of 0.52 MHz at ss_hot with k = 4 in band 6, 4% from

@@ -18,7 +18,7 @@ The control logic `irota_ctrl` (`rtl/irota_ctrl.sv`) runs on clk_logic, the refe
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (10 fF on every ring and line node, 20 fF on the bias nets), or from the loop model whose parameters the model bench measured on that schematic at the same corner. Nothing is drawn or extracted yet. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit 397c741 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
+Every figure below is from the schematic with estimated wire loads (10 fF on every ring and line node, 20 fF on the bias nets), or from the loop model whose parameters the model bench measured on that schematic at the same corner. Nothing is drawn or extracted yet. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit afd443c in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
 
 | Row of the specification | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below is from the schematic with estimated wire loads (10 fF on eve
 | Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 14.948 mW | tt | schematic | met |
 | Lock on transistors at typical (loop) | locked | 1 | tt | schematic | met |
 | Lock on transistors at every corner (loop) | locked | 1, 1, 1 | | schematic | met |
-| Model against transistors on a phase step (loop) | ≤ 20% | 5.76% (tt), 4.89% (ss_hot), 7.04% (ff_cold) | ff_cold | model and schematic | met |
+| Model against transistors on a phase step (loop) | ≤ 20% | 5.76% (tt), 4.92% (ss_hot), 7.04% (ff_cold) | ff_cold | model and schematic | met |
 | Logic bench, failed cases (logic) | 0 | 1 of 81 | start_off at ss_hot | model and RTL | **unmet** |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 | | RTL | met |
 | Flow slack and violations | the specification's | none | | | **not built** |
@@ -45,7 +45,7 @@ Every figure below is from the schematic with estimated wire loads (10 fF on eve
 
 ![Ring tuning over the corners](doc/tuning.png)
 
-The tuning curves are the ring bench's, from the clean-clone sign-off run of commit 397c741 (schematic).
+The tuning curves are the ring bench's, from the clean-clone sign-off run of commit afd443c (schematic).
 
 The project's own rows hold the design-review cases (`doc/design_review.rst`). Rows marked tt ran there without mismatch.
 
@@ -91,7 +91,7 @@ The reference current sums a share proportional to absolute temperature and a Vg
 
 `make crossings` ran each block's shortest bench once at the four crossings (`doc/crossings.rst`, commit ac20358, schematic, no mismatch). Every run finished. Ring, filter preset, PFD, pump, tap path and bias bandwidth hold their rows there (worst: bias bandwidth 18.0 MHz and pump spur −62.2 dBc). The dividers bench at ss, −40 °C reported three reference settings and the k = 20 range case with too few output periods in their windows, because a drawn power-up state settled to another count there; the bench now runs such a setting again over the window of the longest count (`doc/failures/dividers-power-up-window.rst`). Two cases miss and are listed in `signoff/pending`: the replica's diode share of 0.209 at ss, −40 °C, and the converter's duty without mismatch, 47.33% at ss, −40 °C and 52.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch.
 
-Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the flow of `irota_ctrl`, the logic acting in the transistor loop, the layout, the jitter bench, the 17-setting transistor sweep and the layout fault. The step error and the duty rows are held by the converter, whose output crosses about 900 ps after its input with σ of 15 to 34 ps a tap (line bench, run of commit c485075, and the same figures in the run of 397c741). Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample. The logic bench's one failed case, a start 11% slow at k = 4 at ss_hot, stays in as a listed miss (`doc/failures/logic-start-off-slow-corner.rst`).
+Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the flow of `irota_ctrl`, the logic acting in the transistor loop, the layout, the jitter bench, the 17-setting transistor sweep and the layout fault. The step error and the duty rows are held by the converter, whose output crosses about 900 ps after its input with σ of 15 to 34 ps a tap (line bench, run of commit c485075, and the same figures in the run of afd443c). Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample. The logic bench's one failed case, a start 11% slow at k = 4 at ss_hot, stays in as a listed miss (`doc/failures/logic-start-off-slow-corner.rst`).
 
 ## Loop model
 
@@ -112,7 +112,7 @@ For each of the 17 settings the model runs the sequencer's band search at the pr
 
 In the loop bench the model starts from the transistor run's measured state (the lag at its first comparison after enable, vctrl and the C1 node at that edge, and the ring's frequency while the loop was still open, from edge times) and runs the same comparisons. model_error_pct is the largest difference of the two phase-error responses as a share of the first.
 
-The model's figures at each corner, from the model bench of the sign-off run of commit 397c741 (model, schematic blocks):
+The model's figures at each corner, from the model bench of the sign-off run of commit afd443c (model, schematic blocks):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -124,7 +124,7 @@ The model's figures at each corner, from the model bench of the sign-off run of 
 | Bandwidth, least and greatest | 0.739, 1.148 MHz | 0.537, 0.852 MHz | 0.939, 1.399 MHz |
 | Longest lock time after band search | 5.46 µs (k = 4) | 5.05 µs | 3.74 µs |
 | Settings locked | 17 | 17 | 17 |
-| Model against the transistor run | 5.76% | 4.89% | 7.04% |
+| Model against the transistor run | 5.76% | 4.92% | 7.04% |
 
 ![Phase-step response of the model and the transistors](doc/model_step.png)
 
@@ -134,7 +134,7 @@ The loop's gain near lock is the charge curve's slope where a comparison's net c
 
 ## Control logic
 
-`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is half the largest measured band step plus 3%, 153 per mille. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit 397c741 it took 115 s:
+`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is half the largest measured band step plus 3%, 153 per mille. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit afd443c it took 92 s:
 
 | Case | Count | Result |
 |---|---|---|
@@ -168,24 +168,24 @@ Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `m
 
 ## CI time
 
-A clean clone of commit 397c741 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 17 min 51 s of wall time and 6,931 s of CPU (6,802 s user and 130 s system, 115.5 core-minutes, 647% of a core), with exit 0 and SIGNOFF OPEN (50 of 58 specification items met, the rest listed in `signoff/pending`, and the three planted faults caught). That is inside the budget of 200 core-minutes and under the aim of 175, with room for the quarter by which this shared machine's CPU time spreads. A 2-core machine would need about an hour. The run holds the model and logic benches and their planted faults, paid for by the cheaper line and loop decks described below. Each bench's runs in that run, summed over its corners and samples (wall time of each run, one ngspice process a run unless named):
+A clean clone of commit afd443c with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 17 min 34 s of wall time and 6,529 s of CPU (6,419 s user and 110 s system, 108.8 core-minutes, 619% of a core), with exit 0 and SIGNOFF OPEN (50 of 58 specification items met, the rest listed in `signoff/pending`, and the three planted faults caught). The run of commit 397c741 before it took 17 min 51 s and 115.5 core-minutes with the same decks. That is inside the budget of 200 core-minutes and under the aim of 175, with room for the quarter by which this shared machine's CPU time spreads. A 2-core machine would need about an hour. The run holds the model and logic benches and their planted faults, paid for by the cheaper line and loop decks described below. Each bench's runs in the run of afd443c, summed over its corners and samples (wall time of each run, one ngspice process a run unless named):
 
 | Bench | Runs | Minutes, summed | Mean run |
 |---|---|---|---|
-| line | 16 | 34.6 | 130 s |
-| loop (two ngspice processes for part of a run) | 3 | 33.9 | 677 s |
-| converter | 15 | 10.1 | 41 s |
-| dividers (two ngspice processes a run) | 3 | 8.5 | 170 s |
-| model | 3 | 5.0 | 101 s |
-| pump | 3 | 3.8 | 76 s |
-| ring | 3 | 3.8 | 75 s |
-| ring_crossings | 1 | 3.3 | 198 s |
-| pfd | 3 | 2.2 | 45 s |
-| logic (cocotb and Icarus) | 1 | 1.9 | 115 s |
-| line_m2, line_m3 | 2 | 3.7 | 110 s |
-| tap_path | 3 | 1.0 | 21 s |
-| replica_dc, bias_ac, filter_preset, resistors | 9 | 0.6 | |
-| planted faults (line_m3, model at three corners, logic), run at once | 5 | 3.0 wall | |
+| line | 16 | 30.3 | 114 s |
+| loop (two ngspice processes for part of a run) | 3 | 28.9 | 578 s |
+| dividers (two ngspice processes a run) | 3 | 10.2 | 204 s |
+| converter | 15 | 8.7 | 35 s |
+| model | 3 | 5.9 | 118 s |
+| pump | 3 | 4.3 | 86 s |
+| ring_crossings | 1 | 4.1 | 246 s |
+| pfd | 3 | 2.7 | 54 s |
+| ring | 3 | 2.6 | 52 s |
+| logic (cocotb and Icarus) | 1 | 1.5 | 92 s |
+| line_m2, line_m3 | 2 | 4.4 | 132 s |
+| tap_path | 3 | 1.6 | 32 s |
+| replica_dc, bias_ac, filter_preset, resistors | 9 | 0.8 | |
+| planted faults (line_m3, model at three corners, logic), run at once | 5 | 3.4 wall | |
 
 Before these changes, three clean-clone runs of the same decks took 23 min 49 s and 165 core-minutes (commit c485075), 25 min 57 s and 177 (11c00f0) and 30 min 31 s and 211 (0b522b9), with the line at 54 to 68 and the loop at 49 to 62 run-minutes. Earlier clean-clone runs took 46 min 58 s and 288 core-minutes (commit 9b9fdd4), 29 min 53 s and 210 (ac20358), 29 min 56 s and 201 (06662e7), and 28 min 5 s and 197 (42d3699, the line's ring started by a kick alone, which fell back to the transient operating point at ff_cold, seeds 3 and 4). The time came from the benches, with every check kept:
 
@@ -244,12 +244,12 @@ Every printed step figure of the line runs stayed within 0.02 ps with the same b
 
 ## Closed loop on transistors
 
-A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 465 to 640 s of one core in the clean-clone sign-off run of commit 397c741 (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
+A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 388 to 603 s of one core in the clean-clone sign-off run of commit afd443c (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
 
 1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the ring's tuning slope from a search on the ring and bias, each divider's least delay after start-up from the alignment run). It starts at the preset band and vctrl with the feedback two ring cycles late, runs 6 µs and judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). It runs beside the transistor run, as a second ngspice process.
 2. The alignment run, the core without its line, finds where the dividers put their first edges. The transistor run then starts the whole core in lock at the same band and vctrl, with the reference delayed so that the feedback is 512 ps (2% of the period) late, and runs ten reference cycles. The PFD is held cleared and the pump steers into its dump node until pump_en rises just after the first aligned comparison, so the run starts from a known state. It must count ten feedback edges, correct the phase with the right sign, give a first net up pulse within 10% of the lag seen at the PFD, and have both pump currents within 2% of their final values at that comparison. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges, and every block has its own supply source.
 
-`locked` is 1 only when both runs pass. The loop bench then measures the model's blocks in the preset band and starts the model from the transistor run's state, so the same run gives model_error_pct (see Loop model). The figures of the sign-off run of commit 397c741:
+`locked` is 1 only when both runs pass. The loop bench then measures the model's blocks in the preset band and starts the model from the transistor run's state, so the same run gives model_error_pct (see Loop model). The figures of the sign-off run of commit afd443c:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -262,7 +262,7 @@ A whole settling on transistors is too long for CI. The typical closed-loop deck
 | First comparison: up and down current against final | 0.00%, 0.00% | 0.00%, −0.02% | −0.01%, 0.00% |
 | Transistor run: vctrl change | +2.4 mV | +2.5 mV | +1.7 mV |
 | Ring before the pump is enabled, from edge times | 312.612 MHz | 312.568 MHz | 312.543 MHz |
-| Model against the transistor run | 5.76% | 4.89% | 7.04% |
+| Model against the transistor run | 5.76% | 4.92% | 7.04% |
 | Transistor run, settling run: wall time | 465 s, 133 s | 493 s, 139 s | 640 s, 122 s |
 | Step mean (transistor run) | 199.12 ps | 199.37 ps | 200.73 ps |
 | Power (transistor run) | 14.948 mW | 14.195 mW | 15.919 mW |
@@ -289,7 +289,7 @@ The supply current of each block at tt, from the same run:
 
 ![Closed loop at typical](doc/lock.png)
 
-The lock plot is the loop bench's at tt, from the clean-clone sign-off run of commit 397c741 (schematic, settling run and transistor run).
+The lock plot is the loop bench's at tt, from the clean-clone sign-off run of commit afd443c (schematic, settling run and transistor run).
 
 `make loop-full` ran the whole loop on transistors once, at tt, for 3 µs from the preset band and vctrl with the reference 20% of a period late, on commit 9a39399, before the PFD hold, the res_high_po resistors and the new bias. It took 5,497 s. The phase error fell from 7.4 ns to 184 ps by 2.9 µs with a slow tail, and the frequency error stayed within 0.075% over the last microsecond, but the run ended before 40 periods in a row were under 256 ps, so it is not locked by the plan's definition. A longer run, about 4.5 µs, on the present design is needed to show lock on transistors alone.
 
