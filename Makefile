@@ -6,7 +6,7 @@ CORNER ?= tt
 export IROTA_CORNER = $(CORNER)
 
 .PHONY: all deps loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean crossings \
-	model model-cases model-crossings logic
+	model model-cases model-crossings logic layout layout-plots extraction
 
 # Closed loop at typical, printing lock and steps
 all: loop
@@ -24,11 +24,12 @@ deps:
 test: deps
 	$(RUN) -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/irota.toml
+# Both configurations run whole, so a failure of the first still shows the second
+signoff: netlists extraction
+	status=0; for config in signoff/irota.toml signoff/ring.toml; do signoff run $$config || status=1; done; exit $$status
 
 # Single benches at one corner (CORNER=tt|ss_hot|ff_cold)
-ring:
+ring: netlists
 	$(RUN) benches/ring.py
 
 line: netlists
@@ -40,7 +41,7 @@ line-steps: netlists
 dividers:
 	$(RUN) benches/dividers.py
 
-pump:
+pump: netlists
 	$(RUN) benches/pump.py
 
 # Loop model at one corner, from its block measurements
@@ -61,8 +62,37 @@ model-crossings: netlists
 logic: deps
 	$(RUN) benches/logic.py
 
-# Generated netlists
-netlists: spice/line.spice
+# Drawn cells, built from their Magic scripts into build/layout/CELL.gds
+# The ring places the leaf cells' layouts, so they are built first.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK_ROOT ?= /opt/pdk
+LAYOUT_CELLS = delay_cell converter bias ring
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.magic.log; echo "layout: $< wrote no $@" >&2; exit 1; }
+
+build/layout/ring.gds: build/layout/delay_cell.gds build/layout/converter.gds
+
+# Extracted netlists of the drawn cells, with like parallel fingers merged for the benches
+extraction: $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/layout/%.gds irota/extraction.py
+	signoff extract signoff/ring.toml -D merged= --out build/signoff/extract-$* $*
+	$(PYTHON) -m irota.extraction build/extracted/$*.spice $@
+
+# Pictures of the drawn ring and bias for the datasheet
+layout-plots: layout
+	for cell in ring bias; do \
+		klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds -rd out=doc/layout_$$cell.png || exit 1; \
+	done
+
+# Generated netlists, and the drawn cells' extractions that hand runs simulate
+netlists: spice/line.spice extraction
 
 spice/line.spice: tools/make_line.py
 	$(PYTHON) tools/make_line.py

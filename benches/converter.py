@@ -31,7 +31,7 @@ tran {1 / TARGET / steps:.4g} {length / TARGET:.4g}
 wrdata {folder}/{name}{index}.txt v(xring.p1) v(xring.n1) {" ".join(CLOCKS)}
 """ for index, (band, vctrl) in enumerate(points))
     return f"""* Converters on the ring at 625 MHz
-{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "ring")}
 .option method=trap klu
 vsupply vdd 0 {{vdd}}
 vcontrol vsource 0 dc 0.85

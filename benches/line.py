@@ -3,11 +3,12 @@
 
 import argparse
 import sys
+from pathlib import Path
 from time import monotonic
 
 import numpy as np
 
-from irota import decks, measure, ngspice, spread, waveform
+from irota import decks, extraction, measure, ngspice, spread, waveform
 
 LEAVES = ("delay_cell", "converter", "bias", "tap_mux", "fb_div", "receiver", "trig_buf")
 SETTINGS = {1: 8, 2: 16, 3: 20}
@@ -20,6 +21,114 @@ LAUNCH = 21e-9
 # tap to lock. Scaled taps from a pass 0.58% off agreed with a trimmed pass within 0.35 ps (tt, seed 1),
 # as close as two trimmed passes agree, and from a pass 1.28% off within 0.49 ps (tt, seed 2).
 ACCEPT = 1e-2
+
+
+# Design review cases on the nominal line at m = 1: every node 1 fF heavier, rails with resistance,
+# and a fixed pair offset on one cell
+LOAD_STEP = 1e-15
+OFFSET = 2e-3
+OFFSET_CELL = 5
+
+# The line's rails as its layout must draw them: vss a metal5 strap and vdd a metal4 strap, each 20 um
+# wide along the cells, fed at both ends. A pitch is a drawn delay cell and its converter (9.48 + 6.65 um).
+# One 20 um metal4 strap for each rail at a 20 um pitch gave 0.77 mV between tails.
+PITCH_UM = 16.13
+RAIL_WIDTH_UM = 20.0
+SHEET_OHMS = {"vss": 0.0285, "vdd": 0.047}
+RAIL_OHMS = {rail: sheet * PITCH_UM / RAIL_WIDTH_UM for rail, sheet in SHEET_OHMS.items()}
+
+# Places of the cells along the rails, and the converter beside each cell's output
+CELL_PLACES = {"launch": 0, "lead1": 1, "lead2": 2, **{f"cell{j}": j + 2 for j in range(1, 28)}, "end1": 30, "end2": 31}
+CONVERTER_PLACES = {"l1": 0, "l2": 1, **{str(j): j + 2 for j in range(30)}}
+
+
+class Case:
+    """A changed copy of the line for one whole deck, with the farads added to every node and more vectors."""
+
+    def __init__(self, name, folder, text, extra=0.0, vectors=()):
+        self.name, self.extra, self.vectors = name, extra, list(vectors)
+        self.path = Path(folder) / f"{name}.spice"
+        self.path.write_text(text)
+
+
+def line_text():
+    return (ngspice.SPICE / "line.spice").read_text()
+
+
+def with_offset(text, cell=OFFSET_CELL, volts=OFFSET):
+    """The line with a DC source in series with one cell's plus input, a fixed offset of its pair."""
+    old = f"Xcell{cell} p{cell - 1} n{cell - 1} "
+    if text.count(old) != 1:
+        raise ngspice.SimulationError(f"line.spice has no single line cell {cell} on p{cell - 1}")
+    text = text.replace(old, f"Xcell{cell} p{cell - 1}_offset n{cell - 1} ")
+    return text.replace(".ends line", f"Voffset p{cell - 1}_offset p{cell - 1} dc {volts}\n.ends line")
+
+
+def with_rails(text, ohms=RAIL_OHMS):
+    """The line with each cell and its converter on rail taps vdd_rN and vss_rN, ohms[rail] apart, fed at both ends."""
+    lines, places = [], set()
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].startswith("X") and words[-1] in ("delay_cell", "converter"):
+            table = CELL_PLACES if words[-1] == "delay_cell" else CONVERTER_PLACES
+            key = words[0][1:] if words[-1] == "delay_cell" else words[0][len("Xconv"):]
+            if key not in table or words[-3:-1] != ["vdd", "vss"]:
+                raise ngspice.SimulationError(f"line.spice: {words[0]} has no place on the rails")
+            place = table[key]
+            places.add(place)
+            line = " ".join(words[:-3] + [f"vdd_r{place}", f"vss_r{place}", words[-1]])
+        lines.append(line)
+    last = max(places)
+    rails = ["* rail resistance between neighbouring cells, fed at both ends"]
+    for rail in ("vdd", "vss"):
+        each = ohms[rail]
+        rails += [f"R{rail}_feed0 {rail} {rail}_r0 {each / 2:.6g}", f"R{rail}_feed{last} {rail}_r{last} {rail} {each / 2:.6g}"]
+        rails += [f"R{rail}_{place} {rail}_r{place} {rail}_r{place + 1} {each:.6g}" for place in range(last)]
+    return "\n".join(lines).replace(".ends line", "\n".join(rails) + "\n.ends line")
+
+
+def running_places(m):
+    """Rail places of the cells that run at setting m: launch, leads and line cells up to node 9m + 1."""
+    return range(0, 9 * m + 4)
+
+
+def review_cases(m, nominal, whole, folder):
+    """Run the design review's three cases after the nominal pass and print their figures."""
+    if m != 1:
+        raise ngspice.SimulationError("the design review's cases run at m = 1")
+
+    # Every node 1 fF heavier
+    load = whole(Case("line_load", folder, line_text(), extra=LOAD_STEP))
+    shift = (load.line_cell - nominal.line_cell) * 1e12
+    print(f"load_cell_shift_ps = {shift:.3f}")
+    print(f"load_step_shift_ps = {(np.mean(load.steps) - np.mean(nominal.steps)) * 1e12:.3f}")
+
+    # Rails with resistance
+    places = running_places(m)
+    grounds = [f"v(xline.vss_r{place})" for place in places]
+    supplies = [f"v(xline.vdd_r{place})" for place in places]
+    rails = whole(Case("line_rails", folder, with_rails(line_text()), vectors=grounds + supplies))
+    settled = rails.wave.time > SETTLE
+    ground = [float(np.mean(rails.wave[name][settled])) for name in grounds]
+    supply = [float(np.mean(rails.wave[name][settled])) for name in supplies]
+    print(f"rail_vss_ohms = {RAIL_OHMS['vss']:.4f}")
+    print(f"rail_vdd_ohms = {RAIL_OHMS['vdd']:.4f}")
+    print(f"rail_ground_spread_mv = {np.ptp(ground) * 1e3:.4f}")
+    print(f"rail_supply_spread_mv = {np.ptp(supply) * 1e3:.4f}")
+    print(f"rail_step_spread_ps = {np.ptp(rails.steps) * 1e12:.3f}")
+    # The ring's rails carry no resistance in this deck, so the common part of the change is the line's
+    # drop against an ideal ring; the uneven part is what the rails add to the steps' spread.
+    change = rails.steps - nominal.steps
+    print(f"rail_step_shift_ps = {np.max(np.abs(change - np.mean(change))) * 1e12:.3f}")
+    print(f"rail_step_mean_shift_ps = {(np.mean(rails.steps) - np.mean(nominal.steps)) * 1e12:.3f}")
+
+    # A fixed offset on one cell's pair moves the step through that cell alone
+    offset = whole(Case("line_offset", folder, with_offset(line_text())))
+    moved = (offset.steps - nominal.steps) * 1e12
+    index = OFFSET_CELL - 1
+    others = np.delete(moved, index)
+    print(f"offset_step_shift_ps = {abs(moved[index]):.3f}")
+    print(f"offset_other_steps_ps = {np.max(np.abs(others)):.3f}")
 
 
 def flight(m):
@@ -58,11 +167,12 @@ def guide(m, volts, folder):
     return decks.nodeset(points, ("xbias", "xfb_div")) + decks.guesses(decks.line_guesses(points, m, volts))
 
 
-def build(m, band, vctrl, slope, ring, volts, start, fallback, held=""):
-    vectors = saved(m)
+def build(m, band, vctrl, slope, ring, volts, start, fallback, held="", case=None):
+    vectors = saved(m) + (case.vectors if case else [])
     stop = LAUNCH + flight(m)
+    line = f'.include "{case.path}"\n' if case else ngspice.levels("line")
     deck = f"""Irota replica line bench, m = {m}
-{ngspice.header()}{ngspice.netlist(*LEAVES)}{ngspice.levels("ring", "line")}
+{ngspice.header()}{ngspice.netlist(*LEAVES, "ring")}{line}{extraction.line_hop(case.extra if case else 0.0)[0]}
 .option method=trap klu
 {decks.supply()}
 * control voltage, as the filter node holds it
@@ -90,7 +200,7 @@ Rtrig trig_src trig_in 200
 {decks.correct(ring, volts, slope, tolerance=ACCEPT, settle=SETTLE, cycles=CYCLES, stop=stop)}
 set wr_singlescale
 set wr_vecnames
-wrdata line.txt {" ".join(vectors)}
+wrdata {case.name if case else "line"}.txt {" ".join(vectors)}
 .endc
 .end
 """
@@ -100,6 +210,8 @@ wrdata line.txt {" ".join(vectors)}
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--m", type=int, default=1, choices=(1, 2, 3))
+    parser.add_argument("--cases", action="store_true",
+                        help="go on to the design review's cases: node load, rail resistance and pair offset")
     args = parser.parse_args()
     where = ngspice.corner()
     m, k, volts = args.m, SETTINGS[args.m], where["vdd"]
@@ -119,15 +231,44 @@ def main():
     # Guide every start but the last, which stays unguided as the last resort
     held = guide(m, volts, folder) if decks.guiding() else ""
     tries = [(start, held) for start in starts(volts)[:-1]] + [(starts(volts)[-1], "")]
-    begun = monotonic()
-    vectors = saved(m)
-    log = decks.first_clean(lambda start, fallback: build(m, band, vctrl, slope, ring, volts, start[0], fallback,
-                                                          start[1]), folder, "line", tries)
-    print(f"line bench: whole deck took {monotonic() - begun:.0f} s", flush=True)
-    trims = [value for name, value in ngspice.values_all(log) if name == "trim_hz"]
-    if not trims or abs(trims[-1] / ring - 1) > ACCEPT:
-        raise ngspice.SimulationError(f"the whole deck's ring did not reach {ring / 1e6:.3f} MHz; see {folder}/line.log")
-    wave = waveform.read_wrdata(folder / "line.txt", vectors)
+
+    def whole(case=None):
+        begun = monotonic()
+        name = case.name if case else "line"
+        log = decks.first_clean(lambda start, fallback: build(m, band, vctrl, slope, ring, volts, start[0], fallback,
+                                                              start[1], case), folder, name, tries)
+        print(f"line bench: whole deck {name} took {monotonic() - begun:.0f} s", flush=True)
+        trims = [value for key, value in ngspice.values_all(log) if key == "trim_hz"]
+        if not trims or abs(trims[-1] / ring - 1) > ACCEPT:
+            raise ngspice.SimulationError(f"the whole deck's ring did not reach {ring / 1e6:.3f} MHz; "
+                                          f"see {folder}/{name}.log")
+        return passed(m, folder / f"{name}.txt", saved(m) + (case.vectors if case else []), ring, volts)
+
+    found = whole()
+    print(f"line bench: finished in {monotonic() - started:.0f} s", flush=True)
+    print(f"search_band = {band}")
+    print(f"search_vctrl = {vctrl:.5f}")
+    cards, hop = extraction.line_hop()
+    print(f"line_hop_ff = {hop * 1e15:.3f}")
+    print(f"line_hop_pair_ff = {extraction.hop_pair(extraction.bench_netlist()) * 1e15:.3f}")
+    report(found, m)
+    if args.cases:
+        review_cases(m, found, whole, folder)
+    return 0
+
+
+class Pass:
+    """What one whole deck measured: ring and line cell delays, locked taps at each stage and the steps."""
+
+    def __init__(self, wave, ring_cell, locked_cell, line_cell, misordered, figures, steps, target):
+        self.wave, self.ring_cell, self.locked_cell, self.line_cell = wave, ring_cell, locked_cell, line_cell
+        self.misordered, self.figures, self.steps, self.target = misordered, figures, steps, target
+
+
+def passed(m, path, vectors, ring, volts):
+    """Measure one whole deck's waveforms, with every tap scaled to lock."""
+    k = SETTINGS[m]
+    wave = waveform.read_wrdata(path, vectors)
     time, half = wave.time, volts / 2
 
     # Ring cell delay after settling, and its ratio to the locked cell delay
@@ -158,31 +299,30 @@ def main():
     locked = spread.scaled_cells(stages, factor)
     figures = {} if misordered else spread.stage_spread(locked, target)
     steps = np.diff(locked["buffer"])
-    worst = measure.step_error(steps, target)
-    cells = measure.step_error(steps, m * locked_cell)
+    return Pass(wave, ring_cell, locked_cell, line_cell, misordered, figures, steps, target)
 
-    print(f"line bench: finished in {monotonic() - started:.0f} s", flush=True)
-    print(f"search_band = {band}")
-    print(f"search_vctrl = {vctrl:.5f}")
-    print(f"ring_mhz = {1e-6 / (16 * ring_cell):.4f}")
-    print(f"cell_scale = {factor:.5f}")
-    print(f"ring_cell_ps = {locked_cell * 1e12:.3f}")
-    print(f"line_cell_ps = {line_cell * 1e12:.3f}")
-    print(f"cell_gap_ps = {abs(line_cell - locked_cell) * 1e12:.3f}")
-    for index, step in enumerate(steps):
+
+def report(found, m):
+    worst = measure.step_error(found.steps, found.target)
+    cells = measure.step_error(found.steps, m * found.locked_cell)
+    print(f"ring_mhz = {1e-6 / (16 * found.ring_cell):.4f}")
+    print(f"cell_scale = {found.locked_cell / found.ring_cell:.5f}")
+    print(f"ring_cell_ps = {found.locked_cell * 1e12:.3f}")
+    print(f"line_cell_ps = {found.line_cell * 1e12:.3f}")
+    print(f"cell_gap_ps = {abs(found.line_cell - found.locked_cell) * 1e12:.3f}")
+    for index, step in enumerate(found.steps):
         print(f"step{index}_ps = {step * 1e12:.3f}")
-    print(f"step_mean_ps = {np.mean(steps) * 1e12:.3f}")
-    print(f"step_spread_ps = {np.ptp(steps) * 1e12:.3f}")
+    print(f"step_mean_ps = {np.mean(found.steps) * 1e12:.3f}")
+    print(f"step_spread_ps = {np.ptp(found.steps) * 1e12:.3f}")
     print(f"step_cells_error_ps = {cells.error * 1e12:.3f}")
     print(f"step_error_ps = {worst.error * 1e12:.3f}")
 
     # Stage figures: error at the stage's output, change of one step by the stage alone, spread of its delay
-    print(f"stage_order_errors = {len(misordered)}")
-    for stage, figure in figures.items():
+    print(f"stage_order_errors = {len(found.misordered)}")
+    for stage, figure in found.figures.items():
         print(f"{stage}_error_ps = {figure.error * 1e12:.3f}")
         print(f"{stage}_added_ps = {figure.added * 1e12:.3f}")
         print(f"{stage}_sigma_ps = {figure.sigma * 1e12:.3f}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from irota import blocks, decks, loopstart, measure, model, ngspice, waveform
+from irota import blocks, decks, extraction, loopstart, measure, model, ngspice, waveform
 
 LEAVES = ("delay_cell", "converter", "bias", "pfd", "pump", "filter", "ref_div", "fb_div", "receiver", "tap_mux",
           "trig_buf")
@@ -28,12 +28,12 @@ GUIDED = ("xbias", "xring", "xfb_div", "xref_div", "xpfd", "xpump", "xfilter")
 HELD = {"xtop.xring.p0", "xtop.xring.n0", "xtop.xfilter.zero"} | {f"xtop.xref_div.c{bit}" for bit in range(5)}
 
 # Supply groups of the metered top level, by level and block; kit devices of a level take its None entry
+# The drawn ring is one flat extracted cell, so its cells, converters and tap loads share one supply.
 GROUPS = {
-    "ring": {"delay_cell": "ring_cells", "converter": "ring_converters", "tap_mux_gate": "mux", None: "ring_cells"},
     "line": {"delay_cell": "line_cells", "converter": "line_converters", "tap_mux": "mux", "tap_mux_gate": "mux",
              "trig_buf": "trigger_buffers", "receiver": "receiver", None: "line_cells"},
     "irota": {"ref_div": "dividers", "fb_div": "dividers", "pfd": "pfd", "pump": "pump", "filter": "filter",
-              "bias": "bias", "ring": None, "line": None},
+              "bias": "bias", "ring": "ring", "line": None},
 }
 BLOCKS = sorted({group for level in GROUPS.values() for group in level.values() if group})
 SWITCHES = {"up": ("xpso", "xpsd", "pfet"), "down": ("xnso", "xnsd", "nfet")}
@@ -41,14 +41,14 @@ START_LIMITS = {"first_up_error_pct": 10, "first_up_current_pct": 2, "first_down
 
 
 def metered_levels():
-    """The ring, line and top levels with the supply of every block on its own net, vdd_BLOCK.
+    """The line and top levels with the supply of every block on its own net, vdd_BLOCK.
 
     Each level gains one port for every group it holds, so the bench can meter each group through a
     zero-volt source. The devices and their connections are unchanged.
     """
     held = {}
     texts = []
-    for level in ("ring", "line", "irota"):
+    for level in ("line", "irota"):
         source = (ngspice.SPICE / f"{level}.spice").read_text()
         lines = []
         for line in source.splitlines():
@@ -57,9 +57,8 @@ def metered_levels():
             else:
                 lines.append(line)
         groups = {group for group in GROUPS[level].values() if group}
-        for callee in ("ring", "line"):
-            if callee in GROUPS[level]:
-                groups |= held[callee]
+        if "line" in GROUPS[level]:
+            groups |= held["line"]
         held[level] = groups
         ports = " ".join(f"vdd_{group}" for group in sorted(groups))
         output = []
@@ -75,7 +74,7 @@ def metered_levels():
                 named = [word for word in words if "=" in word]
                 cut = words.index(named[0]) if named else len(words)
                 callee = words[cut - 1]
-                if callee in ("ring", "line"):
+                if callee == "line":
                     extra = " ".join(f"vdd_{group}" for group in sorted(held[callee]))
                     output.append(" ".join(words[:cut - 1] + [extra] + words[cut - 1:]))
                     continue
@@ -106,7 +105,7 @@ def switch_currents():
 
 def top(k, m, band, volts):
     """The whole core with its sources: reference, trigger, codes and the pulse generator loads."""
-    return f"""{ngspice.header()}{ngspice.netlist(*LEAVES)}{metered_levels()}
+    return f"""{ngspice.header()}{ngspice.netlist(*LEAVES, "ring")}{metered_levels()}{extraction.line_hop()[0]}
 .option method=trap klu
 {decks.supply()}* one supply for each block, each of the supply's value
 {"".join(f"Vdd_{block} vdd_{block} 0 {{vdd}}{chr(10)}" for block in BLOCKS)}
@@ -147,7 +146,7 @@ def align_deck(k, m, band, vstart, volts, held=""):
     period = k / REFERENCE
     vectors = ["v(ref_in)", "v(ref_k)", "v(fb)", "v(ck0)"]
     deck = f"""Irota closed loop without the line, first divider edges, k = {k}, m = {m}
-{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div", "ref_div", "pfd", "pump", "filter")}{ngspice.levels("ring")}
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div", "ref_div", "pfd", "pump", "filter", "ring")}
 .option method=trap klu
 {decks.supply()}
 * reference with 100 ps edges behind 50 ohm, as the whole core has it

@@ -163,7 +163,7 @@ wrdata {folder / f'ring{index}.txt'} v(xring.p1) v(xring.n1)
 echo ring point vctrl={point} done
 """)
     return f"""* Ring gain at the corner
-{ngspice.header()}{ngspice.netlist('delay_cell', 'converter', 'bias', 'tap_mux')}{ngspice.levels('ring')}
+{ngspice.header()}{ngspice.netlist('delay_cell', 'converter', 'bias', 'tap_mux', 'ring')}
 .option method=trap klu
 
 * supply, control and band

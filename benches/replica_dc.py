@@ -29,7 +29,7 @@ wrdata {folder}/{name}{index}.txt v(xring.p1) v(xring.n1) i(vsupply)
 """ for index, vctrl in enumerate(points))
     probe = "xstatic.xsidep.xdiode." + PFET, "xstatic.xsidep.xload." + PFET
     return f"""* Replica, settled cell and ring at the 200 ps setting
-{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "ring")}
 .option method=trap
 vsupply vdd 0 {{vdd}}
 vcontrol vsource 0 dc 0.85

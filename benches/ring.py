@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from irota import bands, measure, ngspice, waveform  # noqa: E402
 
-WEIGHTS = [16, 20.45, 25.9, 32.6, 40.6, 50.2, 61, 70.2]
+WEIGHTS = [16, 20, 24.8, 30.4, 37.6, 46.4, 56.8, 67.2]
 POINTS = [0.5, 0.85, 1.2]
 SETTLE = 1.5
 CYCLES = 3
@@ -39,7 +39,7 @@ wrdata {folder}/band{band}_{index}.txt v(xring.p1) v(xring.n1)
 echo point band={band} vctrl={vctrl} done
 """)
     return f"""* Ring bands at three control voltages
-{header}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
+{header}{ngspice.netlist("delay_cell", "converter", "bias", "ring")}
 .option method=trap klu
 
 * drive the supply and the filter-like control node
@@ -60,8 +60,9 @@ rband2 bandsource2 band2 1k
 xbias vctrl band0 band1 band2 vbn vbp vbc vpre vdd 0 bias
 xring vbn vbp vbc ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd 0 ring
 
-* load ck0 with a stand-in for the divider input
-xdivider ck0 0 0 0 0 dividerout vdd 0 tap_mux
+* load ck0 with a mux input gate held off, a stand-in for the divider input
+xdividern ck0 0 dividerout 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdividerp ck0 vdd dividerout vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold the ring off its balanced point at the start
 .ic v(xring.p0)={vdd} v(xring.n0)={vdd - 0.8:.3f}

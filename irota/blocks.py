@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, loopstart, ngspice, waveform
+from . import decks, extraction, loopstart, ngspice, waveform
 from .measure import MeasureError, _edges, _signals, crossings, differential_crossings
 
 REFERENCE = 312.5e6
@@ -127,7 +127,7 @@ def ring_deck(folder, volts, points, steps=RING_STEPS, periods=RING_PERIODS, fir
     # divider itself it moved no point by more than 0.002% at tt, and the divider's edges cost a
     # quarter of the run.
     return f"""Irota ring table
-{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux")}{ngspice.levels("ring")}
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "ring")}
 .option method=trap klu
 {decks.supply()}
 Vvctrl vctrl_src 0 dc 0.85
@@ -541,6 +541,7 @@ def filter_values(folder, volts, name="filter_ac"):
 
 # Bias lag from vctrl to the tail current
 BIAS_VECTORS = ["tail", "bias", "tail_real", "tail_imag"]
+LINE_BIAS_WIRE = 20e-15
 LOOP_BAND = (0.2e6, 3e6)
 
 
@@ -562,6 +563,9 @@ def bias_deck(folder, bands):
     cells = "\n".join(f"xcell{i} vdd held out{i}p out{i}n vbn vbp vdd 0 delay_cell"
                       for i in range(1, count("delay_cell")))
     converters = "\n".join(f"xconv{i} vdd held conv{i} vbc vdd 0 converter" for i in range(count("converter")))
+    # The bias nets' wires: the drawn ring's from its extraction, and the line's estimate from its level
+    ring_wires = extraction.bias_wires(extraction.bench_netlist())
+    wires = "\n".join(f"cwire{net} {net} 0 {(ring_wires[net] + LINE_BIAS_WIRE) * 1e15:.3f}f" for net in ring_wires)
     logic_high = ngspice.corner()["vdd"]
     runs = "".join(f"""
 alter vband0 dc={logic_high * (band & 1)}
@@ -594,9 +598,7 @@ vprobe vdd probed dc 0
 xcell0 vdd held out0p out0n vbn vbp probed 0 delay_cell
 {cells}
 {converters}
-cwirevbn vbn 0 40f
-cwirevbp vbp 0 40f
-cwirevbc vbc 0 40f
+{wires}
 
 .control
 set wr_singlescale

@@ -145,6 +145,14 @@ def held_apart(points):
         raise ngspice.SimulationError(f"the operating point has no ring node {missing}") from None
 
 
+def inner(points, level, instance, net):
+    """A net inside an instance of a level: LEVEL.INSTANCE.NET, or LEVEL.INSTANCE_NET once the level is a flat extraction."""
+    for name in (f"{level}.{instance}.{net}", f"{level}.{instance}_{net}"):
+        if name in points:
+            return points[name]
+    raise KeyError(f"{level}.{instance}.{net}")
+
+
 def line_guesses(points, m, volts, line="xline"):
     """(node, volts) guesses for the whole line with its trigger input low, from a ring's operating point.
 
@@ -159,8 +167,8 @@ def line_guesses(points, m, volts, line="xline"):
         raise ngspice.SimulationError("the ring is not held apart, so its cells do not show the line's state")
     try:
         low = float(np.mean([points[f"xring.n{cell}"] for cell in range(1, 8)]))
-        tail = float(np.mean([points[f"xring.xcell{cell}.tail"] for cell in range(1, 7)]))
-        converter = {part: points[f"xring.xconv7.{part}"] for part in ("dn", "tail", "dp", "mid", "fold")}
+        tail = float(np.mean([inner(points, "xring", f"xcell{cell}", "tail") for cell in range(1, 7)]))
+        converter = {part: inner(points, "xring", "xconv7", part) for part in ("dn", "tail", "dp", "mid", "fold")}
         output = points["ck7"]
     except KeyError as missing:
         raise ngspice.SimulationError(f"the operating point has no ring node {missing}") from None
@@ -184,7 +192,7 @@ def line_guesses(points, m, volts, line="xline"):
 def ring_deck(k, m, volts, control, start=None, fallback="", held=""):
     """Ring and bias with the feedback divider as ck0's load, vctrl from a source, for a search."""
     return f"""Irota ring search, k = {k}, m = {m}
-{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div")}{ngspice.levels("ring")}
+{ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div", "ring")}
 .option method=trap klu
 {supply()}
 Vvctrl vctrl_src 0 dc 0.85

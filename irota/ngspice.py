@@ -66,11 +66,26 @@ def header():
     return header_at(where["process"], where["temp"], where["vdd"], where["res"], where["cap"], where["seed"])
 
 
+# Drawn cells, whose merged extraction (make extraction) hand runs take as sign-off does
+DRAWN = ("delay_cell", "converter", "bias", "ring")
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def block_file(block):
+    """The netlist of a block for a hand run: its merged extraction if drawn, else spice/BLOCK.spice.
+
+    A drawn cell not extracted yet stops ngspice at its .include, so make extraction comes first.
+    """
+    if block in DRAWN:
+        return EXTRACTED / f"{block}.merged.spice"
+    return SPICE / (block + ".spice")
+
+
 def netlist(*blocks):
-    """Include lines for the leaf blocks: signoff's netlist where it runs the bench, else spice/BLOCK.spice."""
+    """Include lines for the leaf blocks: signoff's netlist where it runs the bench, else block_file() of each."""
     if "SIGNOFF_NETLIST" in os.environ:
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
-    return "".join(f'.include "{SPICE / (block + ".spice")}"\n' for block in blocks)
+    return "".join(f'.include "{block_file(block)}"\n' for block in blocks)
 
 
 def levels(*names):

@@ -37,8 +37,8 @@ Xgma vss vctrl gmsa gmsa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6
 Xgmb gmx vpre gmsb gmsb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xrgm gmsa gmsb vss sky130_fd_pr__res_high_po w=0.35 l=124 $ sets Gm, same type and width as rref
 Xngmx gmx gmx vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=14.6 l=1 ad=4.234 as=4.234 pd=29.78 ps=29.78 $ band unit, re-centre the bands here
-Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.00 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the bank
+Xngmm bandy gmx vss vss sky130_fd_pr__nfet_01v8 w=14.595 l=1 ad=4.2325 as=4.2325 pd=29.77 ps=29.77 $ band unit, re-centred on the extracted ring
+Xpbandy bandy bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.1 l=0.5 ad=4.6690 as=4.6690 pd=32.78 ps=32.78 $ as the bank, 14 fingers of 1.15
 
 * band select decode
 Xinvb0 band0 bandn0 vdd vss bias_inv
@@ -53,28 +53,28 @@ Xsel5 band0 bandn1 band2 seln5 vdd vss bias_nand3
 Xsel6 bandn0 band1 band2 seln6 vdd vss bias_nand3
 Xsel7 band0 band1 band2 seln7 vdd vss bias_nand3
 
-* band weights 16, 20.28, 25.57, 32, 39.72, 48.82, 58.71, 68.4 (/16), one branch on
-* The bank widths are 1.306 times the weights.
+* band weights of 20, 25, 31, 38, 47, 58, 71 and 84 fingers of 1.15 um against pbandy's 14, one branch on
 * The steps shrink toward band 7, because the cell's frequency follows its tail current less
-* closely above about 650 MHz at ss and 125 C, where the top bands would otherwise lose their overlap.
+* closely at the top at ss and 125 C. On the extracted ring the bottom step sets the least overlap
+* at ff, 125 C and 1.71 V (fine range 1.24), and band 7 must still pass 625 MHz at ss_hot.
 * The bank is at l=0.5 to keep the gate load of bandy low for the bias bandwidth. Band 7 loses
 * about 3% of its weight to channel-length modulation, which the overlap allows.
 * The switches are standard-threshold devices, because lvt switches leaked 120 uA at ff and 125 C.
-Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.89 l=0.5 ad=6.0581 as=6.0581 pd=42.36 ps=42.36
+Xpw0 bankd0 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.6700 as=6.6700 pd=46.58 ps=46.58
 Xsw0 vbn seln0 bankd0 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.48 l=0.5 ad=7.6792 as=7.6792 pd=53.54 ps=53.54
+Xpw1 bankd1 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.75 l=0.5 ad=8.3375 as=8.3375 pd=58.08 ps=58.08
 Xsw1 vbn seln1 bankd1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33.38 l=0.5 ad=9.6802 as=9.6802 pd=67.34 ps=67.34
+Xpw2 bankd2 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35.65 l=0.5 ad=10.3385 as=10.3385 pd=71.88 ps=71.88
 Xsw2 vbn seln2 bankd2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=41.78 l=0.5 ad=12.1162 as=12.1162 pd=84.14 ps=84.14
+Xpw3 bankd3 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=43.7 l=0.5 ad=12.6730 as=12.6730 pd=87.98 ps=87.98
 Xsw3 vbn seln3 bankd3 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=51.86 l=0.5 ad=15.0394 as=15.0394 pd=104.3 ps=104.3
+Xpw4 bankd4 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54.05 l=0.5 ad=15.6745 as=15.6745 pd=108.68 ps=108.68
 Xsw4 vbn seln4 bankd4 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63.74 l=0.5 ad=18.4846 as=18.4846 pd=128.06 ps=128.06
+Xpw5 bankd5 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=66.7 l=0.5 ad=19.3430 as=19.3430 pd=133.98 ps=133.98
 Xsw5 vbn seln5 bankd5 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=76.65 l=0.5 ad=22.2285 as=22.2285 pd=153.88 ps=153.88
+Xpw6 bankd6 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=81.65 l=0.5 ad=23.6785 as=23.6785 pd=163.88 ps=163.88
 Xsw6 vbn seln6 bankd6 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=89.31 l=0.5 ad=25.8999 as=25.8999 pd=179.2 ps=179.2
+Xpw7 bankd7 bandy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96.6 l=0.5 ad=28.0140 as=28.0140 pd=193.78 ps=193.78
 Xsw7 vbn seln7 bankd7 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * tail bias

@@ -1,11 +1,11 @@
 * Loop filter with preset switch
 
 .subckt filter vctrl preset vpre vdd vss
-* zero resistor, 12.8 kohm
-* The pump's unit reference segment at 0.85 of its length, so Icp*R is set by geometry. The measured
-* charge curve is steeper than the pump current near lock, and 15 kohm put the loop at 1.67 MHz at ff_cold.
+* zero resistor, 12.3 kohm
+* The pump's unit reference segment at 0.816 of its length, so Icp*R is set by geometry. On the extracted
+* ring 12.8 kohm put the loop at 1.502 MHz at ff_cold and 0.542 MHz at ss_hot, so it is 4% shorter.
 * res_high_po, because ngspice drops xhigh_po's temperature coefficient.
-Xzero vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=54.34
+Xzero vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l=52.17
 
 * integrating capacitor, 75 pF
 XC1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30.95  $ 40 plates of 1.875 pF
@@ -58,7 +58,7 @@ XPI presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XNI presetb preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset switches
-* Switch the C1 plate as well, because through the 12.8 kohm resistor alone it is still 70 mV off when preset falls at tt.
+* Switch the C1 plate as well, because through the zero resistor alone it was still 70 mV off when preset fell at tt.
 XNV vctrl preset vpre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt conducts at 0.85 V in ss at -40 C
 XPV vctrl presetb vpre vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt at its safe length
 XNZ zero preset vpre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the width, as it charges C1

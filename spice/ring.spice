@@ -22,76 +22,31 @@ Xconv5 p6 n6 ck5 vbc vdd vss converter
 Xconv6 p7 n7 ck6 vbc vdd vss converter
 Xconv7 n0 p0 ck7 vbc vdd vss converter
 
-* tap mux input loads, each the mux's own input gate held off, with its tap wire
-* ck0 carries two here because the feedback divider is its third load.
+* tap mux input loads, each the mux's own input gate held off
+* ck0 carries two here because the feedback divider is its third load. The ring is drawn, so its
+* extraction carries every wire load of the nodes, the taps and the bias nets.
 Xdummy0_0 ck0 vss vdd dummy0_0 vdd vss tap_mux_gate
-Ctap0_0 ck0 vss 3f
 Xdummy0_1 ck0 vss vdd dummy0_1 vdd vss tap_mux_gate
-Ctap0_1 ck0 vss 3f
 Xdummy1_0 ck1 vss vdd dummy1_0 vdd vss tap_mux_gate
-Ctap1_0 ck1 vss 3f
 Xdummy1_1 ck1 vss vdd dummy1_1 vdd vss tap_mux_gate
-Ctap1_1 ck1 vss 3f
 Xdummy1_2 ck1 vss vdd dummy1_2 vdd vss tap_mux_gate
-Ctap1_2 ck1 vss 3f
 Xdummy2_0 ck2 vss vdd dummy2_0 vdd vss tap_mux_gate
-Ctap2_0 ck2 vss 3f
 Xdummy2_1 ck2 vss vdd dummy2_1 vdd vss tap_mux_gate
-Ctap2_1 ck2 vss 3f
 Xdummy2_2 ck2 vss vdd dummy2_2 vdd vss tap_mux_gate
-Ctap2_2 ck2 vss 3f
 Xdummy3_0 ck3 vss vdd dummy3_0 vdd vss tap_mux_gate
-Ctap3_0 ck3 vss 3f
 Xdummy3_1 ck3 vss vdd dummy3_1 vdd vss tap_mux_gate
-Ctap3_1 ck3 vss 3f
 Xdummy3_2 ck3 vss vdd dummy3_2 vdd vss tap_mux_gate
-Ctap3_2 ck3 vss 3f
 Xdummy4_0 ck4 vss vdd dummy4_0 vdd vss tap_mux_gate
-Ctap4_0 ck4 vss 3f
 Xdummy4_1 ck4 vss vdd dummy4_1 vdd vss tap_mux_gate
-Ctap4_1 ck4 vss 3f
 Xdummy4_2 ck4 vss vdd dummy4_2 vdd vss tap_mux_gate
-Ctap4_2 ck4 vss 3f
 Xdummy5_0 ck5 vss vdd dummy5_0 vdd vss tap_mux_gate
-Ctap5_0 ck5 vss 3f
 Xdummy5_1 ck5 vss vdd dummy5_1 vdd vss tap_mux_gate
-Ctap5_1 ck5 vss 3f
 Xdummy5_2 ck5 vss vdd dummy5_2 vdd vss tap_mux_gate
-Ctap5_2 ck5 vss 3f
 Xdummy6_0 ck6 vss vdd dummy6_0 vdd vss tap_mux_gate
-Ctap6_0 ck6 vss 3f
 Xdummy6_1 ck6 vss vdd dummy6_1 vdd vss tap_mux_gate
-Ctap6_1 ck6 vss 3f
 Xdummy6_2 ck6 vss vdd dummy6_2 vdd vss tap_mux_gate
-Ctap6_2 ck6 vss 3f
 Xdummy7_0 ck7 vss vdd dummy7_0 vdd vss tap_mux_gate
-Ctap7_0 ck7 vss 3f
 Xdummy7_1 ck7 vss vdd dummy7_1 vdd vss tap_mux_gate
-Ctap7_1 ck7 vss 3f
 Xdummy7_2 ck7 vss vdd dummy7_2 vdd vss tap_mux_gate
-Ctap7_2 ck7 vss 3f
-
-* node wire loads
-Cwp0 p0 vss 10f
-Cwn0 n0 vss 10f
-Cwp1 p1 vss 10f
-Cwn1 n1 vss 10f
-Cwp2 p2 vss 10f
-Cwn2 n2 vss 10f
-Cwp3 p3 vss 10f
-Cwn3 n3 vss 10f
-Cwp4 p4 vss 10f
-Cwn4 n4 vss 10f
-Cwp5 p5 vss 10f
-Cwn5 n5 vss 10f
-Cwp6 p6 vss 10f
-Cwn6 n6 vss 10f
-Cwp7 p7 vss 10f
-Cwn7 n7 vss 10f
-
-* bias wire loads
-Cwvbn vbn vss 20f
-Cwvbp vbp vss 20f
-Cwvbc vbc vss 20f
 
 .ends ring

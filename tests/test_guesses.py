@@ -159,6 +159,17 @@ def test_line_guesses_follow_the_ring():
     assert guesses["xline.p11"] == 1.8 and guesses["xline.vbn_b"] == 0.0
 
 
+def test_line_guesses_from_a_flat_ring():
+    # An extracted ring is flat, so its inner nets read xring.xcell1_tail
+    flat = {(name[:name.rindex(".")] + "_" + name[name.rindex(".") + 1:]
+             if name.startswith(("xring.xcell", "xring.xconv")) else name): value for name, value in ring_points().items()}
+    assert "xring.xcell3_tail" in flat and "xring.xconv7_fold" in flat
+    assert dict(decks.line_guesses(flat, 1, 1.8)) == dict(decks.line_guesses(ring_points(), 1, 1.8))
+    del flat["xring.xconv7_fold"]
+    with pytest.raises(ngspice.SimulationError, match="xconv7.fold"):
+        decks.line_guesses(flat, 1, 1.8)
+
+
 def test_line_guesses_at_the_longest_setting():
     guesses = dict(decks.line_guesses(ring_points(), 3, 1.89, "xtop.xline"))
     assert guesses["xtop.xline.p29"] == pytest.approx(0.94)

@@ -7,7 +7,8 @@ CELLS = 27
 END_CELLS = 2
 BRIDGE = 4
 TRIGGERS = 10
-WIRE = "10f"
+WIRE = "{line_hop_ground}"
+PAIR_WIRE = "{line_hop_pair}"
 BIAS_WIRE = "20f"
 TAP_WIRE = "3f"
 DECOUPLING = 4
@@ -99,9 +100,11 @@ def main():
         bias = "vbc" if seg == "a" else f"vbc_{seg}"
         lines.append(f"Xconv{label} {plus} {minus} c{label} {bias} vdd vss converter")
 
-    lines += ["", "* wire loads on every cell output"]
+    lines += ["", "* wire loads on every cell output, each the drawn ring's mean hop",
+              "* Every deck sets line_hop_ground and line_hop_pair from the ring's extraction, and ngspice stops",
+              "* where one does not. The pair part joins each node to its partner, as the ring's hop wires do."]
     for label, plus, minus, _ in nodes:
-        lines += [f"Cw{plus} {plus} vss {WIRE}", f"Cw{minus} {minus} vss {WIRE}"]
+        lines += [f"Cw{plus} {plus} vss {WIRE}", f"Cw{minus} {minus} vss {WIRE}", f"Cwx{label} {plus} {minus} {PAIR_WIRE}"]
 
     lines += ["", "* trigger multiplexers and buffers, trigger i takes node m*i"]
     for i in range(TRIGGERS):

@@ -23,3 +23,9 @@ start 11% slow at k = 4 no longer locked within eight windows at tt.
 
 Linearising the charge curve near zero lag would take most of the corner spread out of the bandwidth.
 The cause of the steeper slope inside the PFD and pump has not been found yet.
+
+On the drawn and extracted ring, with the leaner delay cell and the re-centred bands, the 12.8 kohm
+filter gave 0.542 to 1.502 MHz, 0.002 MHz over the limit at ff_cold with k = 16 in band 0 (model
+bench, hand runs on the merged extraction). The ratio of the extremes, 2.77, still fits the
+specification's 3, so the zero resistor is 4% shorter, 12.3 kohm at 0.816 of the pump's reference
+segment.
