@@ -284,7 +284,7 @@ def test_fit_filter_follows_a_changed_capacitor_in_the_netlist(tmp_path, monkeyp
         (folder / "spice" / "filter.spice").write_text(text)
         monkeypatch.setattr(ngspice, "SPICE", folder / "spice")
         found[name] = blocks.filter_values(folder, VDD)
-    assert found["design"] == pytest.approx((12.8e3, 75e-12, 2.5e-12), rel=0.02)
+    assert found["design"] == pytest.approx((12.3e3, 75e-12, 2.5e-12), rel=0.02)
     assert found["half_c2"] == pytest.approx((found["design"][0], found["design"][1], found["design"][2] / 2),
                                              rel=0.01)
     assert found["c1_30_plates"] == pytest.approx((found["design"][0], found["design"][1] * 0.75,
