@@ -9,14 +9,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from irota import measure, ngspice, waveform  # noqa: E402
+from irota import extraction, measure, ngspice, waveform  # noqa: E402
 
 TARGET = 312.5e6
 BANDS = (0, 1, 2)
 WINDOW = (0.5, 1.2)
 GUESSES = [0.6, 1.0]
 CYCLES = 8
-PFET = "msky130_fd_pr__pfet_01v8_lvt"
 NAMES = ["v(xring.p1)", "v(xring.n1)", "i(vsupply)"]
 
 
@@ -27,7 +26,11 @@ alter vcontrol dc={vctrl:.5f}
 tran {1 / TARGET / 50:.4g} {(CYCLES + 6) / TARGET:.4g}
 wrdata {folder}/{name}{index}.txt v(xring.p1) v(xring.n1) i(vsupply)
 """ for index, vctrl in enumerate(points))
-    probe = "xstatic.xsidep.xdiode." + PFET, "xstatic.xsidep.xload." + PFET
+    side = extraction.side_devices(extraction.bench_netlist())
+    probes = " ".join(f"@m.xstatic.{path}[{value}]" for kind in ("diode", "load") for path in side[kind]
+                      for value in ("id", "gm", "gds"))
+    tails = " ".join(f"@m.xstatic.{path}[id]" for path in side["tail"])
+    hop, _ = extraction.line_hop()
     return f"""* Replica, settled cell and ring at the 200 ps setting
 {ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "ring")}
 .option method=trap
@@ -51,8 +54,9 @@ vstatic vddstatic 0 {{vdd}}
 xlead vddstatic held leadp leadn vbn vbp vddstatic 0 delay_cell
 xstatic leadp leadn staticp staticn vbn vbp vddstatic 0 delay_cell
 xstaticconv staticp staticn staticck vbc vddstatic 0 converter
-cstaticp staticp 0 10f
-cstaticn staticn 0 10f
+{hop}cstaticp staticp 0 {{line_hop_ground}}
+cstaticn staticn 0 {{line_hop_ground}}
+cstaticx staticp staticn {{line_hop_pair}}
 .ic v(xring.p0)=1.8 v(xring.n0)=1.0
 
 .control
@@ -61,9 +65,8 @@ set wr_vecnames
 {runs}
 op
 print v(staticn) v(vbp) v(vbn) v(xbias.rep) v(xbias.low)
-print @m.{probe[0]}[id] @m.{probe[1]}[id]
-print @m.{probe[0]}[gm] @m.{probe[0]}[gds] @m.{probe[1]}[gds]
-print @m.xstatic.xtail.msky130_fd_pr__nfet_01v8[id]
+print {probes}
+print {tails}
 print i(vsupply)
 .endc
 """
@@ -105,16 +108,23 @@ def main():
     span = data.time[last]
     power = -np.trapezoid(data["i(vsupply)"][last], span) / (span[-1] - span[0]) * ngspice.corner()["vdd"]
 
-    diode = found[f"@m.xstatic.xsidep.xdiode.{PFET}[id]"]
-    load = found[f"@m.xstatic.xsidep.xload.{PFET}[id]"]
-    conductance = found[f"@m.xstatic.xsidep.xdiode.{PFET}[gm]"] + found[f"@m.xstatic.xsidep.xdiode.{PFET}[gds]"] \
-        + found[f"@m.xstatic.xsidep.xload.{PFET}[gds]"]
+    # Sum each kind's devices, since an extracted cell holds its fingers as several devices
+    side = extraction.side_devices(extraction.bench_netlist())
+
+    def total(kind, value):
+        try:
+            return sum(found[f"@m.xstatic.{path}[{value}]"] for path in side[kind])
+        except KeyError as missing:
+            raise measure.MeasureError(f"the operating point printed no {missing}") from None
+
+    diode, load = total("diode", "id"), total("load", "id")
+    conductance = total("diode", "gm") + total("diode", "gds") + total("load", "gds")
     settled = found["v(staticn)"]
     vdd = ngspice.corner()["vdd"]
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"ring_f_mhz = {frequency / 1e6:.2f}")
-    print(f"tail_ua = {found['@m.xstatic.xtail.msky130_fd_pr__nfet_01v8[id]'] * 1e6:.1f}")
+    print(f"tail_ua = {total('tail', 'id') * 1e6:.1f}")
     print(f"vbp_v = {found['v(vbp)']:.4f}")
     print(f"vbn_v = {found['v(vbn)']:.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
@@ -123,7 +133,9 @@ def main():
     print(f"low_conductance_us = {conductance * 1e6:.1f}")
     print(f"ring_min_v = {ring_min:.4f}")
     print(f"settled_low_v = {settled:.4f}")
-    print(f"low_gap_mv = {1000 * (ring_min - settled):.2f}")
+    # Either sign is a gap between ring and line, so the row takes its size
+    print(f"low_gap_signed_mv = {1000 * (ring_min - settled):.2f}")
+    print(f"low_gap_mv = {1000 * abs(ring_min - settled):.2f}")
 
 
 if __name__ == "__main__":

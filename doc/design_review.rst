@@ -49,10 +49,15 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - The loop locks the ring's mean cell delay, and a line cell's delay follows its own node load
        at about 6.6 ps per fF.
      - high
-     - The same estimated wire load (10 fF) on every ring and line node, and the same converter and
-       mux loads. Folding of the drawn ring and the line's mean extracted load wait for layout.
+     - The drawn ring is folded in two rows of four, every hop looping through a strip column so all
+       sixteen nodes carry 15.11 to 15.49 fF of wiring. Each line node carries the ring's mean hop from
+       its extraction, to ground and to its partner (``irota.extraction``), on the same extracted
+       leaves. The line's rails are specified as 20 µm straps (vss on metal5, vdd on metal4) fed at
+       both ends.
      - ``line`` prints the line cell delay against the ring's mean cell delay (row
-       ``line_cell_gap``, 0.5 ps or less). The 1 fF sensitivity and rail-resistance cases are pending.
+       ``line_cell_gap``, 0.5 ps or less). Bench ``line_cases`` at tt: every node 1 fF heavier (rows
+       ``line_load_sensitivity_low`` and ``_high``, 1.6 ps), the rails with resistance (rows
+       ``line_rail_ground``, 0.5 mV or less between tails, and ``line_rail_steps``).
    * - R5
      - Bands of 280 to 700 MHz on a schematic with 5 fF wire loads leave the extracted ring short of
        625 MHz at ss_hot.
@@ -60,15 +65,18 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - 10 fF wire loads now, bands aimed at 280 to 700 MHz on the loaded schematic, feedback divider
        good to 1 GHz. The schematic reaches 283 to 889 MHz over the corners, inside the specification's
        rows but short of the 280 to 700 MHz aim at every corner.
-     - Bench ``ring`` at every corner. The extracted ring is pending until layout.
+     - Bench ``ring`` at every corner on the extracted ring and bias; the band map was re-drawn and
+       re-centred on it (failure note on the extracted bands). Row ``drawn_band_ceiling`` of
+       ``signoff/ring.toml`` at ss_hot; model ``settings_locked``.
    * - R6
      - A small input pair gives σ(step) near 3 ps, so one fixed seed fails 8 ps, and a full-length
        line breaks 18 mW.
      - high
      - Pair of 8.5 µm², converter input pair of 5 µm², and the line segments past node 9m+1 switched
        off by m.
-     - ``line`` step error at three corners with five samples each. Loop power at typical. The fixed
-       2 mV offset case is pending.
+     - ``line`` step error at three corners with five samples each. Loop power at typical. Bench
+       ``line_cases`` at tt: a fixed 2 mV offset on cell 5's pair (rows ``line_offset_step``, 0.1 to
+       1.2 ps, and ``line_offset_others``, 0.1 ps or less).
    * - R7
      - With linear weights and a loose c = I0/Gm, the bandwidth exceeds 1.5 MHz at ff_cold and bands
        can leave the k = 20 target in a gap.
@@ -141,7 +149,7 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - medium
      - Budget power at an extraction factor of 0.45, and draw one cell with its converter before the
        cell sizes are fixed.
-     - Pending: no layout yet. Schematic power is printed by ``loop``.
+     - Row ``power`` of ``loop`` at tt on the extracted ring, bias, delay cell and converter.
    * - R16
      - At tt, seeds 1 and 2, the cells alone give a worst step error of 2.2 and 4.4 ps, but the
        converter adds 32.8 and 64.9 ps, because its output waits about 900 ps on a starved internal
@@ -212,8 +220,8 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - medium
      - The bands were widened and re-centred (R22, R27): the schematic reaches 230.8 to 709.7 MHz at
        ss_hot and below 280 and above 700 MHz at every corner.
-     - Bench ``ring`` at every corner prints floor, ceiling and span. The extracted ring is pending
-       (row ``layout``).
+     - Bench ``ring`` at every corner prints floor, ceiling and span on the extracted ring, and
+       ``loop`` prints power on it.
    * - R21
      - The waveform reader refused two equal time points, which wrdata writes at a breakpoint.
      - low
@@ -258,7 +266,9 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - With only leaf cells drawn, the ring's fold, hops and crossed return are never extracted.
      - medium
      - The drawn ring is a listed cell of its own, with the delay cell and converter drawn as leaves.
-     - Pending until layout (rows ``layout`` and ``fault_layout``).
+     - The ring, bias, line, loop and model benches run the extracted ring (``signoff/irota.toml``
+       gives each drawn cell its layout). The planted fault ``tail_contact`` in ``signoff/ring.toml``
+       leaves a source strip out of the delay cell's tail, caught by ``lvs``.
    * - R27
      - At the crossings of the specification's ranges band 0 at 0.5 V ran from 178 to 469 MHz, and
        at ff, 125 °C, 1.71 V with res low the floor was 468.8 MHz and c = I0/Gm 4.66 V.

@@ -151,6 +151,35 @@ def bias_wires(text):
     return {net: max(value, 0.0) for net, value in wires.items()}
 
 
+def side_devices(text, out="outn"):
+    """Probe paths, inside a delay_cell instance, of the diode loads, vbp loads and tails on one side.
+
+    A schematic cell places its side as a subcircuit, whose devices keep their names. An extracted
+    cell is flat, with devices renumbered and merged, so they are found by their nets: a diode is an
+    lvt pfet with its gate on the output, a load one with its gate on vbp, a tail an nfet on vbn.
+    """
+    _, body = subcircuit(text, "delay_cell")
+    placed = [line.split() for line in body if line.split() and line.split()[0][0] in "Xx"]
+    if any(words[-1] == "delay_cell_side" for words in placed):
+        pfet, nfet = "msky130_fd_pr__pfet_01v8_lvt", "msky130_fd_pr__nfet_01v8"
+        return {"diode": [f"xsidep.xdiode.{pfet}"], "load": [f"xsidep.xload.{pfet}"], "tail": [f"xtail.{nfet}"]}
+    found = {"diode": [], "load": [], "tail": []}
+    for words in placed:
+        if len(words) < 6:
+            raise ExtractionError(f"device line {' '.join(words)!r} in delay_cell does not parse")
+        drain, gate, source, _, model = (word.lower() for word in words[1:6])
+        probe = f"{words[0].lower()}.m{model}"
+        if "pfet" in model and gate == out and out in (drain, source):
+            found["diode"].append(probe)
+        elif "pfet" in model and gate == "vbp" and out in (drain, source):
+            found["load"].append(probe)
+        elif "nfet" in model and gate == "vbn":
+            found["tail"].append(probe)
+    if missing := [kind for kind, probes in found.items() if not probes]:
+        raise ExtractionError(f"the delay cell has no {', '.join(missing)} device on {out}")
+    return found
+
+
 def bench_netlist():
     """The cells that a bench simulates: signoff's netlist where it runs the bench, else those of a hand run."""
     from . import ngspice

@@ -175,3 +175,25 @@ def test_bias_wires_outside_the_cells():
     assert wires["vbp"] == pytest.approx(7e-15)
     with pytest.raises(extraction.ExtractionError):
         extraction.bias_wires(text.replace("C90 vbn vss 100f", "C90 vbn vss 10f"))
+
+
+def test_side_devices_by_their_nets():
+    flat = """.subckt delay_cell inp inn outp outn vbn vbp vdd vss
+X1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 m=3 mult=3
+X2 vdd outn outn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 mult=2
+X3 outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 mult=2
+X4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8
+X5 outn inp tail vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.5 m=4 mult=4
+X6 tail tail tail vss sky130_fd_pr__nfet_01v8 w=4.25 l=0.5
+.ends
+"""
+    found = extraction.side_devices(flat)
+    # The diode drawn source side first still counts, the other side's diode and the pair do not
+    assert found["diode"] == ["x2.msky130_fd_pr__pfet_01v8_lvt"]
+    assert found["load"] == ["x1.msky130_fd_pr__pfet_01v8_lvt"]
+    assert found["tail"] == ["x4.msky130_fd_pr__nfet_01v8"]
+    # The other side has its diode but no vbp load here, which must fail
+    with pytest.raises(extraction.ExtractionError, match="load"):
+        extraction.side_devices(flat, "outp")
+    schematic = ".subckt delay_cell inp inn outp outn vbn vbp vdd vss\nXsidep inp outn tail vbp vdd vss delay_cell_side\n.ends\n"
+    assert extraction.side_devices(schematic)["diode"] == ["xsidep.xdiode.msky130_fd_pr__pfet_01v8_lvt"]

@@ -16,3 +16,7 @@ The real band map at ss_hot never closes a top band 11% off, because its top ste
 and the nearest band is then at most 5% from the target. The case stays in as a listed miss in
 ``signoff/pending``. A wider fine range in the top bands at the slow corner, or a pump current that
 follows the band during acquisition, would let it lock.
+
+With the model's parameters measured on the drawn and extracted ring, bias and leaves (recorded on
+commit 1d1bff4), the case fails the same way at ss_hot, cal_fail high after the windows run out,
+and passes at tt and ff_cold (11.5 and 9.8 µs after closure).

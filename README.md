@@ -18,50 +18,57 @@ The control logic `irota_ctrl` (`rtl/irota_ctrl.sv`) runs on clk_logic, the refe
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (10 fF on every ring and line node, 20 fF on the bias nets), or from the loop model whose parameters the model bench measured on that schematic at the same corner. Nothing is drawn or extracted yet. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit afd443c in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
+The ring, its replica-bias generator, the delay cell and the converter are drawn and extracted (`doc/layout.rst`), and every bench simulates their extraction: the ring and bias as drawn, and the line as the extracted delay cell and converter with the ring's mean extracted hop on every node. The PFD, pump, filter, dividers, receiver, mux and trigger buffer are still schematics. A figure marked layout comes from such a run, and one marked model from the loop model whose parameters the model bench measured in it at the same corner. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit 04234b1 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
 
 | Row of the specification | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
-| Band 0 floor over vctrl 0.5 to 1.2 V (ring) | ≤ 312.5 MHz | 269.3 MHz | ff_cold | schematic | met |
-| Band 7 ceiling (ring) | ≥ 625 MHz | 722.5 MHz | ss_hot | schematic | met, 15.6% margin |
-| Overlap of adjacent bands (ring) | ≥ 5% | 6.43% | ss_hot | schematic | met |
-| Mean trigger step, 200 ps setting (loop, transistor run) | 196 to 204 ps | 199.12 (tt), 199.37 (ss_hot), 200.73 (ff_cold) | tt | schematic | met |
-| Mean step within ±2 ps (stretch) | 198 to 202 ps | as above | | schematic | met |
-| Worst adjacent-tap step error under mismatch (line, 5 samples a corner) | ≤ 8 ps | 37.4 to 106.2 ps | ss_hot | schematic | **unmet** |
-| Converter duty at 625 MHz under mismatch (converter, 5 samples a corner) | 47 to 53% | 45.10 to 60.04% | ff_cold, ss_hot | schematic | **unmet** |
-| Phase margin, all 17 settings | ≥ 55° | 64.11° | ff_cold, k = 20 | model | met |
-| Lock time after band search, all 17 settings | ≤ 10 µs | 5.46 µs | tt, k = 4 | model | met |
-| Closed-loop bandwidth, all 17 settings | 0.5 to 1.5 MHz | 0.537 to 1.399 MHz | ss_hot k = 4, ff_cold k = 20 | model | met, 7% margin at each end |
+| Band 0 floor over vctrl 0.5 to 1.2 V (ring) | ≤ 312.5 MHz | 283.2 MHz | ff_cold | layout | met |
+| Band 7 ceiling (ring) | ≥ 625 MHz | 684.2 MHz | ss_hot | layout | met, 9.5% margin |
+| Overlap of adjacent bands (ring) | ≥ 5% | 7.14% | ss_hot | layout | met |
+| Mean trigger step, 200 ps setting (loop, transistor run) | 196 to 204 ps | 199.35 (tt), 199.12 (ss_hot), 200.55 (ff_cold) | ss_hot | layout | met |
+| Mean step within ±2 ps (stretch) | 198 to 202 ps | as above | | layout | met |
+| Worst adjacent-tap step error under mismatch (line, 5 samples a corner) | ≤ 8 ps | 53.3 to 161.5 ps | ss_hot | layout | **unmet** |
+| Converter duty at 625 MHz under mismatch (converter, 5 samples a corner) | 47 to 53% | 31.25 to 82.04% | ss_hot | layout | **unmet** |
+| Phase margin, all 17 settings | ≥ 55° | 63.17° | ff_cold, k = 20 | model | met |
+| Lock time after band search, all 17 settings | ≤ 10 µs | 6.53 µs | ss_hot, k = 9 | model | met |
+| Closed-loop bandwidth, all 17 settings | 0.5 to 1.5 MHz | 0.526 to 1.443 MHz | ss_hot k = 4, ff_cold k = 16 | model | met, 5% and 4% margin |
 | Settings whose band search and lock succeed | 17 | 17, 17, 17 | | model | met |
-| Reference spur at k = 8, 17 and 20 (pump) | ≤ −35 dBc | −72.8 dBc | tt | schematic | met |
-| Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 14.948 mW | tt | schematic | met |
-| Lock on transistors at typical (loop) | locked | 1 | tt | schematic | met |
-| Lock on transistors at every corner (loop) | locked | 1, 1, 1 | | schematic | met |
-| Model against transistors on a phase step (loop) | ≤ 20% | 5.76% (tt), 4.92% (ss_hot), 7.04% (ff_cold) | ff_cold | model and schematic | met |
+| Reference spur at k = 8, 17 and 20 (pump) | ≤ −35 dBc | −72.5 dBc | tt | layout | met |
+| Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 15.051 mW | tt | layout | met |
+| Lock on transistors at typical (loop) | locked | 1 | tt | layout | met |
+| Lock on transistors at every corner (loop) | locked | 1, 1, 1 | | layout | met |
+| Model against transistors on a phase step (loop) | ≤ 20% | 7.13% (tt), 3.90% (ss_hot), 5.74% (ff_cold) | tt | model and layout | met |
 | Logic bench, failed cases (logic) | 0 | 1 of 81 | start_off at ss_hot | model and RTL | **unmet** |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 | | RTL | met |
 | Flow slack and violations | the specification's | none | | | **not built** |
 | Random jitter (stretch) | ≤ 15 ps rms | none | | | not built |
 
+The drawn ring alone, in `signoff/ring.toml`, passes DRC and LVS on all four drawn cells, with band 7 at 684.2 MHz at ss_hot (row drawn_band_ceiling, layout), SIGNOFF PASS in the same run.
+
 ![Ring tuning over the corners](doc/tuning.png)
 
-The tuning curves are the ring bench's, from the clean-clone sign-off run of commit afd443c (schematic).
+The tuning curves are the ring bench's, from the clean-clone sign-off run of commit 04234b1 (layout).
 
 The project's own rows hold the design-review cases (`doc/design_review.rst`). Rows marked tt ran there without mismatch.
 
 | Own row (bench) | Limit | Figure | Status |
 |---|---|---|---|
-| Ring minimum against a settled line low level, tt (replica_dc) | ≤ 5 mV | 1.74 mV | met |
-| Diode share of the load current at the low level, tt (replica_dc) | 0.35 to 0.65 | 0.427 | met |
-| Band 0 floor at the four crossings (ring_crossings) | ≤ 312.5 MHz | 307.0 MHz (ff, 125 °C, 1.71 V) | met, 1.8% margin |
-| Band 7 ceiling at the four crossings (ring_crossings) | ≥ 625 MHz | 761.2 MHz (ss, 125 °C, res low) | met |
-| Overlap at the four crossings (ring_crossings) | ≥ 5% | 5.73% (ff, 125 °C, 1.71 V) | met |
-| Band span at ss_hot (ring) | ≥ 2.5 | 3.15 | met |
+| Ring minimum against a settled line low level, tt (replica_dc) | ≤ 5 mV | 0.46 mV (signoff sim of replica_dc at tt on commit 04234b1 with its probes mended, layout; the sign-off run's bench probed schematic device names and gave no value) | met |
+| Diode share of the load current at the low level, tt (replica_dc) | 0.35 to 0.65 | 0.387 (same run) | met |
+| Band 0 floor at the four crossings (ring_crossings) | ≤ 312.5 MHz | 297.9 MHz (ff, 125 °C, 1.71 V) | met, 4.7% margin |
+| Band 7 ceiling at the four crossings (ring_crossings) | ≥ 625 MHz | 722.7 MHz (ss, 125 °C, res low) | met |
+| Overlap at the four crossings (ring_crossings) | ≥ 5% | 5.22% (ff, 125 °C, 1.71 V) | met |
+| Band span at ss_hot (ring) | ≥ 2.5 | 3.21 | met |
 | res_high_po change from 27 °C at ss_hot and ff_cold (resistors) | ≥ 2% | 5.64%, 2.61% | met |
-| Line cell delay against the ring's mean cell delay, tt (line) | ≤ 0.5 ps | 0.13 ps | met |
-| Spread of the nine steps without mismatch, m = 1, 2, 3, tt (line) | ≤ 1 ps | 0.70, 0.74, 0.92 ps | met |
-| Worst step against m ring cell delays, m = 2, 3, tt (line) | ≤ 2 ps | 0.59, 0.86 ps | met |
-| Bias bandwidth from vctrl, every corner (bias_ac) | ≥ 15 MHz | 22.3 MHz (ss_hot) | met |
+| Line cell delay against the ring's mean cell delay, tt (line) | ≤ 0.5 ps | 0.18 ps | met |
+| Spread of the nine steps without mismatch, m = 1, 2, 3, tt (line) | ≤ 1 ps | 1.18, 1.16, 0.92 ps | **unmet** at m = 1 and 2 |
+| Worst step against m ring cell delays, m = 2, 3, tt (line) | ≤ 2 ps | 0.77, 0.79 ps | met |
+| Line cell moved by 1 fF more on every node, tt (line_cases) | 1 to 6.7 ps | 1.71 ps | met |
+| Spread of the running tails' grounds with the line's rails, tt (line_cases) | ≤ 0.5 mV | 0.38 mV | met |
+| Uneven change of a step from the rails, tt (line_cases) | ≤ 0.5 ps | 0.09 ps | met |
+| Step through a cell with a fixed 2 mV pair offset, tt (line_cases) | 0.1 to 1.2 ps | 0.55 ps | met |
+| Largest move of the other steps from that offset, tt (line_cases) | ≤ 0.1 ps | 0.04 ps | met |
+| Bias bandwidth from vctrl, every corner (bias_ac) | ≥ 15 MHz | 17.3 MHz (ss_hot) | met |
 | Divider ratios, every k and m, every corner (dividers) | 0 wrong | 0 | met |
 | Filter preset from either rail, every corner (filter_preset) | ≤ 3.28 µs | 0.97 µs (ss_hot) | met |
 | Pump up against down current, 0.5 to 1.2 V (pump) | ≤ 5% | 2.01% (ff_cold) | met |
@@ -69,8 +76,8 @@ The project's own rows hold the design-review cases (`doc/design_review.rst`). R
 | PFD reset pulse (pfd) | 150 to 300 ps | 166.5 to 280.6 ps | met |
 | Edge to pump switch (pfd) | ≤ 1 ns | 148 ps (ss_hot) | met |
 | First comparison from a set latch, and no pulse while disabled (pfd) | within 10%, 0 ps | −2.46%, 0 ps | met |
-| First comparison of the transistor run against its lag (loop) | within 10% | 2.15% (ss_hot) | met |
-| Pump currents at that comparison against final (loop) | within 2% | −0.01%, −0.02% | met |
+| First comparison of the transistor run against its lag (loop) | within 10% | 3.87% (ff_cold) | met |
+| Pump currents at that comparison against final (loop) | within 2% | −0.01%, 0.01% | met |
 | Trigger rise and fall into 50 fF (tap_path) | ≤ 150 ps | 112.6 and 97.9 ps (ss_hot) | met |
 | Mux select delay difference (tap_path) | ≤ 1 ps | 0.01 ps | met |
 | Logic bench failures with each corner's model parameters (logic) | 0 | 0 (tt), 1 (ss_hot), 0 (ff_cold) | **unmet** at ss_hot |
@@ -79,19 +86,19 @@ The ring at every corner and crossing, from the same run:
 
 | Point | Floor (MHz) | Ceiling (MHz) | Overlap | Span | Least fine range | c = I0/Gm | α(0.5 V), band 0 |
 |---|---|---|---|---|---|---|---|
-| tt | 243.3 | 901.2 | 8.46% | 3.70 | 1.20 | 1.43 V | 0.551 /V |
-| ss_hot | 229.3 | 722.5 | 6.43% | 3.15 | 1.15 | 1.75 V | 0.488 /V |
-| ff_cold | 269.3 | 1090.2 | 10.19% | 4.05 | 1.23 | 1.31 V | 0.569 /V |
-| ss, −40 °C, 1.71 V, res high | 220.9 | 872.0 | 9.94% | 3.95 | 1.23 | 1.35 V | |
-| ff, 125 °C, 1.71 V, res low | 307.0 | 849.7 | 5.73% | 2.77 | 1.14 | 2.27 V | |
-| ss, 125 °C, 1.71 V, res low | 273.3 | 761.2 | 5.81% | 2.79 | 1.11 | 1.92 V | |
-| ff, −40 °C, 1.89 V, res high | 228.6 | 968.8 | 10.56% | 4.24 | 1.24 | 1.26 V | |
+| tt | 240.6 | 884.1 | 8.41% | 3.67 | 1.20 | 1.32 V | 0.597 /V |
+| ss_hot | 213.0 | 684.2 | 7.14% | 3.21 | 1.16 | 1.57 V | 0.539 /V |
+| ff_cold | 283.2 | 1114.6 | 9.09% | 3.94 | 1.21 | 1.23 V | 0.609 /V |
+| ss, −40 °C, 1.71 V, res high | 225.4 | 877.8 | 10.25% | 3.90 | 1.23 | 1.21 V | |
+| ff, 125 °C, 1.71 V, res low | 297.9 | 811.8 | 5.22% | 2.72 | 1.13 | 2.36 V | |
+| ss, 125 °C, 1.71 V, res low | 260.2 | 722.7 | 5.77% | 2.78 | 1.11 | 1.80 V | |
+| ff, −40 °C, 1.89 V, res high | 234.0 | 987.2 | 9.95% | 4.22 | 1.23 | 1.15 V | |
 
-The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C. The band weights span 1:4.28 with steps that taper from 1.268 to 1.165 toward band 7. The cell's load diode (W = 6) is narrower and its vbp device (W = 14) wider than before, so the top bands keep rising with current at 125 °C and 1.71 V, and the replica is half a cell on a half-width tail, which cut the bias's current from 0.83 to 0.66 mA. At the 200 ps setting at tt the ring locks in band 0 at vctrl 1.05 V with a 310 µA tail, a 0.84 V swing and 0.43 of the load current in the diode (replica_dc). The ring gain near lock is 123 MHz/V at tt, 113 MHz/V at ss_hot and 149 MHz/V at ff_cold (the loop bench's search).
+The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C. The band weights are 20, 25, 31, 38, 47, 58, 71 and 84 fingers of 1.15 µm against the mirror's 14, a span of 1:4.2 with steps that taper from 1.25 to 1.18 toward band 7; they were re-drawn on the extracted ring, where the first map left band 7 at 620 MHz at ss_hot (`doc/failures/ring-extracted-bands.rst`). The cell's load diode (W = 6) is narrower and its vbp device (W = 14) wider than before, so the top bands keep rising with current at 125 °C and 1.71 V, and the replica is half a cell on a half-width tail, which cut the bias's current from 0.83 to 0.66 mA. At the 200 ps setting at tt the extracted ring locks in band 0 at vctrl 1.04 V with a 311 µA tail, a 0.82 V swing and 0.39 of the load current in the diode (replica_dc, signoff sim at tt). The ring gain near lock is 129 MHz/V at tt, 110 MHz/V at ss_hot and 165 MHz/V at ff_cold (the loop bench's search).
 
-`make crossings` ran each block's shortest bench once at the four crossings (`doc/crossings.rst`, commit ac20358, schematic, no mismatch). Every run finished. Ring, filter preset, PFD, pump, tap path and bias bandwidth hold their rows there (worst: bias bandwidth 18.0 MHz and pump spur −62.2 dBc). The dividers bench at ss, −40 °C reported three reference settings and the k = 20 range case with too few output periods in their windows, because a drawn power-up state settled to another count there; the bench now runs such a setting again over the window of the longest count (`doc/failures/dividers-power-up-window.rst`). Two cases miss and are listed in `signoff/pending`: the replica's diode share of 0.209 at ss, −40 °C, and the converter's duty without mismatch, 47.33% at ss, −40 °C and 52.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch.
+`make crossings` ran each block's shortest bench once at the four crossings (`doc/crossings.rst`, commit ac20358, schematic, no mismatch); it has not been run again on the drawn cells. Every run finished. Ring, filter preset, PFD, pump, tap path and bias bandwidth hold their rows there (worst: bias bandwidth 18.0 MHz and pump spur −62.2 dBc). The dividers bench at ss, −40 °C reported three reference settings and the k = 20 range case with too few output periods in their windows, because a drawn power-up state settled to another count there; the bench now runs such a setting again over the window of the longest count (`doc/failures/dividers-power-up-window.rst`). Two cases miss and are listed in `signoff/pending`: the replica's diode share of 0.209 at ss, −40 °C, and the converter's duty without mismatch, 47.33% at ss, −40 °C and 52.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch.
 
-Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the flow of `irota_ctrl`, the logic acting in the transistor loop, the layout, the jitter bench, the 17-setting transistor sweep and the layout fault. The step error and the duty rows are held by the converter, whose output crosses about 900 ps after its input with σ of 15 to 34 ps a tap (line bench, run of commit c485075, and the same figures in the run of afd443c). Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample. The logic bench's one failed case, a start 11% slow at k = 4 at ss_hot, stays in as a listed miss (`doc/failures/logic-start-off-slow-corner.rst`).
+Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the flow of `irota_ctrl`, the logic acting in the transistor loop, the jitter bench, the 17-setting transistor sweep and the datasheet. The step error, the duty rows and now the spread of the nine steps without mismatch at m = 1 and 2 are held by the converter, whose extracted output crosses about 1.18 ns after its input (about 900 ps on the schematic, line bench of commit c485075) and whose delay moves by up to 1.2 ps from tap to tap as the edge it waits for runs on down the line. Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample. The logic bench's one failed case, a start 11% slow at k = 4 at ss_hot, stays in as a listed miss (`doc/failures/logic-start-off-slow-corner.rst`).
 
 ## Loop model
 
@@ -112,29 +119,29 @@ For each of the 17 settings the model runs the sequencer's band search at the pr
 
 In the loop bench the model starts from the transistor run's measured state (the lag at its first comparison after enable, vctrl and the C1 node at that edge, and the ring's frequency while the loop was still open, from edge times) and runs the same comparisons. model_error_pct is the largest difference of the two phase-error responses as a share of the first.
 
-The model's figures at each corner, from the model bench of the sign-off run of commit afd443c (model, schematic blocks):
+The model's figures at each corner, from the model bench of the sign-off run of commit 04234b1 (model, blocks measured on the extracted ring, bias and leaves and the schematic PFD, pump and filter):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Filter fit R, C1, C2 | 12.79 kΩ, 75.03 pF, 2.510 pF | 15.32 kΩ, 84.18 pF, 2.820 pF | 10.69 kΩ, 66.36 pF, 2.217 pF |
+| Filter fit R, C1, C2 | 12.29 kΩ, 75.03 pF, 2.510 pF | 14.72 kΩ, 84.18 pF, 2.820 pF | 10.27 kΩ, 66.36 pF, 2.217 pF |
 | Charge slope at code 8, up and down | 15.37, 15.62 µA | 12.09, 12.09 µA | 19.28, 19.65 µA |
 | Static phase error at lock (zero net charge) | −59 ps | −91 ps | −33 ps |
 | Preset voltage | 0.849 V | 0.806 V | 0.891 V |
-| Least phase margin | 65.46° (k = 4) | 65.34° (k = 4) | 64.11° (k = 20) |
-| Bandwidth, least and greatest | 0.739, 1.148 MHz | 0.537, 0.852 MHz | 0.939, 1.399 MHz |
-| Longest lock time after band search | 5.46 µs (k = 4) | 5.05 µs | 3.74 µs |
+| Least phase margin | 65.07° (k = 20) | 64.25° (k = 9) | 63.17° (k = 20) |
+| Bandwidth, least and greatest | 0.815, 1.143 MHz | 0.526, 0.863 MHz | 0.932, 1.443 MHz |
+| Longest lock time after band search | 4.71 µs (k = 4) | 6.53 µs (k = 9) | 3.56 µs (k = 9) |
 | Settings locked | 17 | 17 | 17 |
-| Model against the transistor run | 5.76% | 4.92% | 7.04% |
+| Model against the transistor run | 7.13% | 3.90% | 5.74% |
 
 ![Phase-step response of the model and the transistors](doc/model_step.png)
 
-The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current, because the reset overlap and the switches add charge within ±150 ps of zero lag. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold, so the resistor is 12.8 kΩ, which keeps Icp·R set by geometry and leaves acquisition as fast as before (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges (`doc/model_crossings.rst`, commit e8bd57a): every row holds there, with the least phase margin 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
+The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current, because the reset overlap and the switches add charge within ±150 ps of zero lag. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold on the schematic, and 12.8 kΩ reached 1.502 MHz on the extracted ring, so the resistor is 12.3 kΩ, which keeps Icp·R set by geometry (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges on the schematic (`doc/model_crossings.rst`, commit e8bd57a), and has not been run again on the drawn cells: every row held there, with the least phase margin 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
 
-`make model-cases` records the model bench's parameters of the three corners in `tests/cases/`, where the logic bench reads them (commit 2fe29ec).
+`make model-cases` records the model bench's parameters of the three corners in `tests/cases/`, where the logic bench reads them (commit 1d1bff4, on the extracted cells).
 
 ## Control logic
 
-`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is half the largest measured band step plus 3%, 153 per mille. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit afd443c it took 92 s:
+`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is 153 per mille, half the largest measured band step plus 3% on the schematic; the extracted ring's largest step at the preset voltage, 1.24 at ff_cold, gives 150 by the same rule. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit 04234b1 it took 64 s:
 
 | Case | Count | Result |
 |---|---|---|
@@ -151,7 +158,7 @@ At ss_hot the start 11% slow does not lock within the eight windows that the seq
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machine. `signoff run signoff/irota.toml` runs every bench at the typical, slow-hot and fast-cold corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification's rows in `signoff/irota.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The configuration also holds the project's own rows for the design-review cases (see `doc/design_review.rst`), the logic bench's failures with each corner's model parameters, and three planted faults: a trigger tap wired to the wrong line node at m = 3 (caught by `line_cells_m3`), the filter's C1 with half its plates (caught by `phase_margin`, 50.95° at ff_cold) and lost armed at loop closure in `irota_ctrl` (caught by `logic_bench_tt`). Its `[spice]` section bounds ngspice's transient operating-point fallback to 200 ns, because the default 10 µs of a whole ring ran for many minutes when a mismatch sample's operating point did not converge directly.
+The project needs `signoff`, the sign-off command installed on the design machine. Two configurations hold the project. `signoff run signoff/irota.toml` runs every bench at the typical, slow-hot and fast-cold corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification's rows in `signoff/irota.limits.toml`. `signoff run signoff/ring.toml` checks the drawn ring, bias, delay cell and converter (DRC with the kit's KLayout deck and Magic's full rules, LVS against `spice/`) and holds the extracted ring's band 7 at ss_hot. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `signoff/irota.toml` also holds the project's own rows for the design-review cases (see `doc/design_review.rst`), the logic bench's failures with each corner's model parameters, and three planted faults: a trigger tap wired to the wrong line node at m = 3 (caught by `line_cells_m3`), the filter's C1 with half its plates (caught by `phase_margin`) and lost armed at loop closure in `irota_ctrl` (caught by `logic_bench_tt`). `signoff/ring.toml` holds the fourth, a source strip of the delay cell's tail left out (caught by `lvs`). Its `[spice]` section, like that of `signoff/irota.toml`, bounds ngspice's transient operating-point fallback to 200 ns, because the default 10 µs of a whole ring ran for many minutes when a mismatch sample's operating point did not converge directly.
 
 ## Use
 
@@ -160,32 +167,37 @@ After a fresh clone, two commands do the set-up and the work:
 | Command | What it does |
 |---|---|
 | `make` | Runs the closed-loop bench at typical and prints its lock, steps and power |
-| `make check` | Runs the tests (pytest) and the whole sign-off, `signoff run signoff/irota.toml` |
+| `make check` | Runs the tests (pytest), builds and extracts the drawn cells, and runs the whole sign-off of both configurations |
 
-The Python package `irota` holds the measurement code, the simulation runner and the loop model. Both commands install it with pip (numpy, and pytest and cocotb for the tests) where those are missing. ngspice 45, Icarus Verilog, the sky130A PDK under `$PDK_ROOT` and `signoff` must be on the machine. CI runs `.ci/run`, which installs the Python environment and then runs `make check`.
+The Python package `irota` holds the measurement code, the simulation runner, the extraction reader and the loop model. Both commands install it with pip (numpy, and pytest and cocotb for the tests) where those are missing. ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and `signoff` must be on the machine. CI runs `.ci/run`, which installs the Python environment and then runs `make check`.
+
+`make layout` builds `build/layout/CELL.gds` for the ring, bias, delay cell and converter from their Magic scripts in `layout/`, and `make extraction` extracts them with `signoff extract` and merges their like parallel fingers into `build/extracted/CELL.merged.spice`, which every bench simulates, in sign-off and in hand runs alike. `make layout-plots` draws `doc/layout_ring.png` and `doc/layout_bias.png`. The drawn cells are described in `doc/layout.rst`.
 
 Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `make line-steps`, `make dividers` or `make pump`, and `IROTA_SEED=N` draws a mismatch sample. `CORNER` also takes the four crossings of the specification's ranges (`ss_cold`, `ff_hot`, `ss_hot_res_low`, `ff_cold_res_high`), and `make crossings` runs each block's shortest bench at all four and writes `doc/crossings.rst`. `make loop-behavioural` runs the first closed loop, every block behavioural. `make loop-full` runs the whole loop on transistors for 3 µs at typical. `make model` runs the model bench at one corner, `make model-cases` records the model's parameters of the three corners for the logic bench, `make model-crossings` runs the model at the four crossings, and `make logic` runs the logic bench. `python3 tools/plots.py` draws `doc/tuning.png`, `doc/lock.png` and `doc/model_step.png` from the last sign-off run (`--runs` names another run's folder).
 
 ## CI time
 
-A clean clone of commit afd443c with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 17 min 34 s of wall time and 6,529 s of CPU (6,419 s user and 110 s system, 108.8 core-minutes, 619% of a core), with exit 0 and SIGNOFF OPEN (50 of 58 specification items met, the rest listed in `signoff/pending`, and the three planted faults caught). The run of commit 397c741 before it took 17 min 51 s and 115.5 core-minutes with the same decks. That is inside the budget of 200 core-minutes and under the aim of 175, with room for the quarter by which this shared machine's CPU time spreads. A 2-core machine would need about an hour. The run holds the model and logic benches and their planted faults, paid for by the cheaper line and loop decks described below. Each bench's runs in the run of afd443c, summed over its corners and samples (wall time of each run, one ngspice process a run unless named):
+A clean clone of commit 04234b1 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 18 min 27 s of wall time and 6,327 s of CPU (6,208 s user and 120 s system, 105.5 core-minutes, 571% of a core). That run exited with 2: both configurations ran whole, `signoff/ring.toml` gave SIGNOFF PASS, and `signoff/irota.toml` gave SIGNOFF FAIL on rows not yet listed, the spread of the steps at m = 1 and 2 (held by the converter, now listed in `signoff/pending`) and the replica bench, whose device probes still had the schematic's names (now found by their nets in the extracted cell). The run of commit afd443c, before the layout, took 17 min 34 s and 108.8 core-minutes. The drawn cells cost little time because the benches simulate their extraction with like parallel fingers merged (Magic gives each finger as a device, which had made the ring decks three times slower, `doc/failures/extraction-fingers.rst`), and the new line_cases bench and the drawn ring's configuration fit in the budget of 200 core-minutes and under the aim of 175, with room for the quarter by which this shared machine's CPU time spreads. A 2-core machine would need about an hour. Each bench's runs in the run of 04234b1, summed over its corners and samples (wall time of each run, one ngspice process a run unless named):
 
 | Bench | Runs | Minutes, summed | Mean run |
 |---|---|---|---|
-| line | 16 | 30.3 | 114 s |
-| loop (two ngspice processes for part of a run) | 3 | 28.9 | 578 s |
-| dividers (two ngspice processes a run) | 3 | 10.2 | 204 s |
-| converter | 15 | 8.7 | 35 s |
-| model | 3 | 5.9 | 118 s |
-| pump | 3 | 4.3 | 86 s |
-| ring_crossings | 1 | 4.1 | 246 s |
-| pfd | 3 | 2.7 | 54 s |
-| ring | 3 | 2.6 | 52 s |
-| logic (cocotb and Icarus) | 1 | 1.5 | 92 s |
-| line_m2, line_m3 | 2 | 4.4 | 132 s |
-| tap_path | 3 | 1.6 | 32 s |
-| replica_dc, bias_ac, filter_preset, resistors | 9 | 0.8 | |
+| line | 16 | 33.4 | 125 s |
+| loop (two ngspice processes for part of a run) | 3 | 25.0 | 500 s |
+| converter | 15 | 8.2 | 33 s |
+| model | 3 | 5.1 | 101 s |
+| dividers (two ngspice processes a run) | 3 | 5.0 | 101 s |
+| line_cases (four whole line decks) | 1 | 3.7 | 222 s |
+| pump | 3 | 3.4 | 68 s |
+| ring_crossings | 1 | 2.8 | 169 s |
+| ring | 3 | 2.4 | 48 s |
+| pfd | 3 | 1.5 | 31 s |
+| logic (cocotb and Icarus) | 1 | 1.1 | 64 s |
+| line_m2, line_m3 | 2 | 3.3 | 100 s |
+| tap_path | 3 | 0.6 | 11 s |
+| replica_dc, bias_ac, filter_preset, resistors | 9 | 0.3 | |
+| drawn cells: build, extraction, DRC, LVS and the ring bench at ss_hot (`signoff/ring.toml`) | | about 1.5 wall | |
 | planted faults (line_m3, model at three corners, logic), run at once | 5 | 3.4 wall | |
+| planted layout fault (LVS of the drawn cells) | 1 | 0.1 wall | |
 
 Before these changes, three clean-clone runs of the same decks took 23 min 49 s and 165 core-minutes (commit c485075), 25 min 57 s and 177 (11c00f0) and 30 min 31 s and 211 (0b522b9), with the line at 54 to 68 and the loop at 49 to 62 run-minutes. Earlier clean-clone runs took 46 min 58 s and 288 core-minutes (commit 9b9fdd4), 29 min 53 s and 210 (ac20358), 29 min 56 s and 201 (06662e7), and 28 min 5 s and 197 (42d3699, the line's ring started by a kick alone, which fell back to the transient operating point at ff_cold, seeds 3 and 4). The time came from the benches, with every check kept:
 
@@ -244,55 +256,56 @@ Every printed step figure of the line runs stayed within 0.02 ps with the same b
 
 ## Closed loop on transistors
 
-A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 388 to 603 s of one core in the clean-clone sign-off run of commit afd443c (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
+A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 348 to 491 s of one core in the clean-clone sign-off run of commit 04234b1 (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
 
 1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the ring's tuning slope from a search on the ring and bias, each divider's least delay after start-up from the alignment run). It starts at the preset band and vctrl with the feedback two ring cycles late, runs 6 µs and judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). It runs beside the transistor run, as a second ngspice process.
 2. The alignment run, the core without its line, finds where the dividers put their first edges. The transistor run then starts the whole core in lock at the same band and vctrl, with the reference delayed so that the feedback is 512 ps (2% of the period) late, and runs ten reference cycles. The PFD is held cleared and the pump steers into its dump node until pump_en rises just after the first aligned comparison, so the run starts from a known state. It must count ten feedback edges, correct the phase with the right sign, give a first net up pulse within 10% of the lag seen at the PFD, and have both pump currents within 2% of their final values at that comparison. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges, and every block has its own supply source.
 
-`locked` is 1 only when both runs pass. The loop bench then measures the model's blocks in the preset band and starts the model from the transistor run's state, so the same run gives model_error_pct (see Loop model). The figures of the sign-off run of commit afd443c:
+`locked` is 1 only when both runs pass. The loop bench then measures the model's blocks in the preset band and starts the model from the transistor run's state, so the same run gives model_error_pct (see Loop model). The figures of the sign-off run of commit 04234b1 (layout: the extracted ring, bias and line leaves, and the schematic PFD, pump, filter, dividers and tap path):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Preset band, vctrl (search on ring and bias) | 0, 1.047 V | 1, 0.762 V | 0, 0.788 V |
-| Ring gain near lock | 123 MHz/V | 113 MHz/V | 149 MHz/V |
-| Settling run: lock time, final phase error | 3.10 µs, −79 ps | 4.05 µs, −95 ps | 2.28 µs, −27 ps |
+| Preset band, vctrl (search on ring and bias) | 0, 1.039 V | 1, 0.945 V | 0, 0.675 V |
+| Ring gain near lock | 129 MHz/V | 110 MHz/V | 165 MHz/V |
+| Settling run: lock time, final phase error | 3.00 µs, −79 ps | 4.02 µs, −102 ps | 2.20 µs, −23 ps |
 | Transistor run: feedback edges in ten cycles | 10 | 10 | 10 |
-| Transistor run: lag, first and tenth cycle | 505.9, 43.3 ps | 503.4, 108.5 ps | 512.3, 13.1 ps |
-| First comparison: net up pulse against the lag | −1.79% | 2.15% | 1.10% |
-| First comparison: up and down current against final | 0.00%, 0.00% | 0.00%, −0.02% | −0.01%, 0.00% |
-| Transistor run: vctrl change | +2.4 mV | +2.5 mV | +1.7 mV |
-| Ring before the pump is enabled, from edge times | 312.612 MHz | 312.568 MHz | 312.543 MHz |
-| Model against the transistor run | 5.76% | 4.92% | 7.04% |
-| Transistor run, settling run: wall time | 465 s, 133 s | 493 s, 139 s | 640 s, 122 s |
-| Step mean (transistor run) | 199.12 ps | 199.37 ps | 200.73 ps |
-| Power (transistor run) | 14.948 mW | 14.195 mW | 15.919 mW |
+| Transistor run: lag, first and tenth cycle | 499.0, 45.3 ps | 491.7, 107.5 ps | 501.0, −29.0 ps |
+| First comparison: net up pulse against the lag | −0.89% | 0.67% | 3.87% |
+| First comparison: up and down current against final | −0.01%, 0.00% | 0.01%, −0.01% | 0.00%, 0.01% |
+| Transistor run: vctrl change | +2.3 mV | +2.8 mV | +1.1 mV |
+| Ring before the pump is enabled, from edge times | 312.574 MHz | 312.575 MHz | 312.623 MHz |
+| Model against the transistor run | 7.13% | 3.90% | 5.74% |
+| Transistor run, settling run: wall time | 348 s, 71 s | 358 s, 67 s | 491 s, 78 s |
+| Step mean (transistor run) | 199.35 ps | 199.12 ps | 200.55 ps |
+| Power (transistor run) | 15.051 mW | 14.265 mW | 16.360 mW |
 | locked | 1 | 1 | 1 |
 
-The 12.8 kΩ filter corrects the ten-cycle phase step less by its end than the 15 kΩ filter did (43.3 ps left at tt against 0.8 ps in the run of commit c485075), as its lower proportional gain must.
+The 12.3 kΩ filter corrects the ten-cycle phase step less by its end than the 15 kΩ filter did (45.3 ps left at tt against 0.8 ps in the run of commit c485075), as its lower proportional gain must.
 
 The supply current of each block at tt, from the same run:
 
 | Block | mA |
 |---|---|
-| Ring cells | 2.459 |
-| Ring converters | 0.591 |
-| Line cells (launch, two lead cells, cells 1 to 10) | 4.026 |
-| Line converters | 0.389 |
-| Bias | 0.664 |
+| Ring (cells, converters and tap loads, one extracted cell) | 3.102 |
+| Line cells (launch, two lead cells, cells 1 to 10) | 4.043 |
+| Line converters | 0.396 |
+| Bias | 0.647 |
 | Dividers | 0.088 |
 | Pump | 0.061 |
 | Trigger buffers | 0.015 |
-| PFD | 0.009 |
+| PFD | 0.008 |
 | Receiver | 0.002 |
 | Tap mux, filter | 0.000 |
-| Total | 8.304 |
+| Total | 8.361 |
+
+The design review feared an extraction factor of 0.45 to 0.8 on the node capacitance (R15). The drawn ring's nodes carry 15.3 fF of wiring, and power at tt rose from 14.948 mW on the loaded schematic (run of commit afd443c) to 15.051 mW, 16% under the limit.
 
 ![Closed loop at typical](doc/lock.png)
 
-The lock plot is the loop bench's at tt, from the clean-clone sign-off run of commit afd443c (schematic, settling run and transistor run).
+The lock plot is the loop bench's at tt, from the clean-clone sign-off run of commit 04234b1 (layout, settling run and transistor run).
 
 `make loop-full` ran the whole loop on transistors once, at tt, for 3 µs from the preset band and vctrl with the reference 20% of a period late, on commit 9a39399, before the PFD hold, the res_high_po resistors and the new bias. It took 5,497 s. The phase error fell from 7.4 ns to 184 ps by 2.9 µs with a slow tail, and the frequency error stayed within 0.075% over the last microsecond, but the run ended before 40 periods in a row were under 256 ps, so it is not locked by the plan's definition. A longer run, about 4.5 µs, on the present design is needed to show lock on transistors alone.
 
 ## Design notes
 
-`doc/design_review.rst` keeps the design review's findings with the test or run that covers each. `doc/failures/` holds a short note for each design failure met so far, with its cause and fix. `doc/crossings.rst` records each block's shortest bench at the four crossings of the specification's ranges, written by `make crossings`, and `doc/model_crossings.rst` the loop model there, written by `make model-crossings`. `doc/logic.rst` is the user guide of `irota_ctrl` and its testbenches.
+`doc/design_review.rst` keeps the design review's findings with the test or run that covers each. `doc/layout.rst` describes the drawn cells, their ports and their extracted loads. `doc/failures/` holds a short note for each design failure met so far, with its cause and fix. `doc/crossings.rst` records each block's shortest bench at the four crossings of the specification's ranges, written by `make crossings`, and `doc/model_crossings.rst` the loop model there, written by `make model-crossings`. `doc/logic.rst` is the user guide of `irota_ctrl` and its testbenches.
