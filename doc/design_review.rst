@@ -212,7 +212,9 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        originals, one bench at a time, the line bench took 25 to 39% less CPU time at tt, ss_hot
        and ff_cold and the loop bench 19 to 28% less, with a spread of about a fifth from the
        machine's load. With these decks, and the model and logic benches and their faults added, a
-       clean-clone run of commit afd443c took 17 min 34 s and 108.8 core-minutes.
+       clean-clone run of commit afd443c took 17 min 34 s and 108.8 core-minutes, and with the drawn
+       cells, their extraction and the line_cases bench one of commit 81c9e56 took 17 min 16 s and
+       102.3 core-minutes.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
        with each bench's time.
    * - R20
@@ -331,9 +333,9 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - The budget stays 200 core-minutes, aimed at about 175, and each new bench pays for its time by
        making the line and loop decks cheaper, never by fewer checks.
      - ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, with each bench's time, in the README:
-       17 min 34 s and 108.8 core-minutes for commit afd443c, with the model bench at 5.9 and the logic
-       bench at 1.5 run-minutes, paid for by the line (30.3, was 54 to 68) and the loop (28.9, was 49
-       to 62).
+       17 min 16 s and 102.3 core-minutes for commit 81c9e56, with the model bench at 4.4, the logic
+       bench at 0.9 and line_cases at 3.6 run-minutes, paid for by the line (32.7, was 54 to 68) and
+       the loop (25.3, was 49 to 62), and the drawn cells simulated with their like fingers merged.
    * - R33
      - A hand check of the loop gave a bandwidth of 0.52 MHz at ss_hot with k = 4 in band 6, 4% from
        the lower limit, and the loop bench's ring frequency counted whole cycles.

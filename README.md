@@ -18,7 +18,7 @@ The control logic `irota_ctrl` (`rtl/irota_ctrl.sv`) runs on clk_logic, the refe
 
 ## Results
 
-The ring, its replica-bias generator, the delay cell and the converter are drawn and extracted (`doc/layout.rst`), and every bench simulates their extraction: the ring and bias as drawn, and the line as the extracted delay cell and converter with the ring's mean extracted hop on every node. The PFD, pump, filter, dividers, receiver, mux and trigger buffer are still schematics. A figure marked layout comes from such a run, and one marked model from the loop model whose parameters the model bench measured in it at the same corner. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit 04234b1 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
+The ring, its replica-bias generator, the delay cell and the converter are drawn and extracted (`doc/layout.rst`), and every bench simulates their extraction: the ring and bias as drawn, and the line as the extracted delay cell and converter with the ring's mean extracted hop on every node. The PFD, pump, filter, dividers, receiver, mux and trigger buffer are still schematics. A figure marked layout comes from such a run, and one marked model from the loop model whose parameters the model bench measured in it at the same corner. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit 81c9e56 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
 
 | Row of the specification | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
@@ -47,14 +47,14 @@ The drawn ring alone, in `signoff/ring.toml`, passes DRC and LVS on all four dra
 
 ![Ring tuning over the corners](doc/tuning.png)
 
-The tuning curves are the ring bench's, from the clean-clone sign-off run of commit 04234b1 (layout).
+The tuning curves are the ring bench's, from the clean-clone sign-off run of commit 81c9e56 (layout).
 
 The project's own rows hold the design-review cases (`doc/design_review.rst`). Rows marked tt ran there without mismatch.
 
 | Own row (bench) | Limit | Figure | Status |
 |---|---|---|---|
-| Ring minimum against a settled line low level, tt (replica_dc) | ≤ 5 mV | 0.46 mV (signoff sim of replica_dc at tt on commit 04234b1 with its probes mended, layout; the sign-off run's bench probed schematic device names and gave no value) | met |
-| Diode share of the load current at the low level, tt (replica_dc) | 0.35 to 0.65 | 0.387 (same run) | met |
+| Ring minimum against a settled line low level, tt (replica_dc) | ≤ 5 mV | 0.46 mV | met |
+| Diode share of the load current at the low level, tt (replica_dc) | 0.35 to 0.65 | 0.387 | met |
 | Band 0 floor at the four crossings (ring_crossings) | ≤ 312.5 MHz | 297.9 MHz (ff, 125 °C, 1.71 V) | met, 4.7% margin |
 | Band 7 ceiling at the four crossings (ring_crossings) | ≥ 625 MHz | 722.7 MHz (ss, 125 °C, res low) | met |
 | Overlap at the four crossings (ring_crossings) | ≥ 5% | 5.22% (ff, 125 °C, 1.71 V) | met |
@@ -94,7 +94,7 @@ The ring at every corner and crossing, from the same run:
 | ss, 125 °C, 1.71 V, res low | 260.2 | 722.7 | 5.77% | 2.78 | 1.11 | 1.80 V | |
 | ff, −40 °C, 1.89 V, res high | 234.0 | 987.2 | 9.95% | 4.22 | 1.23 | 1.15 V | |
 
-The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C. The band weights are 20, 25, 31, 38, 47, 58, 71 and 84 fingers of 1.15 µm against the mirror's 14, a span of 1:4.2 with steps that taper from 1.25 to 1.18 toward band 7; they were re-drawn on the extracted ring, where the first map left band 7 at 620 MHz at ss_hot (`doc/failures/ring-extracted-bands.rst`). The cell's load diode (W = 6) is narrower and its vbp device (W = 14) wider than before, so the top bands keep rising with current at 125 °C and 1.71 V, and the replica is half a cell on a half-width tail, which cut the bias's current from 0.83 to 0.66 mA. At the 200 ps setting at tt the extracted ring locks in band 0 at vctrl 1.04 V with a 311 µA tail, a 0.82 V swing and 0.39 of the load current in the diode (replica_dc, signoff sim at tt). The ring gain near lock is 129 MHz/V at tt, 110 MHz/V at ss_hot and 165 MHz/V at ff_cold (the loop bench's search).
+The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C. The band weights are 20, 25, 31, 38, 47, 58, 71 and 84 fingers of 1.15 µm against the mirror's 14, a span of 1:4.2 with steps that taper from 1.25 to 1.18 toward band 7; they were re-drawn on the extracted ring, where the first map left band 7 at 620 MHz at ss_hot (`doc/failures/ring-extracted-bands.rst`). The cell's load diode (W = 6) is narrower and its vbp device (W = 14) wider than before, so the top bands keep rising with current at 125 °C and 1.71 V, and the replica is half a cell on a half-width tail, which cut the bias's current from 0.83 to 0.66 mA. At the 200 ps setting at tt the extracted ring locks in band 0 at vctrl 1.04 V with a 311 µA tail, a 0.82 V swing and 0.39 of the load current in the diode (replica_dc). The ring gain near lock is 129 MHz/V at tt, 110 MHz/V at ss_hot and 165 MHz/V at ff_cold (the loop bench's search).
 
 `make crossings` ran each block's shortest bench once at the four crossings (`doc/crossings.rst`, commit ac20358, schematic, no mismatch); it has not been run again on the drawn cells. Every run finished. Ring, filter preset, PFD, pump, tap path and bias bandwidth hold their rows there (worst: bias bandwidth 18.0 MHz and pump spur −62.2 dBc). The dividers bench at ss, −40 °C reported three reference settings and the k = 20 range case with too few output periods in their windows, because a drawn power-up state settled to another count there; the bench now runs such a setting again over the window of the longest count (`doc/failures/dividers-power-up-window.rst`). Two cases miss and are listed in `signoff/pending`: the replica's diode share of 0.209 at ss, −40 °C, and the converter's duty without mismatch, 47.33% at ss, −40 °C and 52.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch.
 
@@ -119,7 +119,7 @@ For each of the 17 settings the model runs the sequencer's band search at the pr
 
 In the loop bench the model starts from the transistor run's measured state (the lag at its first comparison after enable, vctrl and the C1 node at that edge, and the ring's frequency while the loop was still open, from edge times) and runs the same comparisons. model_error_pct is the largest difference of the two phase-error responses as a share of the first.
 
-The model's figures at each corner, from the model bench of the sign-off run of commit 04234b1 (model, blocks measured on the extracted ring, bias and leaves and the schematic PFD, pump and filter):
+The model's figures at each corner, from the model bench of the sign-off run of commit 81c9e56 (model, blocks measured on the extracted ring, bias and leaves and the schematic PFD, pump and filter):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -141,7 +141,7 @@ The loop's gain near lock is the charge curve's slope where a comparison's net c
 
 ## Control logic
 
-`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is 153 per mille, half the largest measured band step plus 3% on the schematic; the extracted ring's largest step at the preset voltage, 1.24 at ff_cold, gives 150 by the same rule. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit 04234b1 it took 64 s:
+`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is 153 per mille, half the largest measured band step plus 3% on the schematic; the extracted ring's largest step at the preset voltage, 1.24 at ff_cold, gives 150 by the same rule. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit 81c9e56 it took 54 s:
 
 | Case | Count | Result |
 |---|---|---|
@@ -177,26 +177,26 @@ Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `m
 
 ## CI time
 
-A clean clone of commit 04234b1 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 18 min 27 s of wall time and 6,327 s of CPU (6,208 s user and 120 s system, 105.5 core-minutes, 571% of a core). That run exited with 2: both configurations ran whole, `signoff/ring.toml` gave SIGNOFF PASS, and `signoff/irota.toml` gave SIGNOFF FAIL on rows not yet listed, the spread of the steps at m = 1 and 2 (held by the converter, now listed in `signoff/pending`) and the replica bench, whose device probes still had the schematic's names (now found by their nets in the extracted cell). The run of commit afd443c, before the layout, took 17 min 34 s and 108.8 core-minutes. The drawn cells cost little time because the benches simulate their extraction with like parallel fingers merged (Magic gives each finger as a device, which had made the ring decks three times slower, `doc/failures/extraction-fingers.rst`), and the new line_cases bench and the drawn ring's configuration fit in the budget of 200 core-minutes and under the aim of 175, with room for the quarter by which this shared machine's CPU time spreads. A 2-core machine would need about an hour. Each bench's runs in the run of 04234b1, summed over its corners and samples (wall time of each run, one ngspice process a run unless named):
+A clean clone of commit 81c9e56 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 17 min 16 s of wall time and 6,138 s of CPU (6,024 s user and 114 s system, 102.3 core-minutes, 592% of a core), with exit 0. `signoff/irota.toml` gave SIGNOFF OPEN (54 of 64 specification items met, the rest listed in `signoff/pending`, and its three planted faults caught), and `signoff/ring.toml` gave SIGNOFF PASS (DRC and LVS of the four drawn cells, the extracted ring's band 7 at ss_hot and the layout fault caught). The clean-clone run of commit 04234b1 before it, with the same decks but for the replica bench's probes, took 18 min 27 s and 105.5 core-minutes and exited with 2 on the two rows then not listed and the replica bench, and the run of commit afd443c, before the layout, 17 min 34 s and 108.8 core-minutes. The drawn cells cost little time because the benches simulate their extraction with like parallel fingers merged (Magic gives each finger as a device, which had made the ring decks three times slower, `doc/failures/extraction-fingers.rst`), and the new line_cases bench and the drawn ring's configuration fit in the budget of 200 core-minutes and under the aim of 175, with room for the quarter by which this shared machine's CPU time spreads. A 2-core machine would need about an hour. Each bench's runs in the run of 81c9e56, summed over its corners and samples (wall time of each run, one ngspice process a run unless named):
 
 | Bench | Runs | Minutes, summed | Mean run |
 |---|---|---|---|
-| line | 16 | 33.4 | 125 s |
-| loop (two ngspice processes for part of a run) | 3 | 25.0 | 500 s |
+| line | 16 | 32.7 | 122 s |
+| loop (two ngspice processes for part of a run) | 3 | 25.3 | 506 s |
 | converter | 15 | 8.2 | 33 s |
-| model | 3 | 5.1 | 101 s |
-| dividers (two ngspice processes a run) | 3 | 5.0 | 101 s |
-| line_cases (four whole line decks) | 1 | 3.7 | 222 s |
-| pump | 3 | 3.4 | 68 s |
-| ring_crossings | 1 | 2.8 | 169 s |
-| ring | 3 | 2.4 | 48 s |
-| pfd | 3 | 1.5 | 31 s |
-| logic (cocotb and Icarus) | 1 | 1.1 | 64 s |
-| line_m2, line_m3 | 2 | 3.3 | 100 s |
-| tap_path | 3 | 0.6 | 11 s |
-| replica_dc, bias_ac, filter_preset, resistors | 9 | 0.3 | |
+| dividers (two ngspice processes a run) | 3 | 5.0 | 99 s |
+| model | 3 | 4.4 | 87 s |
+| line_cases (four whole line decks) | 1 | 3.6 | 213 s |
+| pump | 3 | 2.9 | 58 s |
+| ring_crossings | 1 | 2.7 | 161 s |
+| ring | 3 | 2.6 | 53 s |
+| pfd | 3 | 1.5 | 30 s |
+| logic (cocotb and Icarus) | 1 | 0.9 | 54 s |
+| line_m2, line_m3 | 2 | 3.3 | 97 s |
+| tap_path | 3 | 0.5 | 11 s |
+| replica_dc, bias_ac, filter_preset, resistors | 9 | 0.7 | |
 | drawn cells: build, extraction, DRC, LVS and the ring bench at ss_hot (`signoff/ring.toml`) | | about 1.5 wall | |
-| planted faults (line_m3, model at three corners, logic), run at once | 5 | 3.4 wall | |
+| planted faults (line_m3, model at three corners, logic), run at once | 5 | 2.9 wall | |
 | planted layout fault (LVS of the drawn cells) | 1 | 0.1 wall | |
 
 Before these changes, three clean-clone runs of the same decks took 23 min 49 s and 165 core-minutes (commit c485075), 25 min 57 s and 177 (11c00f0) and 30 min 31 s and 211 (0b522b9), with the line at 54 to 68 and the loop at 49 to 62 run-minutes. Earlier clean-clone runs took 46 min 58 s and 288 core-minutes (commit 9b9fdd4), 29 min 53 s and 210 (ac20358), 29 min 56 s and 201 (06662e7), and 28 min 5 s and 197 (42d3699, the line's ring started by a kick alone, which fell back to the transient operating point at ff_cold, seeds 3 and 4). The time came from the benches, with every check kept:
@@ -256,12 +256,12 @@ Every printed step figure of the line runs stayed within 0.02 ps with the same b
 
 ## Closed loop on transistors
 
-A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 348 to 491 s of one core in the clean-clone sign-off run of commit 04234b1 (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
+A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 336 to 497 s of one core in the clean-clone sign-off run of commit 81c9e56 (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
 
 1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the ring's tuning slope from a search on the ring and bias, each divider's least delay after start-up from the alignment run). It starts at the preset band and vctrl with the feedback two ring cycles late, runs 6 µs and judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). It runs beside the transistor run, as a second ngspice process.
 2. The alignment run, the core without its line, finds where the dividers put their first edges. The transistor run then starts the whole core in lock at the same band and vctrl, with the reference delayed so that the feedback is 512 ps (2% of the period) late, and runs ten reference cycles. The PFD is held cleared and the pump steers into its dump node until pump_en rises just after the first aligned comparison, so the run starts from a known state. It must count ten feedback edges, correct the phase with the right sign, give a first net up pulse within 10% of the lag seen at the PFD, and have both pump currents within 2% of their final values at that comparison. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges, and every block has its own supply source.
 
-`locked` is 1 only when both runs pass. The loop bench then measures the model's blocks in the preset band and starts the model from the transistor run's state, so the same run gives model_error_pct (see Loop model). The figures of the sign-off run of commit 04234b1 (layout: the extracted ring, bias and line leaves, and the schematic PFD, pump, filter, dividers and tap path):
+`locked` is 1 only when both runs pass. The loop bench then measures the model's blocks in the preset band and starts the model from the transistor run's state, so the same run gives model_error_pct (see Loop model). The figures of the sign-off run of commit 81c9e56 (layout: the extracted ring, bias and line leaves, and the schematic PFD, pump, filter, dividers and tap path):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -275,7 +275,7 @@ A whole settling on transistors is too long for CI. The typical closed-loop deck
 | Transistor run: vctrl change | +2.3 mV | +2.8 mV | +1.1 mV |
 | Ring before the pump is enabled, from edge times | 312.574 MHz | 312.575 MHz | 312.623 MHz |
 | Model against the transistor run | 7.13% | 3.90% | 5.74% |
-| Transistor run, settling run: wall time | 348 s, 71 s | 358 s, 67 s | 491 s, 78 s |
+| Transistor run, settling run: wall time | 497 s, 70 s | 336 s, 61 s | 363 s, 76 s |
 | Step mean (transistor run) | 199.35 ps | 199.12 ps | 200.55 ps |
 | Power (transistor run) | 15.051 mW | 14.265 mW | 16.360 mW |
 | locked | 1 | 1 | 1 |
@@ -302,7 +302,7 @@ The design review feared an extraction factor of 0.45 to 0.8 on the node capacit
 
 ![Closed loop at typical](doc/lock.png)
 
-The lock plot is the loop bench's at tt, from the clean-clone sign-off run of commit 04234b1 (layout, settling run and transistor run).
+The lock plot is the loop bench's at tt, from the clean-clone sign-off run of commit 81c9e56 (layout, settling run and transistor run).
 
 `make loop-full` ran the whole loop on transistors once, at tt, for 3 µs from the preset band and vctrl with the reference 20% of a period late, on commit 9a39399, before the PFD hold, the res_high_po resistors and the new bias. It took 5,497 s. The phase error fell from 7.4 ns to 184 ps by 2.9 µs with a slow tail, and the frequency error stayed within 0.075% over the last microsecond, but the run ended before 40 periods in a row were under 256 ps, so it is not locked by the plan's definition. A longer run, about 4.5 µs, on the present design is needed to show lock on transistors alone.
 
