@@ -6,7 +6,7 @@ CORNER ?= tt
 export IROTA_CORNER = $(CORNER)
 
 .PHONY: all deps loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean crossings \
-	model model-cases model-crossings logic layout layout-plots extraction
+	model model-cases model-crossings logic layout layout-plots extraction flow
 
 # Closed loop at typical, printing lock and steps
 all: loop
@@ -57,6 +57,10 @@ model-cases: netlists
 # Loop model at the four crossings, recorded in doc/model_crossings.rst
 model-crossings: netlists
 	$(RUN) tools/crossings.py --bench model --out doc/model_crossings.rst -j 4
+
+# irota_ctrl through the stock flow on sky130hd, into build/flow
+flow:
+	$(RUN) benches/flow.py
 
 # Logic bench around the model and the reset test
 logic: deps

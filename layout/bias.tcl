@@ -1,28 +1,7 @@
-# Replica-bias generator `bias` (spice/bias.spice), drawn in Magic with the sky130 kit's generators.
-# Built by `make build/layout/bias.gds`, which runs this script inside build/layout/.
-#
-# Floorplan (x east, y north, um; origin at the lower left):
-#   top     vdd rail (metal1)
-#           band-weight bank: pw1 pw3 pw5 pw6 pbandy pw7 pw4 pw2 pw0 in one row of pfet_01v8_lvt,
-#             every finger 1.15 x 0.5; pbandy near the row's middle, the weights alternating west and
-#             east of it by size, the largest nearest
-#           switches sw0..sw7, each under its own weight transistor
-#           switch channel: vbn trunk (metal2) under eight seln tracks (metal4)
-#           core vdd rail (metal1), tied to the top rail by metal3 straps between the switches
-#           core PMOS row: reference mirror (pref and pdio interleaved), start-up pull-up,
-#             transconductor group, pgate mirrors, replica amplifier pair, replica loads
-#           core channel: metal2 tracks; the loop compensation MIM lies over its west end
-#           core NMOS row: select decode (west end, both its rows), reference pair, start-up,
-#             rref rvgs rgm side by side, Gm mirror, vpre divider, low reference, amplifier mirror,
-#             replica tail with the vbn diode, replica input, converter bias diode
-#   bottom  vss rail (metal1)
-# vbn, vbp and vbc leave on the east edge (the ring's side) as short metal3 straps; band0..2 enter on the
-# west edge; vctrl and vpre on metal3 at the bottom edge.
-#
-# Every device is drawn by a kit generator, matched pairs sharing one generator cell; each cell has its
-# own guard ring (well and substrate ties), and abutted rings of one net share a side. Layer use: metal1 inside devices and for rails, metal2 for each device's
-# source/drain buses and the channel tracks, metal3 for vertical links, metal4 for the select lines and
-# the MIM's top plate.
+# Replica-bias generator
+
+# The band bank runs along the top, its switches under it, and the core rows below with the decode at
+# the west end. vbn, vbp and vbc leave on the east edge, which faces the ring.
 
 snap internal
 load bias

@@ -1,25 +1,8 @@
-# Differential-to-single-ended converter, placed beside its delay cell in the ring
-#
-# Interface (um; origin at the lower left corner; the cell is 6.65 wide and 20.69 high, the
-# delay cell's height, with the same rails, straps and wells):
-#   inp   metal3 across the full width, y 11.61-11.95 (the delay cell's inp and outp)
-#   inn   metal3 across the full width, y 12.27-12.61 (the delay cell's inn and outn)
-#   so a converter abutted on a delay cell's right side taps its outputs with no wire, and a
-#   delay cell abutted on the converter's right side takes them as its inputs.
-#   out   metal3 on the right edge, x 5.905-6.65, y 14.02-14.38
-#   vbc   metal2 strap across the full width, y 1.40-1.70
-#   vss   metal1 rail along the bottom, y 0-0.80;   vdd metal1 rail along the top, y 19.89-20.69
-#   Metal2 is left empty at y 0.78-1.36 and 19.33-19.91 across the full width, so that the
-#   delay cells' vbn and vbp straps can be carried over the converter.
-#   Nwell covers y 13.025 to the top across the full width; guard rings sit 0.265 inside the
-#   left and right edges (the mirrors' own wells reach the edges).
-#
-# Nfets below the nwell: tail (w 4, l 1) at the lower left with the fold diode and its mirror
-# (one device of two fingers) at the lower right; the input pair above the tail, A A B B with
-# A = inp (drain dn) and B = inn (drain dp), mirror images about x = 2.415, its gate contacts
-# between the two metal3 inputs; the output inverter's nfet at the right of the pair.
-# Pfets in the nwell: the two current mirrors along the top (loadn + upn on the left, loadp +
-# upp on the right, alike and side by side), the inverter's pfet below the right one.
+# Differential-to-single-ended converter
+
+# The inputs run across the full width on metal3 at the delay cell's output heights, so a converter
+# abutted on a delay cell's right side taps its outputs and passes them on with no wire. Metal2 stays
+# empty at y 0.78-1.36 and 19.33-19.91 so the delay cells' vbn and vbp straps can cross it.
 
 drc off
 load converter

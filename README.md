@@ -40,7 +40,8 @@ The ring, its replica-bias generator, the delay cell and the converter are drawn
 | Model against transistors on a phase step (loop) | ≤ 20% | 7.13% (tt), 3.90% (ss_hot), 5.74% (ff_cold) | tt | model and layout | met |
 | Logic bench, failed cases (logic) | 0 | 1 of 81 | start_off at ss_hot | model and RTL | **unmet** |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 | | RTL | met |
-| Flow slack and violations | the specification's | none | | | **not built** |
+| Setup and hold slack of the routed logic at slow and fast corners, 5% derate (flow) | ≥ 0 ns | 1.282 ns setup, 0.081 ns hold | slow corner | routed logic | met |
+| Routing violations after detailed routing (flow) | 0 | 0 | | routed logic | met |
 | Random jitter (stretch) | ≤ 15 ps rms | none | | | not built |
 
 The drawn ring alone, in `signoff/ring.toml`, passes DRC and LVS on all four drawn cells, with band 7 at 684.2 MHz at ss_hot (row drawn_band_ceiling, layout), SIGNOFF PASS in the same run.
@@ -96,9 +97,9 @@ The ring at every corner and crossing, from the same run:
 
 The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C. The band weights are 20, 25, 31, 38, 47, 58, 71 and 84 fingers of 1.15 µm against the mirror's 14, a span of 1:4.2 with steps that taper from 1.25 to 1.18 toward band 7; they were re-drawn on the extracted ring, where the first map left band 7 at 620 MHz at ss_hot (`doc/failures/ring-extracted-bands.rst`). The cell's load diode (W = 6) is narrower and its vbp device (W = 14) wider than before, so the top bands keep rising with current at 125 °C and 1.71 V, and the replica is half a cell on a half-width tail, which cut the bias's current from 0.83 to 0.66 mA. At the 200 ps setting at tt the extracted ring locks in band 0 at vctrl 1.04 V with a 311 µA tail, a 0.82 V swing and 0.39 of the load current in the diode (replica_dc). The ring gain near lock is 129 MHz/V at tt, 110 MHz/V at ss_hot and 165 MHz/V at ff_cold (the loop bench's search).
 
-`make crossings` ran each block's shortest bench once at the four crossings (`doc/crossings.rst`, commit ac20358, schematic, no mismatch); it has not been run again on the drawn cells. Every run finished. Ring, filter preset, PFD, pump, tap path and bias bandwidth hold their rows there (worst: bias bandwidth 18.0 MHz and pump spur −62.2 dBc). The dividers bench at ss, −40 °C reported three reference settings and the k = 20 range case with too few output periods in their windows, because a drawn power-up state settled to another count there; the bench now runs such a setting again over the window of the longest count (`doc/failures/dividers-power-up-window.rst`). Two cases miss and are listed in `signoff/pending`: the replica's diode share of 0.209 at ss, −40 °C, and the converter's duty without mismatch, 47.33% at ss, −40 °C and 52.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch.
+`make crossings` ran each block's shortest bench once at the four crossings on the drawn cells (`doc/crossings.rst`, commit f0208c4, no mismatch). Every run finished. Ring, filter preset, PFD, pump, dividers and tap path hold their rows there (worst: band 0 floor 297.9 MHz and overlap 5.22% at ff, 125 °C, 1.71 V, pump spur −61.8 dBc at ss, −40 °C). Three cases miss and are listed in `signoff/pending`: the replica's diode share, 0.147 at ss, −40 °C and 0.296 at ss, 125 °C, res low; the converter's duty without mismatch, 45.43% at ss, −40 °C and 55.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch; and the bias bandwidth, 13.23 MHz at ff, 125 °C, 1.71 V, because the drawn ring's vbn carries 51 fF of wiring outside its cells where 20 fF had been estimated. On the schematic (commit ac20358) the bias bandwidth had been 18.0 MHz or more there and the diode share 0.209 at ss, −40 °C.
 
-Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the flow of `irota_ctrl`, the logic acting in the transistor loop, the jitter bench, the 17-setting transistor sweep and the datasheet. The step error, the duty rows and now the spread of the nine steps without mismatch at m = 1 and 2 are held by the converter, whose extracted output crosses about 1.18 ns after its input (about 900 ps on the schematic, line bench of commit c485075) and whose delay moves by up to 1.2 ps from tap to tap as the edge it waits for runs on down the line. Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample. The logic bench's one failed case, a start 11% slow at k = 4 at ss_hot, stays in as a listed miss (`doc/failures/logic-start-off-slow-corner.rst`).
+Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the logic acting in the transistor loop, the jitter bench, the 17-setting transistor sweep and the datasheet. The step error, the duty rows and now the spread of the nine steps without mismatch at m = 1 and 2 are held by the converter, whose extracted output crosses about 1.18 ns after its input (about 900 ps on the schematic, line bench of commit c485075) and whose delay moves by up to 1.2 ps from tap to tap as the edge it waits for runs on down the line. Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample. The logic bench's one failed case, a start 11% slow at k = 4 at ss_hot, stays in as a listed miss (`doc/failures/logic-start-off-slow-corner.rst`).
 
 ## Loop model
 
@@ -135,7 +136,7 @@ The model's figures at each corner, from the model bench of the sign-off run of 
 
 ![Phase-step response of the model and the transistors](doc/model_step.png)
 
-The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current, because the reset overlap and the switches add charge within ±150 ps of zero lag. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold on the schematic, and 12.8 kΩ reached 1.502 MHz on the extracted ring, so the resistor is 12.3 kΩ, which keeps Icp·R set by geometry (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges on the schematic (`doc/model_crossings.rst`, commit e8bd57a), and has not been run again on the drawn cells: every row held there, with the least phase margin 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
+The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current, because the reset overlap and the switches add charge within ±150 ps of zero lag. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold on the schematic, and 12.8 kΩ reached 1.502 MHz on the extracted ring, so the resistor is 12.3 kΩ, which keeps Icp·R set by geometry (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges on the drawn cells (`doc/model_crossings.rst`, commit f0208c4): every row holds there, with the least phase margin 55.74° at ss, 125 °C, 1.71 V, res low, 0.74° above the limit, and bandwidths of 0.557 to 1.459 MHz. On the schematic (commit e8bd57a) the least margin had been 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
 
 `make model-cases` records the model bench's parameters of the three corners in `tests/cases/`, where the logic bench reads them (commit 1d1bff4, on the extracted cells).
 
@@ -155,6 +156,10 @@ The loop's gain near lock is the charge curve's slope where a comparison's net c
 | Unknown output bits after reset (Icarus) | | 0 |
 
 At ss_hot the start 11% slow does not lock within the eight windows that the sequencer allows, because the top bands' fine range reaches only 7.9% above the preset voltage within the control window there. The real ss_hot band map never closes a top band more than 5% off, and the case stays in as a listed miss.
+
+## Logic flow
+
+`benches/flow.py` takes `irota_ctrl` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, `flow/irota_ctrl.sdc`), then times the routed database with OpenSTA one corner at a time, at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5% derate, and prints the worst setup and hold slack and the detailed router's violations. The flow's own LVS step is left out because it fails as installed. clk_logic is constrained at 12.8 ns and fb8 at 8 ns, its fastest; the Gray count's crossing into clk_logic is bounded to 4 ns. Reset, k_req, start and relock_en must come from clk_logic's domain, because the logic does not synchronise them. In a hand run (`make flow`, 8 cores) the block routed with 1,478 cells (330 taps, 134 flip-flops) in a core of 25,327 µm², with 1.282 ns of setup and 0.081 ns of hold slack at the slow corner and 2.770 and 0.152 ns at the fast one, in 2 min 35 s. OpenROAD's design rule check run alone on the final database finds 2 markers on li1 that the router did not count; the bench prints them as final_check_markers, and they are listed in `signoff/pending`.
 
 ## Sign-off
 
