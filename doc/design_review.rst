@@ -214,7 +214,7 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        machine's load. With these decks, and the model and logic benches and their faults added, a
        clean-clone run of commit afd443c took 17 min 34 s and 108.8 core-minutes, and with the drawn
        cells, their extraction and the line_cases bench one of commit 81c9e56 took 17 min 16 s and
-       102.3 core-minutes.
+       102.3 core-minutes, and with the flow bench too one of commit 79dc30d 19 min 9 s and 118.8.
      - CI's wall and CPU time from ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, in the README
        with each bench's time.
    * - R20
@@ -261,8 +261,10 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - medium
      - Every new measurement comes with known-answer, both-orders and garbled-input tests.
      - pytest (``tests/``), which holds known-answer, both-order and garbled-input tests of the model
-       (``tests/test_model.py``), the block fits (``tests/test_blocks.py``) and the logic bench's
-       parsing (``tests/test_logic.py``). The logic acting in the transistor loop through d_cosim is
+       (``tests/test_model.py``), the block fits (``tests/test_blocks.py``), the logic bench's
+       parsing (``tests/test_logic.py``), the extraction reader (``tests/test_extraction.py``), the
+       line's review cases (``tests/test_line_cases.py``) and the flow's slack and violation parsing
+       (``tests/test_flow.py``). The logic acting in the transistor loop through d_cosim is
        not built yet (row ``logic_in_loop`` of ``signoff/pending``).
    * - R26
      - With only leaf cells drawn, the ring's fold, hops and crossed return are never extracted.
@@ -333,9 +335,9 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - The budget stays 200 core-minutes, aimed at about 175, and each new bench pays for its time by
        making the line and loop decks cheaper, never by fewer checks.
      - ``/usr/bin/time -v`` on ``.ci/run`` in a clean clone, with each bench's time, in the README:
-       17 min 16 s and 102.3 core-minutes for commit 81c9e56, with the model bench at 4.4, the logic
-       bench at 0.9 and line_cases at 3.6 run-minutes, paid for by the line (32.7, was 54 to 68) and
-       the loop (25.3, was 49 to 62), and the drawn cells simulated with their like fingers merged.
+       19 min 9 s and 118.8 core-minutes for commit 79dc30d, with the model bench at 4.5, the logic
+       bench at 0.9, line_cases at 5.2 and the flow at 5.9 run-minutes, paid for by the line (31.8, was 54 to 68) and
+       the loop (24.8, was 49 to 62), and the drawn cells simulated with their like fingers merged.
    * - R33
      - A hand check of the loop gave a bandwidth of 0.52 MHz at ss_hot with k = 4 in band 6, 4% from
        the lower limit, and the loop bench's ring frequency counted whole cycles.

@@ -40,8 +40,8 @@ The ring, its replica-bias generator, the delay cell and the converter are drawn
 | Model against transistors on a phase step (loop) | ≤ 20% | 7.13% (tt), 3.90% (ss_hot), 5.74% (ff_cold) | tt | model and layout | met |
 | Logic bench, failed cases (logic) | 0 | 1 of 81 | start_off at ss_hot | model and RTL | **unmet** |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 | | RTL | met |
-| Setup and hold slack of the routed logic at slow and fast corners, 5% derate (flow) | ≥ 0 ns | 1.282 ns setup, 0.081 ns hold | slow corner | routed logic | met |
-| Routing violations after detailed routing (flow) | 0 | 0 | | routed logic | met |
+| Setup and hold slack of the routed logic at slow and fast corners, 5% derate (flow, run of commit 79dc30d) | ≥ 0 ns | 1.282 ns setup, 0.081 ns hold | slow corner | routed logic | met |
+| Routing violations after detailed routing (flow, run of commit 79dc30d) | 0 | 0 | | routed logic | met |
 | Random jitter (stretch) | ≤ 15 ps rms | none | | | not built |
 
 The drawn ring alone, in `signoff/ring.toml`, passes DRC and LVS on all four drawn cells, with band 7 at 684.2 MHz at ss_hot (row drawn_band_ceiling, layout), SIGNOFF PASS in the same run.
@@ -159,7 +159,7 @@ At ss_hot the start 11% slow does not lock within the eight windows that the seq
 
 ## Logic flow
 
-`benches/flow.py` takes `irota_ctrl` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, `flow/irota_ctrl.sdc`), then times the routed database with OpenSTA one corner at a time, at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5% derate, and prints the worst setup and hold slack and the detailed router's violations. The flow's own LVS step is left out because it fails as installed. clk_logic is constrained at 12.8 ns and fb8 at 8 ns, its fastest; the Gray count's crossing into clk_logic is bounded to 4 ns. Reset, k_req, start and relock_en must come from clk_logic's domain, because the logic does not synchronise them. In a hand run (`make flow`, 8 cores) the block routed with 1,478 cells (330 taps, 134 flip-flops) in a core of 25,327 µm², with 1.282 ns of setup and 0.081 ns of hold slack at the slow corner and 2.770 and 0.152 ns at the fast one, in 2 min 35 s. OpenROAD's design rule check run alone on the final database finds 2 markers on li1 that the router did not count; the bench prints them as final_check_markers, and they are listed in `signoff/pending`.
+`benches/flow.py` takes `irota_ctrl` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, `flow/irota_ctrl.sdc`), then times the routed database with OpenSTA one corner at a time, at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5% derate, and prints the worst setup and hold slack and the detailed router's violations. The flow's own LVS step is left out because it fails as installed. clk_logic is constrained at 12.8 ns and fb8 at 8 ns, its fastest; the Gray count's crossing into clk_logic is bounded to 4 ns. Reset, k_req, start and relock_en must come from clk_logic's domain, because the logic does not synchronise them. In the clean-clone sign-off run of commit 79dc30d the block routed with 1,478 cells (330 taps, 134 flip-flops) in a core of 25,327 µm², with 1.282 ns of setup and 0.081 ns of hold slack at the slow corner and 2.770 and 0.152 ns at the fast one, in 352 s. OpenROAD's design rule check run alone on the final database finds 2 markers on li1 that the router did not count; the bench prints them as final_check_markers, and they are listed in `signoff/pending`.
 
 ## Sign-off
 
@@ -182,24 +182,25 @@ Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `m
 
 ## CI time
 
-A clean clone of commit 81c9e56 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 17 min 16 s of wall time and 6,138 s of CPU (6,024 s user and 114 s system, 102.3 core-minutes, 592% of a core), with exit 0. `signoff/irota.toml` gave SIGNOFF OPEN (54 of 64 specification items met, the rest listed in `signoff/pending`, and its three planted faults caught), and `signoff/ring.toml` gave SIGNOFF PASS (DRC and LVS of the four drawn cells, the extracted ring's band 7 at ss_hot and the layout fault caught). The clean-clone run of commit 04234b1 before it, with the same decks but for the replica bench's probes, took 18 min 27 s and 105.5 core-minutes and exited with 2 on the two rows then not listed and the replica bench, and the run of commit afd443c, before the layout, 17 min 34 s and 108.8 core-minutes. The drawn cells cost little time because the benches simulate their extraction with like parallel fingers merged (Magic gives each finger as a device, which had made the ring decks three times slower, `doc/failures/extraction-fingers.rst`), and the new line_cases bench and the drawn ring's configuration fit in the budget of 200 core-minutes and under the aim of 175, with room for the quarter by which this shared machine's CPU time spreads. A 2-core machine would need about an hour. Each bench's runs in the run of 81c9e56, summed over its corners and samples (wall time of each run, one ngspice process a run unless named):
+A clean clone of commit 79dc30d with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 19 min 9 s of wall time and 7,129 s of CPU (7,008 s user and 121 s system, 118.8 core-minutes, 620% of a core), with exit 0. `signoff/irota.toml` gave SIGNOFF OPEN (57 of 64 specification items met, the rest listed in `signoff/pending`, and its three planted faults caught), and `signoff/ring.toml` gave SIGNOFF PASS (DRC and LVS of the four drawn cells, the extracted ring's band 7 at ss_hot and the layout fault caught). The run added the flow bench to the decks of commit 81c9e56, whose clean-clone run took 17 min 16 s and 102.3 core-minutes (the one of 04234b1 before it, 18 min 27 s and 105.5, exited with 2 on two rows then not listed and the replica bench's probes), and the run of commit afd443c, before the layout, took 17 min 34 s and 108.8 core-minutes. The drawn cells cost little time because the benches simulate their extraction with like parallel fingers merged (Magic gives each finger as a device, which had made the ring decks three times slower, `doc/failures/extraction-fingers.rst`), and the line_cases and flow benches and the drawn ring's configuration fit in the budget of 200 core-minutes and under the aim of 175, with room for the quarter by which this shared machine's CPU time spreads. A 2-core machine would need about an hour. Each bench's runs in the run of 79dc30d, summed over its corners and samples (wall time of each run, one ngspice process a run unless named):
 
 | Bench | Runs | Minutes, summed | Mean run |
 |---|---|---|---|
-| line | 16 | 32.7 | 122 s |
-| loop (two ngspice processes for part of a run) | 3 | 25.3 | 506 s |
-| converter | 15 | 8.2 | 33 s |
-| dividers (two ngspice processes a run) | 3 | 5.0 | 99 s |
-| model | 3 | 4.4 | 87 s |
-| line_cases (four whole line decks) | 1 | 3.6 | 213 s |
-| pump | 3 | 2.9 | 58 s |
-| ring_crossings | 1 | 2.7 | 161 s |
-| ring | 3 | 2.6 | 53 s |
-| pfd | 3 | 1.5 | 30 s |
-| logic (cocotb and Icarus) | 1 | 0.9 | 54 s |
-| line_m2, line_m3 | 2 | 3.3 | 97 s |
-| tap_path | 3 | 0.5 | 11 s |
-| replica_dc, bias_ac, filter_preset, resistors | 9 | 0.7 | |
+| line | 16 | 31.8 | 119 s |
+| loop (two ngspice processes for part of a run) | 3 | 24.8 | 497 s |
+| converter | 15 | 8.9 | 35 s |
+| dividers (two ngspice processes a run) | 3 | 8.2 | 164 s |
+| flow (OpenROAD on several cores) | 1 | 5.9 | 352 s |
+| line_cases (four whole line decks) | 1 | 5.2 | 314 s |
+| model | 3 | 4.5 | 89 s |
+| ring_crossings | 1 | 4.4 | 266 s |
+| pump | 3 | 3.3 | 66 s |
+| ring | 3 | 2.4 | 49 s |
+| pfd | 3 | 1.8 | 35 s |
+| logic (cocotb and Icarus) | 1 | 0.9 | 52 s |
+| line_m2, line_m3 | 2 | 5.5 | 165 s |
+| tap_path | 3 | 0.7 | 15 s |
+| replica_dc, bias_ac, filter_preset, resistors | 9 | 1.3 | |
 | drawn cells: build, extraction, DRC, LVS and the ring bench at ss_hot (`signoff/ring.toml`) | | about 1.5 wall | |
 | planted faults (line_m3, model at three corners, logic), run at once | 5 | 2.9 wall | |
 | planted layout fault (LVS of the drawn cells) | 1 | 0.1 wall | |
@@ -261,7 +262,7 @@ Every printed step figure of the line runs stayed within 0.02 ps with the same b
 
 ## Closed loop on transistors
 
-A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 336 to 497 s of one core in the clean-clone sign-off run of commit 81c9e56 (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
+A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 336 to 497 s of one core in the clean-clone sign-off run of commit 81c9e56 (336 to 514 s in that of 79dc30d) (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
 
 1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the ring's tuning slope from a search on the ring and bias, each divider's least delay after start-up from the alignment run). It starts at the preset band and vctrl with the feedback two ring cycles late, runs 6 µs and judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). It runs beside the transistor run, as a second ngspice process.
 2. The alignment run, the core without its line, finds where the dividers put their first edges. The transistor run then starts the whole core in lock at the same band and vctrl, with the reference delayed so that the feedback is 512 ps (2% of the period) late, and runs ten reference cycles. The PFD is held cleared and the pump steers into its dump node until pump_en rises just after the first aligned comparison, so the run starts from a known state. It must count ten feedback edges, correct the phase with the right sign, give a first net up pulse within 10% of the lag seen at the PFD, and have both pump currents within 2% of their final values at that comparison. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges, and every block has its own supply source.
