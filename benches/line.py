@@ -92,6 +92,46 @@ def running_places(m):
     return range(0, 9 * m + 4)
 
 
+def _steps(changed, nominal):
+    changed, nominal = np.asarray(changed, float), np.asarray(nominal, float)
+    if changed.shape != nominal.shape or changed.size < 2 or not np.all(np.isfinite(changed - nominal)):
+        raise measure.MeasureError(f"steps of {changed.size} and {nominal.size} do not pair up")
+    return changed - nominal
+
+
+def uneven_change(changed, nominal):
+    """Largest change of one step from a case, less the change that all steps share."""
+    change = _steps(changed, nominal)
+    return float(np.max(np.abs(change - np.mean(change))))
+
+
+def step_moves(changed, nominal, index):
+    """How far a case moves the step at index, and the largest move of any other step."""
+    change = _steps(changed, nominal)
+    if not 0 <= index < change.size:
+        raise measure.MeasureError(f"no step {index} among {change.size}")
+    return float(abs(change[index])), float(np.max(np.abs(np.delete(change, index))))
+
+
+def rail_spread(wave, names, start):
+    """Spread of the mean levels of rail taps after start, from a waveform."""
+    settled = wave.time > start
+    if not settled.any():
+        raise measure.MeasureError(f"the waveform ends before {start:g} s")
+    levels = []
+    for name in names:
+        try:
+            values = wave[name][settled]
+        except KeyError:
+            raise measure.MeasureError(f"the waveform has no {name}") from None
+        if not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{name} holds a value that is not a number")
+        levels.append(float(np.mean(values)))
+    if len(levels) < 2:
+        raise measure.MeasureError("a spread needs two rail taps or more")
+    return float(np.ptp(levels))
+
+
 def review_cases(m, nominal, whole, folder):
     """Run the design review's three cases after the nominal pass and print their figures."""
     if m != 1:
@@ -108,27 +148,21 @@ def review_cases(m, nominal, whole, folder):
     grounds = [f"v(xline.vss_r{place})" for place in places]
     supplies = [f"v(xline.vdd_r{place})" for place in places]
     rails = whole(Case("line_rails", folder, with_rails(line_text()), vectors=grounds + supplies))
-    settled = rails.wave.time > SETTLE
-    ground = [float(np.mean(rails.wave[name][settled])) for name in grounds]
-    supply = [float(np.mean(rails.wave[name][settled])) for name in supplies]
     print(f"rail_vss_ohms = {RAIL_OHMS['vss']:.4f}")
     print(f"rail_vdd_ohms = {RAIL_OHMS['vdd']:.4f}")
-    print(f"rail_ground_spread_mv = {np.ptp(ground) * 1e3:.4f}")
-    print(f"rail_supply_spread_mv = {np.ptp(supply) * 1e3:.4f}")
+    print(f"rail_ground_spread_mv = {rail_spread(rails.wave, grounds, SETTLE) * 1e3:.4f}")
+    print(f"rail_supply_spread_mv = {rail_spread(rails.wave, supplies, SETTLE) * 1e3:.4f}")
     print(f"rail_step_spread_ps = {np.ptp(rails.steps) * 1e12:.3f}")
     # The ring's rails carry no resistance in this deck, so the common part of the change is the line's
     # drop against an ideal ring; the uneven part is what the rails add to the steps' spread.
-    change = rails.steps - nominal.steps
-    print(f"rail_step_shift_ps = {np.max(np.abs(change - np.mean(change))) * 1e12:.3f}")
+    print(f"rail_step_shift_ps = {uneven_change(rails.steps, nominal.steps) * 1e12:.3f}")
     print(f"rail_step_mean_shift_ps = {(np.mean(rails.steps) - np.mean(nominal.steps)) * 1e12:.3f}")
 
     # A fixed offset on one cell's pair moves the step through that cell alone
     offset = whole(Case("line_offset", folder, with_offset(line_text())))
-    moved = (offset.steps - nominal.steps) * 1e12
-    index = OFFSET_CELL - 1
-    others = np.delete(moved, index)
-    print(f"offset_step_shift_ps = {abs(moved[index]):.3f}")
-    print(f"offset_other_steps_ps = {np.max(np.abs(others)):.3f}")
+    moved, others = step_moves(offset.steps, nominal.steps, OFFSET_CELL - 1)
+    print(f"offset_step_shift_ps = {moved * 1e12:.3f}")
+    print(f"offset_other_steps_ps = {others * 1e12:.3f}")
 
 
 def flight(m):

@@ -78,8 +78,9 @@ hops that turn between the rows, one of which carries the crossed return.
      - strap between the rows, widened over the cells
 
 vbn reaches the eight tails from a trunk between the rows through equal branches. Feed vdd on both
-straps and vss at the middle or at both ends of its strap: a resistive estimate of the drawn straps
-put any two tails' grounds within 0.04 mV fed so, and within 0.29 mV fed from one end.
+straps and vss at the middle or at both ends of its strap. A hand estimate of the drawn straps'
+resistance, made while drawing and not kept as a bench, put any two tails' grounds within 0.04 mV
+fed so and within 0.29 mV fed from one end; no bench simulates the ring's rails with resistance.
 
 The bias cell's vbn, vbp and vbc leave its east edge as metal3 straps (y 20.3 to 21.5, 9.7 to 10.7
 and 7.3 to 8.3 with the cell's origin at its lower left), so the bias is placed west of the ring
@@ -88,8 +89,9 @@ with its origin on the ring's. These joining straps are not in either extraction
 Extraction
 ----------
 
-The figures below are read from ``build/extracted/ring.merged.spice`` and ``bias.merged.spice``,
-each the sum of every capacitor on the net, to ground and to other nets.
+The figures below are read from ``build/extracted/ring.merged.spice`` and ``bias.merged.spice`` as
+``make extraction`` writes them at commit 79dc30d (layout), each the sum of every capacitor on the net,
+to ground and to other nets.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +120,8 @@ device whose m and mult are their count, which gave the same ring figures to the
 every line node carries the hop (``line_hop_ground`` to ground and ``line_hop_pair`` to its partner,
 which each bench reads from the ring's extraction), so line and ring nodes carry the same load. The
 pair part matters: it acts at about twice its value, and taken to ground it left the line cells
-4 ps faster than the ring's (line bench at tt). The bias bench adds the ring's bias wiring outside
+4 ps faster than the ring's (line_cases bench at tt, signoff sim, layout; failure note on the line's
+hop coupling). The bias bench adds the ring's bias wiring outside
 its cells and the line's estimated 20 fF to vbn, vbp and vbc.
 
 Checks

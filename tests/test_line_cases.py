@@ -4,6 +4,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from irota import ngspice
@@ -54,3 +55,58 @@ def test_rail_resistance_is_that_of_the_strap():
     for rail in ("vdd", "vss"):
         assert bench.RAIL_OHMS[rail] == pytest.approx(bench.SHEET_OHMS[rail] * bench.PITCH_UM / bench.RAIL_WIDTH_UM)
     assert bench.RAIL_OHMS["vss"] < bench.RAIL_OHMS["vdd"] < 0.047
+
+
+# Figures of the cases
+
+NOMINAL = [200.0, 200.2, 199.9, 200.1, 200.0, 199.8, 200.3, 200.0, 199.9]
+
+
+def test_uneven_change_drops_the_shared_part():
+    # Every step 0.6 ps slower and step 2 another 0.3 ps: 0.3 less its share of the mean
+    changed = [step + 0.6 for step in NOMINAL]
+    changed[2] += 0.3
+    assert bench.uneven_change(changed, NOMINAL) == pytest.approx(0.3 * 8 / 9)
+    assert bench.uneven_change(NOMINAL, changed) == pytest.approx(0.3 * 8 / 9)
+    assert bench.uneven_change([step + 0.6 for step in NOMINAL], NOMINAL) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_step_moves_at_one_cell():
+    changed = list(NOMINAL)
+    changed[4] += 0.55
+    changed[3] -= 0.04
+    assert bench.step_moves(changed, NOMINAL, 4) == pytest.approx((0.55, 0.04))
+    # The other order gives the same sizes
+    assert bench.step_moves(NOMINAL, changed, 4) == pytest.approx((0.55, 0.04))
+    assert bench.step_moves(changed, NOMINAL, 3) == pytest.approx((0.04, 0.55))
+
+
+def test_case_figures_refuse_garbled_steps():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.uneven_change(NOMINAL[:8], NOMINAL)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.step_moves(NOMINAL, NOMINAL, 9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.uneven_change([float("nan")] + NOMINAL[1:], NOMINAL)
+
+
+class Wave:
+    def __init__(self, time, vectors):
+        self.time, self.vectors = np.asarray(time), {name: np.asarray(values) for name, values in vectors.items()}
+
+    def __getitem__(self, name):
+        return self.vectors[name]
+
+
+def test_rail_spread_of_settled_means():
+    time = np.linspace(0, 10e-9, 11)
+    # Tap a settles at 1.0 mV after a start transient, tap b at 0.6 mV, tap c at 0.8 mV
+    taps = {"a": np.where(time > 2e-9, 1.0e-3, 5e-3), "b": np.full(11, 0.6e-3), "c": np.full(11, 0.8e-3)}
+    assert bench.rail_spread(Wave(time, taps), ["a", "b", "c"], 2e-9) == pytest.approx(0.4e-3)
+    assert bench.rail_spread(Wave(time, taps), ["c", "b", "a"], 2e-9) == pytest.approx(0.4e-3)
+    with pytest.raises(bench.measure.MeasureError, match="no d"):
+        bench.rail_spread(Wave(time, taps), ["a", "d"], 2e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.rail_spread(Wave(time, taps), ["a", "b"], 20e-9)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.rail_spread(Wave(time, {**taps, "b": np.full(11, np.nan)}), ["a", "b"], 2e-9)

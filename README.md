@@ -142,7 +142,7 @@ The loop's gain near lock is the charge curve's slope where a comparison's net c
 
 ## Control logic
 
-`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is 153 per mille, half the largest measured band step plus 3% on the schematic; the extracted ring's largest step at the preset voltage, 1.24 at ff_cold, gives 150 by the same rule. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit 81c9e56 it took 54 s:
+`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is 153 per mille, half the largest measured band step plus 3% on the schematic; the extracted ring's largest step at the preset voltage, 1.24 at ff_cold in the model cases recorded on commit 1d1bff4 (layout), gives 150 by the same rule. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit 81c9e56 it took 54 s:
 
 | Case | Count | Result |
 |---|---|---|
