@@ -6,7 +6,7 @@ CORNER ?= tt
 export IROTA_CORNER = $(CORNER)
 
 .PHONY: all deps loop loop-full loop-behavioural check test signoff ring line line-steps dividers pump netlists clean crossings \
-	model model-cases model-crossings logic layout layout-plots extraction flow
+	model model-cases model-crossings logic layout layout-plots extraction flow sweep sweep-record
 
 # Closed loop at typical, printing lock and steps
 all: loop
@@ -57,6 +57,15 @@ model-cases: netlists
 # Loop model at the four crossings, recorded in doc/model_crossings.rst
 model-crossings: netlists
 	$(RUN) tools/crossings.py --bench model --out doc/model_crossings.rst -j 4
+
+# All 17 settings on transistors at every corner, recorded in doc/sweep.rst and doc/beam.png
+JOBS ?= 6
+sweep: netlists
+	$(RUN) tools/sweep.py -j $(JOBS)
+
+# The sweep's record and beam plot from the runs already in build/sweep
+sweep-record:
+	$(RUN) tools/sweep.py --record-only
 
 # irota_ctrl through the stock flow on sky130hd, into build/flow
 flow:

@@ -37,6 +37,7 @@ GROUPS = {
 }
 BLOCKS = sorted({group for level in GROUPS.values() for group in level.values() if group})
 SWITCHES = {"up": ("xpso", "xpsd", "pfet"), "down": ("xnso", "xnsd", "nfet")}
+CLOSE_WINDOWS = 8  # irota_ctrl's limit on windows from closure to lock
 START_LIMITS = {"first_up_error_pct": 10, "first_up_current_pct": 2, "first_down_current_pct": 2}
 
 
@@ -274,15 +275,33 @@ def full(k, m, band, vstart, volts, stop, folder):
     print(f"full_locked = {int(state.locked)}")
 
 
-def settling_deck(k, m, table, delays, vstart, offset, stop, volts):
-    """Transistor pfd, pump and filter around a behavioural oscillator and dividers fitted at this corner.
+def compile_ctrl(folder, k, band, count):
+    """irota_ctrl and its bench wrapper, compiled by Icarus for d_cosim, started at the band search's end."""
+    out = Path(folder) / "ctrl.vvp"
+    command = ["iverilog", "-g2012", "-P", f"loop_ctrl.K={k}", "-P", f"loop_ctrl.BAND={band}", "-P",
+               f"loop_ctrl.COUNT={count}", "-o", str(out), str(ngspice.ROOT / "rtl/irota_ctrl.sv"),
+               str(ngspice.ROOT / "benches/logic/loop_ctrl.sv")]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ngspice.SimulationError("iverilog is not on PATH") from None
+    if done.returncode != 0 or not out.exists():
+        raise ngspice.SimulationError(f"iverilog failed on the loop's logic: {(done.stderr or done.stdout).strip()}")
+    return out
 
-    The oscillator holds the ring's measured tuning curve, and each divider its measured delay.
+
+def settling_deck(k, m, band, table, delays, vpre, offset, stop, volts, ctrl):
+    """Transistor pfd, pump and filter around a behavioural oscillator and dividers fitted at this corner,
+    with irota_ctrl (compiled to ctrl) acting through d_cosim from the end of its band search.
+
+    The oscillator holds the band's measured tuning curve, and each divider its measured delay. The
+    run starts at the preset voltage and stops when the logic asserts locked.
     """
     controls = " ".join(f"{v:.4f}" for v, _ in table)
     frequencies = " ".join(f"{f:.6g}" for _, f in table)
-    vectors = ["v(ref_k)", "v(fb)", "v(vctrl)", "v(ring)"]
-    deck = f"""Irota loop settling run, k = {k}, m = {m}
+    vectors = ["v(ref_k)", "v(fb)", "v(vctrl)", "v(ring)", "v(preset)", "v(pump_en)", "v(locked)", "v(cal_fail)",
+               "v(lost)"] + [f"v(band{bit})" for bit in range(3)]
+    deck = f"""Irota loop settling run with its logic, k = {k}, m = {m}
 {ngspice.header()}{ngspice.netlist("pfd", "pump", "filter")}
 .option method=trap klu
 {decks.supply()}
@@ -299,17 +318,28 @@ Afb_div ring_d fb_d fb_divider
 Abridge [ref_kd fb_d ring_d] [ref_k fb ring] bridge
 .model bridge dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
 
+* logic clock (reference over four) and fb8, as the dividers give them
+Aclk_div ref_d clk_d clk_divider
+.model clk_divider d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=1e-11 fall_delay=1e-11)
+Afb8_div ring_d fb8_d fb8_divider
+.model fb8_divider d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay=1e-11 fall_delay=1e-11)
+
+* irota_ctrl through d_cosim; its registers reach the analog side through 100 ps bridges
+Actrl [clk_d fb8_d] [preset_d pump_en_d busy_d locked_d lost_d cal_fail_d band2_d band1_d band0_d] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["{ctrl}"] delay=1e-11
+Actrl_out [preset_d pump_en_d busy_d locked_d lost_d cal_fail_d band2_d band1_d band0_d] [preset pump_en busy locked lost cal_fail band2 band1 band0] outputs
+.model outputs dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
+
 * transistor phase detector, pump and filter
-{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}{decks.code("preset", ["preset"], 0, volts)}Vpump pump_src 0 pulse(0 {{vdd}} 1n 100p 100p 1 2)
-Rpump pump_src pump_en 1k
-Xpfd ref_k fb pump_en up upb dn dnb vdd 0 pfd
+{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], k, volts)}Xpfd ref_k fb pump_en up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb k0 k1 k2 k3 k4 vctrl vdd 0 pump
 Xfilter vctrl preset vpre vdd 0 filter
-Vpre vpre_src 0 dc {vstart:.5f}
+Vpre vpre_src 0 dc {vpre:.5f}
 Rpre vpre_src vpre 2k
 
-.ic v(vctrl)={vstart:.5f} v(xfilter.zero)={vstart:.5f}
+.ic v(vctrl)={vpre:.5f} v(xfilter.zero)={vpre:.5f}
 .control
+stop when v(locked) > {volts / 2}
 tran 250p {stop:.4g}
 set wr_singlescale
 set wr_vecnames
@@ -320,10 +350,15 @@ wrdata settle.txt {" ".join(vectors)}
     return deck, vectors
 
 
-def tuning_table(slope, vlock, target):
-    """Tuning curve around lock: the search's slope through the lock point, clamped low."""
-    grid = vlock + np.array([-0.6, -0.3, -0.1, 0, 0.1, 0.3, 0.6])
-    return [(v, max(target + slope * (v - vlock), 0.1 * target)) for v in grid]
+def table_scale(ring, band, vlock, target):
+    """Factor that takes the ring table's band through the search's lock point."""
+    return target / ring.frequency(band, vlock)
+
+
+def tuning_table(ring, band, vlock, target):
+    """The band's measured tuning curve, scaled to pass through the search's lock point, clamped low."""
+    scale = table_scale(ring, band, vlock, target)
+    return [(v, max(scale * ring.frequency(band, v), 0.1 * target)) for v in np.linspace(0.1, 1.7, 17)]
 
 
 def generator():
@@ -384,25 +419,31 @@ def model_bench(where, folder, record=None):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--k", type=int, default=8)
-    parser.add_argument("--m", type=int, default=1)
-    parser.add_argument("--settle", type=float, default=6e-6, help="length of the settling run, s")
+    parser.add_argument("--m", type=int, help="feedback multiplier (default: the logic's choice for k)")
+    parser.add_argument("--band", type=int, help="band to lock in, in place of the bench's own band search")
+    parser.add_argument("--out", help="folder for the run's decks and waveforms")
     parser.add_argument("--full", type=float, default=0, help="run the whole loop on transistors for this long, s")
     parser.add_argument("--model", action="store_true", help="measure the blocks and run the model only")
     parser.add_argument("--record", help="write the model's measured parameters to this file")
     args = parser.parse_args()
     where = ngspice.corner()
-    volts, k, m = where["vdd"], args.k, args.m
+    volts, k = where["vdd"], args.k
+    m = model.setting(k) if args.m is None else args.m
     comparison = REFERENCE / k
     period = 1 / comparison
     ring = comparison * 8 * m
-    folder = ngspice.workdir("loop_full" if args.full else "model" if args.model else "loop")
+    if args.out:
+        folder = Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+    else:
+        folder = ngspice.workdir("loop_full" if args.full else "model" if args.model else "loop")
     if args.model:
         return model_bench(where, folder, args.record)
 
     # Find the preset band and vctrl at this corner
     print(f"loop bench at {where['name']}: band and vctrl search", flush=True)
     started = clock.monotonic()
-    band, vstart, slope, _ = decks.find_lock(k, m, volts, folder)
+    band, vstart, slope, _ = decks.find_lock(k, m, volts, folder, band=args.band)
     print(f"preset band {band}, vctrl {vstart:.4f} V, {clock.monotonic() - started:.0f} s", flush=True)
     if args.full:
         full(k, m, band, vstart, volts, args.full, folder)
@@ -439,13 +480,18 @@ def main():
     # Run ten reference cycles on transistors, started in lock, and settle the behavioural loop beside it
     held = core_guess(log, m, volts) if guiding else ""
     deck, vectors = transistor_deck(k, m, band, vstart, volts, start, cycles, held)
-    table = tuning_table(slope, vstart, ring)
+    table = tuning_table(measured.ring, band, vstart, ring)
+    count = model.window_count(measured.scaled(table_scale(measured.ring, band, vstart, ring), bands=[band]), k, band)
     offset = 2 * m
-    settling, settle_vectors = settling_deck(k, m, table, (ref_delay, fb_delay), vstart, offset, args.settle,
-                                             volts)
+    windows = 32 * k * 4 / REFERENCE
+    settle_stop = 20 * 4 / REFERENCE + (CLOSE_WINDOWS + 1) * windows
+    settling, settle_vectors = settling_deck(k, m, band, table, (ref_delay, fb_delay), measured.vpre, offset,
+                                             settle_stop, volts, compile_ctrl(folder, k, band, count))
     print(f"transistor run: {cycles} reference cycles from a {lag * 1e12:.0f} ps lag, reference delayed by "
           f"{start.delay * 1e9:.3f} ns, pump enabled at {start.enable * 1e9:.3f} ns", flush=True)
-    print(f"settling run: {args.settle * 1e6:.1f} us from a phase error of {offset} ring cycles", flush=True)
+    print(f"settling run: irota_ctrl from the end of its band search (band {band}, window count {count}), "
+          f"vctrl from the preset {measured.vpre:.4f} V, {offset} ring cycles of phase error, until locked or "
+          f"{settle_stop * 1e6:.1f} us", flush=True)
 
     def timed(item):
         text, name = item
@@ -497,10 +543,11 @@ def main():
     window = WINDOW
     triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
     launches = measure.crossings(time, wave["v(trig_in)"], half, "rise")
-    means = []
+    means, every = [], []
     for launch in launches[launches > START]:
         steps = measure.steps([edge[(edge > launch) & (edge < launch + 20e-9)] for edge in triggers])
         means.append(measure.step_mean(steps))
+        every.append(steps)
     if not means:
         raise measure.MeasureError("no trigger launch inside the transistor run")
     supplies = ["i(Vdd)"] + [f"i(Vdd_{block})" for block in BLOCKS]
@@ -525,6 +572,12 @@ def main():
     model_error = model.response_error(responses, phase)
 
     settle = waveform.read_wrdata(folder / "settle.txt", settle_vectors)
+    logic = loopstart.logic_run(settle.time, settle["v(preset)"], settle["v(pump_en)"], settle["v(locked)"], half)
+    final = {name: settle[f"v({name})"][-1] > half for name in ("cal_fail", "lost")}
+    logic_band = sum(int(settle[f"v(band{bit})"][-1] > half) << bit for bit in range(3))
+    if logic_band != band or any(final.values()):
+        raise measure.MeasureError(f"the logic ended with band {logic_band}, cal_fail {int(final['cal_fail'])} and lost "
+                                   f"{int(final['lost'])} in a run of band {band}")
     state = measure.lock_state(measure.crossings(settle.time, settle["v(ref_k)"], half, "rise"),
                                measure.crossings(settle.time, settle["v(fb)"], half, "rise"), ring,
                                measure.crossings(settle.time, settle["v(ring)"], half, "rise"), period)
@@ -559,6 +612,9 @@ def main():
     if state.lock_time is not None:
         print(f"settle_lock_time_us = {state.lock_time * 1e6:.3f}")
     print(f"settle_locked = {int(state.locked)}")
+    print(f"logic_window_count = {count}")
+    print(f"logic_closed_us = {logic.closed * 1e6:.3f}")
+    print(f"logic_locked_us = {logic.lock_time * 1e6:.3f}")
     print(f"open_ring_mhz = {open_hz / 1e6:.4f}")
     print(f"model_ring_anchor = {anchor:.5f}")
     print(f"model_static_error_ps = {parameters.pump.static_error(k, first_vctrl) * 1e12:.1f}")
@@ -566,6 +622,9 @@ def main():
         print(f"phase{index}_ps = {simulated * 1e12:.1f} {modelled * 1e12:.1f}")
     print(f"model_error_pct = {model_error:.2f}")
     print(f"step_mean_ps = {np.mean(means) * 1e12:.3f}")
+    print(f"launches = {len(every)}")
+    print("steps_ps = " + " ".join(f"{step * 1e12:.3f}" for step in np.mean(every, axis=0)))
+    print("trigger_ps = " + " ".join(f"{when * 1e12:.3f}" for when in np.concatenate([[0.0], np.cumsum(np.mean(every, axis=0))])))
     print(f"power_mw = {power * 1e3:.3f}")
     for block, current in block_currents.items():
         print(f"current_{block}_ma = {current * 1e3:.4f}")

@@ -245,8 +245,10 @@ def divider_probe(k, m, volts, start, folder, name="probe"):
 
 
 def find_lock(k, m, volts, folder, reference=312.5e6, settle=20e-9, cycles=5, tolerance=1e-4, accept=1e-3,
-              starts=None):
+              starts=None, band=None):
     """Band, vctrl and tuning slope (Hz/V) at which the ring runs at 8m/k of the reference.
+
+    With band given, the band search is left out and vctrl is solved in that band.
 
     The secant steps stop within tolerance of the target, and a result further off than accept raises.
     starts are ring starts to try in turn (see first_clean); the default is the forced start alone.
@@ -254,7 +256,7 @@ def find_lock(k, m, volts, folder, reference=312.5e6, settle=20e-9, cycles=5, to
     gives the search its guide.
     """
     target = reference * 8 * m / k
-    control = search(target, volts, settle=settle, cycles=cycles, tolerance=tolerance)
+    control = search(target, volts, settle=settle, cycles=cycles, tolerance=tolerance, band=band)
     starts = starts or [forced(volts)]
 
     # Probe the starts in turn and guide the first clean one to the divider's solution. A start whose
@@ -365,7 +367,7 @@ def paused(probe, half, settle, cycles, pause, stop, where):
             "end\n")
 
 
-def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e-9, cycles=5):
+def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e-9, cycles=5, band=None):
     """Control lines that pick the band and then solve vctrl so the ring runs at target.
 
     The band is searched by successive approximation at the start voltage, keeping the nearer of the
@@ -394,9 +396,13 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
         return "".join(keep("level", f"(floor(${variable}/{2 ** bit}) - 2*floor(${variable}/{2 ** (bit + 1)}))*{volts}")
                        + f"alter Vband{bit} dc = $level\n" for bit in range(3))
 
-    return ("set target = " + f"{target}\n"
-            f"set vtry = {start}\n"
-            "alter Vvctrl dc = $vtry\n"
+    opening = ("set target = " + f"{target}\n"
+               f"set vtry = {start}\n"
+               "alter Vvctrl dc = $vtry\n")
+    if band is not None:
+        choose = f"set band = {int(band)}\n" + set_band("band") + measure("fnear")
+    else:
+        choose = (
             "set band = 0\n"
             "set bit = 4\n"
             "while $bit >= 1\n"
@@ -418,7 +424,8 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
             + keep("band", "$band + 1") +
             "set fnear = $fhigh\n"
             "end\n"
-            "end\n"
+            "end\n")
+    return (opening + choose
             + set_band("band") +
             "echo secant_point = $vtry $fnear\n"
             "set v0 = $vtry\n"

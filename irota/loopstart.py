@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .measure import MeasureError, _edges, _signals
+from .measure import MeasureError, _edges, _signals, crossings
 
 
 @dataclass(frozen=True)
@@ -137,3 +137,35 @@ def divider_delay(input_edges, output_edges, after):
         raise MeasureError(f"no output edge after {after:.6g} s with an input edge before it")
     previous = input_edges[np.searchsorted(input_edges, later) - 1]
     return float(np.min(later - previous))
+
+
+@dataclass(frozen=True)
+class LogicRun:
+    opened: float
+    closed: float
+    locked: float
+
+    @property
+    def lock_time(self):
+        """Time from the pump's enable to the assertion of locked."""
+        return self.locked - self.closed
+
+
+def logic_run(time, preset, pump_en, locked, level):
+    """When the logic lowered preset, raised pump_en and asserted locked, each once and in that order.
+
+    pump_en must rise after preset has fallen, so the loop is never driven while the filter is held.
+    """
+    time, (preset, pump_en, locked) = _signals(time, preset, pump_en, locked)
+    events = {}
+    for name, value, edge in (("preset", preset, "fall"), ("pump_en", pump_en, "rise"), ("locked", locked, "rise")):
+        found = crossings(time, value, level, edge)
+        if len(found) == 0:
+            raise MeasureError(f"{name} never {'fell' if edge == 'fall' else 'rose'}")
+        if len(found) > 1:
+            raise MeasureError(f"{name} {'fell' if edge == 'fall' else 'rose'} {len(found)} times, expected once")
+        events[name] = float(found[0])
+    if not events["preset"] < events["pump_en"] < events["locked"]:
+        raise MeasureError(f"preset fell at {events['preset']:.4g} s, pump_en rose at {events['pump_en']:.4g} s and "
+                           f"locked rose at {events['locked']:.4g} s, not in that order")
+    return LogicRun(events["preset"], events["pump_en"], events["locked"])

@@ -194,3 +194,56 @@ def test_divider_delay_takes_the_least():
         loopstart.divider_delay(inputs, first, 50e-9)
     with pytest.raises(MeasureError, match="no edges"):
         loopstart.divider_delay([], first, 1e-9)
+
+
+def steps_at(rises, falls, stop=7e-6, step=10e-12, edge=100e-12):
+    """A level that rises at each of rises and falls at each of falls, with edges whose middles fall there."""
+    time = np.arange(0.0, stop, step)
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += VDD * np.clip((time - rise) / edge + 0.5, 0.0, 1.0)
+    for fall in falls:
+        level -= VDD * np.clip((time - fall) / edge + 0.5, 0.0, 1.0)
+    return time, level
+
+
+def logic_waves(opened=40e-9, closed=52.8e-9, locked=6.4e-6):
+    time, preset = steps_at([], [opened])
+    preset += VDD
+    _, pump_en = steps_at([closed], [])
+    _, locked_wave = steps_at([locked] if locked is not None else [], [])
+    return time, preset, pump_en, locked_wave
+
+
+def test_logic_run_known_answer():
+    run = loopstart.logic_run(*logic_waves(), HALF)
+    assert run.opened == pytest.approx(40e-9, abs=1e-12)
+    assert run.closed == pytest.approx(52.8e-9, abs=1e-12)
+    assert run.lock_time == pytest.approx(6.4e-6 - 52.8e-9, abs=1e-12)
+
+
+def test_logic_run_order_of_preset_and_pump():
+    time, preset, pump_en, locked = logic_waves(opened=60e-9, closed=52.8e-9)
+    with pytest.raises(MeasureError, match="not in that order"):
+        loopstart.logic_run(time, preset, pump_en, locked, HALF)
+
+
+def test_logic_run_fails_without_lock():
+    with pytest.raises(MeasureError, match="locked never rose"):
+        loopstart.logic_run(*logic_waves(locked=None), HALF)
+
+
+def test_logic_run_swapped_signals_fail():
+    time, preset, pump_en, locked = logic_waves()
+    with pytest.raises(MeasureError):
+        loopstart.logic_run(time, pump_en, preset, locked, HALF)
+
+
+def test_logic_run_garbled_input():
+    time, preset, pump_en, locked = logic_waves()
+    with pytest.raises(MeasureError):
+        loopstart.logic_run(time[:-3], preset, pump_en, locked, HALF)
+    preset = preset.copy()
+    preset[5] = np.nan
+    with pytest.raises(MeasureError):
+        loopstart.logic_run(time, preset, pump_en, locked, HALF)

@@ -142,3 +142,13 @@ def test_trim_stops_at_an_aborted_analysis(tmp_path):
     log = (tmp_path / "trim.log").read_text()
     assert len(re.findall(r"simulation\(s\) aborted", log)) == 1
     assert "trim_hz" not in log
+
+
+def test_given_band_skips_the_band_search(tmp_path):
+    # Band 3 runs at 345.6 MHz at 0.85 V, above the target, and the search would pick band 2
+    log = ngspice.run(oscillator(decks.search(TARGET, 1.8, band=3)), tmp_path, "search")
+    found = ngspice.values(log)
+    assert found["search_band"] == 3
+    assert found["search_vctrl"] == pytest.approx(312.5 * 1.45 / 345.6 - 0.6, abs=1e-3)
+    first = re.search(r"(?m)^secant_point = (\S+) (\S+)$", log)
+    assert float(first.group(2)) == pytest.approx(345.6e6, rel=2e-3)

@@ -47,16 +47,23 @@ def tuning(out):
 def lock(out):
     """vctrl of the settling run and the phase error of the transistor run, typical corner."""
     folder = RUNS / "loop" / "tt"
-    settle = waveform.read_wrdata(folder / "settle.txt", ["v(ref_k)", "v(fb)", "v(vctrl)", "v(ring)"])
-    # Take the vector names from the file's own header, since the bench decides what it saves
-    names = (folder / "loop.txt").read_text().split("\n", 1)[0].split()[1:]
-    transistor = waveform.read_wrdata(folder / "loop.txt", names)
+    # Take the vector names from the files' own headers, since the bench decides what it saves
+    def names(path):
+        return path.read_text().split("\n", 1)[0].split()[1:]
+
+    settle = waveform.read_wrdata(folder / "settle.txt", names(folder / "settle.txt"))
+    transistor = waveform.read_wrdata(folder / "loop.txt", names(folder / "loop.txt"))
     half = max(transistor["v(pump_en)"]) / 2
     fig, axes = plt.subplots(1, 2, figsize=(10, 3.4))
     axes[0].plot(settle.time * 1e6, settle["v(vctrl)"], linewidth=0.8)
+    for signal, style in (("v(pump_en)", ":"), ("v(locked)", "--")):
+        for edge in measure.crossings(settle.time, settle[signal], half, "rise"):
+            axes[0].axvline(edge * 1e6, color="0.4", linestyle=style, linewidth=0.8)
+            axes[0].annotate(signal[2:-1], (edge * 1e6, 0.98), xycoords=("data", "axes fraction"), fontsize=7,
+                             ha="left", va="top")
     axes[0].set_xlabel("time (us)")
     axes[0].set_ylabel("vctrl (V)")
-    axes[0].set_title("settling run: transistor PFD, pump, filter", fontsize=9)
+    axes[0].set_title("settling run: irota_ctrl, transistor PFD, pump, filter", fontsize=9)
     ref = measure.crossings(transistor.time, transistor["v(xtop.ref_k)"], half)
     feedback = measure.crossings(transistor.time, transistor["v(xtop.fb)"], half)
     period = (ref[-1] - ref[0]) / (len(ref) - 1)
