@@ -259,13 +259,18 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - New measurements had no known-answer tests, and the logic acting during the run was not in
        the transistor loop.
      - medium
-     - Every new measurement comes with known-answer, both-orders and garbled-input tests.
+     - Every new measurement comes with known-answer, both-orders and garbled-input tests. irota_ctrl
+       acts in the loop bench.
      - pytest (``tests/``), which holds known-answer, both-order and garbled-input tests of the model
        (``tests/test_model.py``), the block fits (``tests/test_blocks.py``), the logic bench's
        parsing (``tests/test_logic.py``), the extraction reader (``tests/test_extraction.py``), the
        line's review cases (``tests/test_line_cases.py``) and the flow's slack and violation parsing
-       (``tests/test_flow.py``). The logic acting in the transistor loop through d_cosim is
-       not built yet (row ``logic_in_loop`` of ``signoff/pending``).
+       (``tests/test_flow.py``), the logic's events in the settling run (``tests/test_loopstart.py``),
+       the given-band search (``tests/test_search.py``), the beam and the sweep's record
+       (``tests/test_beam.py``, ``tests/test_sweep.py``). Bench ``loop`` runs irota_ctrl in its
+       settling run through d_cosim (Icarus) from the end of the band search: the logic lowers
+       preset, raises pump_en, counts fb8 and must assert locked with the band of the run and
+       without cal_fail or lost, or the bench fails; it prints ``logic_locked_us``.
    * - R26
      - With only leaf cells drawn, the ring's fold, hops and crossed return are never extracted.
      - medium

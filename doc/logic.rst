@@ -267,3 +267,26 @@ model to the next edge, and drives fb8 at the model's edge times. Each case is a
 
 The planted fault ``tests/faults/lost_armed_early.patch`` arms lost at loop closure. With it the
 start_off cases fail at every corner.
+
+In the closed loop
+------------------
+
+The loop bench (``benches/loop.py``) runs irota_ctrl in its settling run, where the PFD, pump and
+filter are transistors and the ring and dividers are behavioural models fitted at the corner. The
+logic is compiled by Icarus and runs inside ngspice through the d_cosim model, with one input vector
+(clk_logic and fb8, both from XSPICE dividers of the reference and the ring) and one output vector
+(preset, pump_en, busy, locked, lost, cal_fail and band). The bridges to the analog side have 100 ps
+edges and d_cosim a 10 ps delay, because every XSPICE default is 1 ns.
+
+The run begins where the band search ends. The wrapper ``benches/logic/loop_ctrl.sv`` resets the
+logic, starts it at the run's k and then loads, through hierarchical names, the registers that the
+search leaves: the chosen band as the kept band, and its window count at the preset voltage, taken
+from the ring's measured tuning curve. The logic then checks the count against LIMIT(m), lowers
+preset, raises pump_en a cycle later and counts fb8 window by window. The ring starts at the preset
+voltage in the chosen band, so the loop acquires from the band's frequency error as well as a phase
+error of two ring cycles.
+
+The run stops when locked rises, or after the eight windows in which the logic must lock and one
+more. The bench fails unless preset fell once, pump_en rose once after it, locked rose once after
+that, and the logic ends with the run's band and with cal_fail and lost low. It prints the time from
+closure to locked (``logic_locked_us``) and the window count it loaded (``logic_window_count``).
