@@ -145,7 +145,7 @@ def align_deck(k, m, band, vstart, volts, held=""):
     feedback edge came within 1.1 ps of the whole core's at tt and 0.1 ps at ff_cold.
     """
     period = k / REFERENCE
-    vectors = ["v(ref_in)", "v(ref_k)", "v(fb)", "v(ck0)"]
+    vectors = ["v(ref_k)", "v(fb)"]
     deck = f"""Irota closed loop without the line, first divider edges, k = {k}, m = {m}
 {ngspice.header()}{ngspice.netlist("delay_cell", "converter", "bias", "tap_mux", "fb_div", "ref_div", "pfd", "pump", "filter", "ring")}
 .option method=trap klu
@@ -466,15 +466,11 @@ def main():
     start = loopstart.alignment(edges["v(ref_k)"], edges["v(fb)"], START, lag, period)
     print(f"alignment run took {clock.monotonic() - started:.0f} s", flush=True)
 
-    # Delays of the dividers after start-up, for the behavioural ones
-    ref_delay = loopstart.divider_delay(edges["v(ref_in)"], edges["v(ref_k)"], START)
-    fb_delay = loopstart.divider_delay(edges["v(ck0)"], edges["v(fb)"], START)
-
-    # Measure the other blocks for the model in the preset band, with the dividers' delays just found
+    # Measure the blocks for the model in the preset band, the dividers at this run's k and m
     print(f"block measurements for the model in band {band}", flush=True)
     started = clock.monotonic()
-    measured = model.Parameters.from_dict(blocks.measure(folder, where["name"], bands=[band],
-                                                         delays=(ref_delay, fb_delay)))
+    measured = model.Parameters.from_dict(blocks.measure(folder, where["name"], bands=[band], setting=(k, m)))
+    ref_delay, fb_delay = measured.reference_delay, measured.feedback_delay
     print(f"block measurements took {clock.monotonic() - started:.0f} s", flush=True)
 
     # Run ten reference cycles on transistors, started in lock, and settle the behavioural loop beside it
@@ -544,7 +540,8 @@ def main():
     triggers = [measure.crossings(time, wave[f"v(trig{i})"], half, "rise") for i in range(10)]
     launches = measure.crossings(time, wave["v(trig_in)"], half, "rise")
     means, every = [], []
-    for launch in launches[launches > START]:
+    # Take the launches whose triggers all fall inside the run
+    for launch in launches[(launches > START) & (launches + 20e-9 < time[-1])]:
         steps = measure.steps([edge[(edge > launch) & (edge < launch + 20e-9)] for edge in triggers])
         means.append(measure.step_mean(steps))
         every.append(steps)
@@ -560,7 +557,9 @@ def main():
     # Model from the transistor run's state at its first comparison: lag, vctrl, the C1 node, and the ring's
     # frequency while the loop was still open. The whole core's ring runs a few hundredths of a percent off
     # the search deck's at the same vctrl, which over ten comparisons would be most of the difference.
-    open_edges = ring_edges[(ring_edges > START) & (ring_edges < ref_edges[0])]
+    # At small k the pump is enabled before START, so the window then opens 10 ns before the enable
+    opened = min(START, enable - 10e-9)
+    open_edges = ring_edges[(ring_edges > opened) & (ring_edges < ref_edges[0])]
     if len(open_edges) < 4:
         raise measure.MeasureError(f"found {len(open_edges)} ring edges before the first comparison, need 4")
     open_hz = (len(open_edges) - 1) / (open_edges[-1] - open_edges[0])

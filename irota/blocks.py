@@ -659,12 +659,10 @@ def bias_poles(folder, bands=BANDS, name="bias_ac"):
 # Dividers' delays
 DIVIDER_CODE = 8
 
-# Take the least delay over two output edges of each divider, because at m = 1 the feedback divider's
-# delay alternates by about 10 ps from one edge to the next (527.5 and 517.1 ps at tt). The step of 20 ps
-# reads both delays about 4 ps longer than 5 ps does, at half the cost of 10 ps.
+# Take the least delay over two output edges of each divider. The step of 10 ps reads both delays
+# within about 2 ps of a 5 ps step.
 DIVIDER_AFTER = 12e-9
-DIVIDER_STOP = DIVIDER_AFTER + 2 * DIVIDER_CODE / REFERENCE + 1.5e-9
-DIVIDER_STEP = 20e-12
+DIVIDER_STEP = 10e-12
 DIVIDER_VECTORS = ["v(ref_clk)", "v(ref_k)", "v(fb_clk)", "v(fb)"]
 
 # Start the reference counter at a count of one, as a reset would, so its first edge comes in the
@@ -672,19 +670,24 @@ DIVIDER_VECTORS = ["v(ref_clk)", "v(ref_k)", "v(fb_clk)", "v(fb)"]
 COUNTER = ".ic v(xref_div.c0)={volts} v(xref_div.c1)=0 v(xref_div.c2)=0 v(xref_div.c3)=0 v(xref_div.c4)=0\n"
 
 
-def divider_deck(folder, volts, code=DIVIDER_CODE):
-    """Reference divider at code and feedback divider at m = 1, each clocked through an inverter.
+def divider_stop(code, m):
+    """End of the divider run: two output edges of each divider after the start-up window."""
+    return DIVIDER_AFTER + 2 * max(code, 8 * m) / REFERENCE + 1.5e-9
+
+
+def divider_deck(folder, volts, code=DIVIDER_CODE, m=1):
+    """Reference divider at code and feedback divider at m, each clocked through an inverter.
 
     Both take the reference frequency, and the PFD loads their outputs as in the core.
     """
     period = 1 / REFERENCE
-    return f"""Irota divider delays, k = {code}, m = 1
+    return f"""Irota divider delays, k = {code}, m = {m}
 {ngspice.header()}{ngspice.netlist("ref_div", "fb_div", "pfd")}
 .option method=trap klu
 
 {DRIVE}
 * supply, settings and enable
-{decks.supply()}{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], code, volts)}{decks.code("m", ["m0", "m1"], 1, volts)}Ven en_src 0 {{vdd}}
+{decks.supply()}{decks.code("k", ["k0", "k1", "k2", "k3", "k4"], code, volts)}{decks.code("m", ["m0", "m1"], m, volts)}Ven en_src 0 {{vdd}}
 Ren en_src en 1k
 
 * clocks through an inverter each
@@ -701,7 +704,7 @@ Cfb8 fb8 0 20f
 {COUNTER.format(volts=volts)}
 .control
 option rshunt={RSHUNT:g}
-tran {DIVIDER_STEP:.4g} {DIVIDER_STOP:.4g}
+tran {DIVIDER_STEP:.4g} {divider_stop(code, m):.4g}
 set wr_singlescale
 set wr_vecnames
 wrdata {Path(folder) / "dividers.txt"} {" ".join(DIVIDER_VECTORS)}
@@ -709,9 +712,9 @@ wrdata {Path(folder) / "dividers.txt"} {" ".join(DIVIDER_VECTORS)}
 """
 
 
-def divider_delays(folder, volts, code=DIVIDER_CODE, name="dividers"):
+def divider_delays(folder, volts, code=DIVIDER_CODE, m=1, name="dividers"):
     """Reference and feedback dividers' least delays (s) from an input to the next output rising edge."""
-    simulate(divider_deck(folder, volts, code), folder, name, ["dividers.txt"], "one transient")
+    simulate(divider_deck(folder, volts, code, m), folder, name, ["dividers.txt"], "one transient")
     data = read(Path(folder) / "dividers.txt", DIVIDER_VECTORS)
     edges = {vector: crossings(data.time, data[vector], volts / 2, "rise") for vector in DIVIDER_VECTORS}
     reference = loopstart.divider_delay(edges["v(ref_clk)"], edges["v(ref_k)"], DIVIDER_AFTER)
@@ -719,13 +722,13 @@ def divider_delays(folder, volts, code=DIVIDER_CODE, name="dividers"):
     return reference, feedback
 
 
-def measure(folder, corner, bands=None, delays=None):
+def measure(folder, corner, bands=None, delays=None, setting=(DIVIDER_CODE, 1)):
     """Every block figure the loop model takes, from decks run in folder at the run's corner.
 
     corner is the run's corner, as ngspice.corner() gives it or by name, and must be the one the decks'
     header is for. With bands, the ring table and the bias poles cover only those bands, and their
     entries name them. delays, the reference and feedback dividers' delays (s) that a run has measured
-    already, take the place of the divider deck.
+    already, take the place of the divider deck, which otherwise runs at setting (k, m).
     """
     where = ngspice.corner()
     name = corner if isinstance(corner, str) else corner["name"]
@@ -744,7 +747,7 @@ def measure(folder, corner, bands=None, delays=None):
     lags, charges = charge_curve(folder, volts)
     r, c1, c2 = filter_values(folder, volts)
     poles = bias_poles(folder, chosen)
-    reference_delay, feedback_delay = delays if delays is not None else divider_delays(folder, volts)
+    reference_delay, feedback_delay = delays if delays is not None else divider_delays(folder, volts, *setting)
 
     ring = {"vctrl": list(RING_POINTS), "hz": hertz}
     bias = {"pole_hz": poles}

@@ -15,7 +15,9 @@ Xi2 h2 g2 vdd vss fb_div_inv
 X3 g2 h3 h3 vdd vss fb_div_tspc
 Xi3 h3 g3 vdd vss fb_div_inv
 Xi4 g3 e8 vdd vss fb_div_inv
-Xi5 e8 f8 vdd vss fb_div_inv
+* The counter's clock stops at m = 1. Left running, its state loaded the output path differently on
+* alternate edges, and the delay alternated by 10 ps.
+Xi5 e8 nsel1 f8 vdd vss fb_div_nand
 Xo8 g3 fb8 vdd vss fb_div_drive
 
 * count modulo m

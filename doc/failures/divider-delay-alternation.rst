@@ -10,3 +10,13 @@ The loop sees the alternation as a phase error that changes sign every compariso
 
 The block measurement now runs two comparison periods after a start-up window of 12 ns and takes the least delay over them.
 Its step is 20 ps, which reads both delays about 4 ps longer than a 5 ps step and costs half as much as 10 ps (11 s at tt).
+
+The cause was the modulo counter, which kept running at m = 1 although the output multiplexer
+ignores it there. Its clock now comes through a NAND with the m = 1 select (``spice/fb_div.spice``),
+so the counter stops at m = 1. A run of nine output edges at tt with a 5 ps step gave 511.1 ps on
+every edge after the first (515.6 and 526.0 ps alternating before), and the reference divider
+256.9 ps as before (schematic, hand run of the divider deck on commit da6792b's tree with the change).
+
+The loop bench had taken each divider's delay from the first edge of its alignment run, whose 50 ps
+step read them 10 to 15 ps long. It now takes them from the block measurement's divider deck at its
+own k and m, with a 10 ps step that reads within about 2 ps of a 5 ps step.
