@@ -225,8 +225,9 @@ def main():
     print(f"flow: {violations} violations after detailed routing", flush=True)
 
     # Check the final database again
-    # The checker run alone on the final database has found NS Metal markers on li1 where the router
-    # counted none. Print its count beside the router's; the row takes the router's.
+    # The checker run alone flags NS Metal on li1 where a pin access via lands on a cell's own pin,
+    # which the router does not count and the kit's Magic and KLayout decks pass. Print its count
+    # as found, beside the router's; the row takes the router's.
     report = folder / "check_drc.rpt"
     markers = folder / "check_drc_markers.rpt"
     report.unlink(missing_ok=True)

@@ -30,6 +30,15 @@ cells 3570
 
 CHECK = "check final\nmarkers 3\n"
 
+# The checker's list of the final database, NS Metal where two pin access vias land on nor2b_1 outputs
+NS_METAL = """violation type: NS Metal
+\tsrcs: net:_0439_
+\tbbox = (125.7750, 93.3750) - (125.8950, 93.4150) on Layer li1
+violation type: NS Metal
+\tsrcs: net:_0537_
+\tbbox = (137.7350, 93.3750) - (137.8550, 93.4150) on Layer li1
+"""
+
 # The detailed router's log, cut to its counts
 ROUTE_LOG = """[INFO DRT-0195] Start 0th optimization iteration.
 [INFO DRT-0199]   Number of violations = 320.
@@ -136,6 +145,12 @@ def test_missing_garbled_or_disagreeing_router_count_raises(log, report):
 def test_check_markers_are_read():
     assert bench.parse_check(CHECK, MARKERS) == 3
     assert bench.parse_check("check final\nmarkers 0\n", "") == 0
+
+
+def test_ns_metal_markers_are_counted_as_found():
+    assert bench.parse_check("check final\nmarkers 2\n", NS_METAL) == 2
+    with pytest.raises(bench.BenchError):
+        bench.parse_check("check final\nmarkers 0\n", NS_METAL)
 
 
 @pytest.mark.parametrize("text, markers", [
