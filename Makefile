@@ -1,5 +1,7 @@
 # Irota clocking core
 
+# The loop target's pipe needs pipefail
+SHELL := /bin/bash
 PYTHON ?= python3
 RUN = PYTHONPATH=$(CURDIR) $(PYTHON)
 CORNER ?= tt
@@ -12,7 +14,9 @@ export IROTA_CORNER = $(CORNER)
 all: loop
 
 loop: deps netlists
-	$(RUN) benches/loop.py
+	mkdir -p build
+	set -o pipefail; $(RUN) benches/loop.py 2>&1 | tee build/loop-$(CORNER).log
+	$(RUN) tools/summary.py build/loop-$(CORNER).log
 
 # Tests and the whole sign-off
 check: test signoff

@@ -1,52 +1,13 @@
-"""Band table figures and model headers for any point of the ranges"""
+"""Band table figures"""
 
 import math
-import re
-from pathlib import Path
 
-from . import ngspice
-
-# Crossings of the specification's ranges
-CROSSINGS = ngspice.CROSSINGS
-
-PASSIVES = ("typ", "low", "high")
+# Crossings and model headers, for the benches that take them from here
+from .corners import CROSSINGS, PASSIVES, header  # noqa: F401
 
 
 class BandError(ValueError):
     """A band table is incomplete, out of order or holds a value that is not a frequency."""
-
-
-def _section(path, name):
-    text = Path(path).read_text()
-    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not found:
-        raise ngspice.SimulationError(f"no section {name} in {path}")
-    for line in found[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            yield from _section(Path(path).parent / words[1], words[2])
-        elif line.startswith(".include "):
-            yield f".include {Path(path).parent / words[1]}"
-        elif line.startswith("."):
-            yield line
-
-
-def header(process, temp, vdd, res="typ", cap="typ", seed=None, library=None):
-    """Model, corner and supply lines for one point, read from the kit's library."""
-    if res not in PASSIVES or cap not in PASSIVES:
-        raise ngspice.SimulationError(f"res and cap must each be one of {', '.join(PASSIVES)}")
-    if (res == "typ") != (cap == "typ"):
-        raise ngspice.SimulationError("the kit's passive corners pair a non-typical res with a non-typical cap")
-    library = Path(library or ngspice.LIBRARY)
-    lines = list(_section(library, process + ("_mm" if seed else "")))
-
-    # Swap the passive corner in, since the kit pairs it with typical devices only
-    if res != "typ":
-        text = "\n".join(lines).replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
-        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-        lines = text.split("\n")
-    lines += [f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"
 
 
 def check(table):

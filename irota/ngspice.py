@@ -1,29 +1,18 @@
 """ngspice runner for the project's benches."""
 
+import argparse
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+# Corner table and model lines, shared with the band figures
+from . import corners
+from .corners import CORNERS, CROSSINGS, LIBRARY, SimulationError  # noqa: F401
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-# Corners of the specification, for runs outside signoff
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.8, temp=27, res="typ", cap="typ"),
-    "ss_hot": dict(process="ss", vdd=1.71, temp=125, res="high", cap="high"),
-    "ff_cold": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low"),
-}
-
-# Crossings of the specification's ranges, for runs outside signoff
-CROSSINGS = {
-    "ss_cold": dict(process="ss", vdd=1.71, temp=-40, res="high", cap="high"),
-    "ff_hot": dict(process="ff", vdd=1.71, temp=125, res="low", cap="low"),
-    "ss_hot_res_low": dict(process="ss", vdd=1.71, temp=125, res="low", cap="low"),
-    "ff_cold_res_high": dict(process="ff", vdd=1.89, temp=-40, res="high", cap="high"),
-}
-CORNERS.update(CROSSINGS)
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -37,10 +26,6 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) abo
 # which ran for many minutes on a ring; 200 ns settles the bias and ends a hopeless case soon.
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
         "optran 1 1 1 1n 200n 0"]
-
-
-class SimulationError(RuntimeError):
-    """ngspice failed, or printed an error that voids its results."""
 
 
 def corner():
@@ -61,9 +46,8 @@ def header():
     """Model and corner lines for a deck: signoff's header where it runs the bench, else the kit's library."""
     if "SIGNOFF_HEADER" in os.environ:
         return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
-    from .bands import header as header_at
     where = corner()
-    return header_at(where["process"], where["temp"], where["vdd"], where["res"], where["cap"], where["seed"])
+    return corners.header(where["process"], where["temp"], where["vdd"], where["res"], where["cap"], where["seed"])
 
 
 # Drawn cells, whose merged extraction (make extraction) hand runs take as sign-off does
@@ -153,3 +137,57 @@ def values(text):
         except ValueError:
             continue
     return found
+
+
+# Plain decks of the benches, run by hand at IROTA_CORNER with the models and blocks that signoff would give
+FAILED_MEASURE = re.compile(r"(?mi)^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed!\s*$")
+
+
+def deck_blocks(text):
+    """The project's blocks that a deck instantiates, in its own subcircuits too, in order of first use."""
+    found, control = [], False
+    for line in text.split("\n"):
+        words = re.split(r"(?i)\s+params:", line)[0].split()
+        first = words[0].lower() if words else ""
+        control = first == ".control" or control and first != ".endc"
+        if control or not first.startswith("x"):
+            continue
+        name = [word for word in words[1:] if "=" not in word][-1].lower()
+        if (name in DRAWN or (SPICE / f"{name}.spice").exists()) and name not in found:
+            found.append(name)
+    return found
+
+
+def deck(path):
+    """A bench's plain deck with the models and its blocks placed after its title line."""
+    title, _, body = Path(path).read_text().partition("\n")
+    return f"{title}\n{header()}{netlist(*deck_blocks(body))}{body}"
+
+
+def run_deck(path):
+    """Run a bench's plain deck in its work folder and return [(name, value)] of the figures it printed."""
+    path = Path(path)
+    log = run(deck(path), workdir(path.stem), path.stem)
+    failed = FAILED_MEASURE.findall(log)
+    if failed:
+        raise SimulationError(f"{path}: the measure {failed[0]} found nothing")
+    return values_all(log)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run a bench's plain deck at IROTA_CORNER and print its figures.")
+    parser.add_argument("deck", help="the deck, such as benches/tap_path.sp")
+    path = Path(parser.parse_args().deck)
+    print(f"{path.stem}: {path} at {corner()['name']}", flush=True)
+    try:
+        figures = run_deck(path)
+    except SimulationError as error:
+        print(f"{path.stem}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,13 +20,14 @@ BENCHES = {
     "ring": ("benches/ring.py", ["band_floor_mhz", "band_ceiling_mhz", "band_overlap_pct", "band_span", "c_volts"]),
     "bias_ac": ("benches/bias_ac.py", ["bias_bw_mhz"]),
     "replica_dc": ("benches/replica_dc.py", ["tail_ua", "swing_v", "diode_share", "low_gap_mv"]),
-    "resistors": ("benches/resistors.py", None),
+    "resistors": ("-m irota.ngspice benches/resistors.sp", None),
     "converter": ("benches/converter.py", ["duty_min_pct", "duty_max_pct"]),
     "pfd": ("benches/pfd.py", ["reset_pulse_ps", "edge_delay_ps"]),
     "pump": ("benches/pump.py", ["updn_mismatch_pct", "spur_dbc"]),
-    "filter_preset": ("benches/filter_preset.py", ["preset_settle_us_from_low", "preset_settle_us_from_high"]),
+    "filter_preset": ("-m irota.ngspice benches/filter_preset.sp",
+                      ["preset_settle_us_from_low", "preset_settle_us_from_high"]),
     "dividers": ("benches/dividers.py", ["ref_div_ratio_errors", "fb_div_ratio_errors", "clk4_ratio_error"]),
-    "tap_path": ("benches/tap_path.py", ["trig_rise_ps", "trig_fall_ps", "path_delay_spread_ps"]),
+    "tap_path": ("-m irota.ngspice benches/tap_path.sp", ["trig_rise_ps", "trig_fall_ps", "path_delay_spread_ps"]),
 }
 
 # The loop model, which R33 asks to see at the crossings, is a longer run and has its own record
