@@ -13,3 +13,14 @@ With that start, two whole cycles after 1.5 periods read every point within 0.06
 Each operating point of the same deck also needed dynamic gmin stepping, about 2,300 Newton iterations and 3.4 s a point, which was more than the 4 periods of the point's transient.
 A 10 Gohm shunt from every node to ground (``.option rshunt=1e10``) lets the operating point converge directly in about 200 iterations and moves the ring's frequency by under 0.005%.
 The 40 points then take about 77 s of one core at tt, against about 150 s before.
+
+The ring bench itself still starts with one cell held apart and measures three cycles after 1.5
+periods. It was rerun by hand at ss_hot on the drawn ring's extraction with a settle of 12 periods and
+six measured cycles (253 s of one core), against the ss_hot ring bench of the clean-clone sign-off run
+of commit 55a83ab (layout). The 24 points moved by at most 0.24% (band 5 at 0.85 V), and the rows'
+figures by less than their margins: band 7's ceiling 684.18 to 683.42 MHz against 625, band 0's floor
+213.04 to 213.13 MHz, the least overlap 7.14 to 7.11% against 5, the least fine range 1.162 to 1.158.
+The short runs stay, since the longer settle would cost about three times as much at every corner.
+The band searches of the line and loop benches stop on the frequency they measure in the same kind of
+short window, and the loop bench then measures the ring of its own transistor run before closure, so
+their start does not enter a figure beyond this spread.
