@@ -276,14 +276,14 @@ fet ngmm sky130_fd_pr__nfet_01v8 $G(ngmx,xr) $YNB 2.085 1 7 glc 0
 # vpre divider, res_xhigh_po 1 um wide (the generator's width limit lifted to 1 um), lying down
 put rbot sky130_fd_pr__res_xhigh_po_0p69 [expr {$G(ngmm,xr) + 0.7}] $RY 1 w 1.0 wmax 1.0 l 10.7 guard 1
 put rtop sky130_fd_pr__res_xhigh_po_0p69 $G(rbot,x1) [expr {$G(rbot,y2) + 0.3}] 1 w 1.0 wmax 1.0 l 12 guard 1
-# low reference, replica amplifier's mirror (amir, amo: 2 x 2 fingers, ABBA), then the replica's
+# low reference, replica amplifier's mirror (amir, amo: 2 x 2 fingers of 3 um, ABBA), then the replica's
 # tail and input drawn as the delay cell draws its own: the vbn diode (nvbn, 5 fingers of 4 x 0.5)
 # and rtail (5 more) share one diffusion, as the ring's tails are 10 such fingers; rin is 2 fingers
 # of 4.25 x 0.5 between two dummies on its source node, as each side of the cell's pair is. Then
 # the converter's bias diode.
 set x [expr {$G(rtop,x2) + 0.7}]
 fet lows sky130_fd_pr__nfet_01v8 $x $YNB 4 1 5 grc 0
-fet amir sky130_fd_pr__nfet_01v8 $G(lows,xr) $YNB 2 2 8 glc 0 grc 0
+fet amir sky130_fd_pr__nfet_01v8 $G(lows,xr) $YNB 3 2 8 glc 0 grc 0
 fet rtail sky130_fd_pr__nfet_01v8 $G(amir,xr) $YNB 4 0.5 10 glc 0 grc 0
 fet rin sky130_fd_pr__nfet_01v8 $G(rtail,xr) $YNB 4.25 0.5 4 grc 0
 fet nvbc sky130_fd_pr__nfet_01v8 $G(rin,xr) $YNB 4 1 1 glc 0
@@ -308,8 +308,8 @@ pfet pib1 sky130_fd_pr__pfet_01v8_lvt [expr {$XBY - 5.02 - 1.8 - 6.26 - 0.9}] 1.
 pfet gma sky130_fd_pr__pfet_01v8_lvt [expr {$G(pib1,xr) + 1.8}] 5 0.35 8 1
 pfet gmb sky130_fd_pr__pfet_01v8_lvt [expr {$G(gma,xr) + 1.8}] 5 0.35 8 1
 pfet pib2 sky130_fd_pr__pfet_01v8_lvt [expr {$G(gmb,xr) + 1.8}] 1.6 1 3
-pfet atail sky130_fd_pr__pfet_01v8_lvt $G(lows,xl) 1.6 1 20
-pfet amp sky130_fd_pr__pfet_01v8_lvt [expr {$G(atail,xr) + 1.8}] 5 1 16 1
+pfet atail sky130_fd_pr__pfet_01v8_lvt $G(lows,xl) 2.4 1 20
+pfet amp sky130_fd_pr__pfet_01v8_lvt [expr {$G(atail,xr) + 1.8}] 5 1 32 1
 # replica loads, one block like each of the delay cell's: two rows of 5 fingers (l 0.35), 3 diode
 # fingers (rdiode) in the middle of the lower row, the other 7 on vbp (rload). Its fingers are 1 um,
 # half the cell's 2 um, since 3 and 7 fingers of 2 um cannot be halved.
@@ -340,7 +340,8 @@ box [expr {$G(amp,xl) - 0.085}]um [expr {$G(amp,yb) + 0.5}]um [expr {$G(amp,xl) 
 sky130::mcon_draw vert
 
 # vdd straps from the bank's source buses down to the core vdd rail, between the switches; each lands
-# over a drain strip, clear of the source bus's own ties
+# over a drain strip, clear of the source bus's own ties. The last one lands over the amplifier pair,
+# clear of pvbc's source ties on the core rail.
 proc bankx {x} {
     global G
     foreach n {pw1 pw3 pw5 pw6 pbandy pw7 pw4 pw2 pw0} {
@@ -351,7 +352,7 @@ proc bankx {x} {
         }
     }
 }
-foreach x {22.5 53.0 96.0 140.0 170.0 214.0 247.0 281.7} {
+foreach x {22.5 53.0 96.0 140.0 170.0 214.0 247.0 266.0} {
     set x [bankx $x]
     v1 $x $YPT; m3link $x $YPT [expr {$YBC + 0.3}]
 }
@@ -590,20 +591,20 @@ drop gmsb [expr {[sx gmb 0] + 0.16}] [expr {$G(gmb,cy) + 1.5}]
 drop gmx [expr {$c - 0.65}] [expr {$G(gmb,cy) - 1.5}]
 v1 [expr {$c + 1.25}] $G(gmb,gb); drop vpre [expr {$c + 1.25}] $G(gmb,gb)
 
-# amplifier pair: amps on the upper bus (to the well tie on the ring's west side), ampd (A drains)
-# in the middle, vbp (B drains) low; A gates (rep) on a metal2 bar over the top contacts, B gates
-# (low) on one under the bottom contacts
+# amplifier pair, fingers A A B B B B A A twice over: amps on the upper bus (to the well tie on the
+# ring's west side), ampd (A drains) in the middle, vbp (B drains) low; A gates (rep) on a metal2 bar
+# over the top contacts, B gates (low) on one under the bottom contacts
 set n amp
 set cy $G($n,cy)
 bus $n [evens $n] [expr {$cy + 1.5}]
 hw m2 $G($n,xl) [sx $n 0] [expr {$cy + 1.5}] 0.36
 v1 $G($n,xl) [expr {$cy + 1.5}]
-bus $n {1 7 9 15} $cy
-bus $n {3 5 11 13} [expr {$cy - 1.5}]
-hw m2 [expr {[fx $n 0] - 0.13}] [expr {[fx $n 15] + 0.13}] $G($n,gt) 0.36
-foreach k {0 1 6 7 8 9 14 15} { v1 [fx $n $k] $G($n,gt) }
-hw m2 [expr {[fx $n 2] - 0.13}] [expr {[fx $n 13] + 0.13}] $G($n,gb) 0.36
-foreach k {2 3 4 5 10 11 12 13} { v1 [fx $n $k] $G($n,gb) }
+bus $n {1 7 9 15 17 23 25 31} $cy
+bus $n {3 5 11 13 19 21 27 29} [expr {$cy - 1.5}]
+hw m2 [expr {[fx $n 0] - 0.13}] [expr {[fx $n 31] + 0.13}] $G($n,gt) 0.36
+foreach k {0 1 6 7 8 9 14 15 16 17 22 23 24 25 30 31} { v1 [fx $n $k] $G($n,gt) }
+hw m2 [expr {[fx $n 2] - 0.13}] [expr {[fx $n 29] + 0.13}] $G($n,gb) 0.36
+foreach k {2 3 4 5 10 11 12 13 18 19 20 21 26 27 28 29} { v1 [fx $n $k] $G($n,gb) }
 drop rep [fx $n 1] $G($n,gt)
 drop ampd [sx $n 15] $cy
 drop vbp [sx $n 3] [expr {$cy - 1.5}]

@@ -92,11 +92,11 @@ Xlowd low low vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=
 Xlows low refb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * replica amplifier, vbp carries the dominant pole
-Xatail amps pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2x reference
-Xainr ampd rep amps amps sky130_fd_pr__pfet_01v8_lvt w=40.0 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xainl vbp low amps amps sky130_fd_pr__pfet_01v8_lvt w=40.0 l=1.0 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xamir ampd ampd vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xamo vbp ampd vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=2.0 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xatail amps pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 3x reference, for the pair's gm
+Xainr ampd rep amps amps sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide, for gm and the tail's headroom at 1.71 V
+Xainl vbp low amps amps sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+Xamir ampd ampd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ widened with the tail, so amo keeps its headroom at low vbp
+Xamo vbp ampd vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends bias
 
