@@ -97,7 +97,7 @@ The ring at every corner and crossing, from the same run:
 
 The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C. The band weights are 20, 25, 31, 38, 47, 58, 71 and 84 fingers of 1.15 µm against the mirror's 14, a span of 1:4.2 with steps that taper from 1.25 to 1.18 toward band 7; they were re-drawn on the extracted ring, where the first map left band 7 at 620 MHz at ss_hot (`doc/failures/ring-extracted-bands.rst`). The cell's load diode (W = 6) is narrower and its vbp device (W = 14) wider than before, so the top bands keep rising with current at 125 °C and 1.71 V, and the replica is half a cell on a half-width tail, which cut the bias's current from 0.83 to 0.66 mA. At the 200 ps setting at tt the extracted ring locks in band 0 at vctrl 1.04 V with a 311 µA tail, a 0.82 V swing and 0.39 of the load current in the diode (replica_dc). The ring gain near lock is 129 MHz/V at tt, 110 MHz/V at ss_hot and 165 MHz/V at ff_cold (the loop bench's search).
 
-`make crossings` ran each block's shortest bench once at the four crossings on the drawn cells (`doc/crossings.rst`, commit f0208c4, no mismatch). Every run finished. Ring, filter preset, PFD, pump, dividers and tap path hold their rows there (worst: band 0 floor 297.9 MHz and overlap 5.22% at ff, 125 °C, 1.71 V, pump spur −61.8 dBc at ss, −40 °C). Three cases miss and are listed in `signoff/pending`: the replica's diode share, 0.147 at ss, −40 °C and 0.296 at ss, 125 °C, res low; the converter's duty without mismatch, 45.43% at ss, −40 °C and 55.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch; and the bias bandwidth, 13.23 MHz at ff, 125 °C, 1.71 V, because the drawn ring's vbn carries 51 fF of wiring outside its cells where 20 fF had been estimated. On the schematic (commit ac20358) the bias bandwidth had been 18.0 MHz or more there and the diode share 0.209 at ss, −40 °C.
+`make crossings` ran each block's shortest bench once at the four crossings on the drawn cells (`doc/crossings.rst`, commit f0208c4, no mismatch). Every run finished. Ring, filter preset, PFD, pump, dividers and tap path hold their rows there (worst: band 0 floor 297.9 MHz and overlap 5.22% at ff, 125 °C, 1.71 V, pump spur −61.8 dBc at ss, −40 °C). Three cases missed and were listed in `signoff/pending`: the replica's diode share, 0.147 at ss, −40 °C and 0.296 at ss, 125 °C, res low; the converter's duty without mismatch, 45.43% at ss, −40 °C and 55.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch; and the bias bandwidth, 13.23 MHz at ff, 125 °C, 1.71 V, where vbp lagged vctrl in band 7. A wider replica amplifier has since raised the bias bandwidth there to 21.24 MHz on the drawn cell (commit 28f4690, hand run), and that case has left the pending list (failure note on slow vbp at the fast, hot crossing). On the schematic (commit ac20358) the bias bandwidth had been 18.0 MHz or more there and the diode share 0.209 at ss, −40 °C.
 
 Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the logic acting in the transistor loop, the jitter bench, the 17-setting transistor sweep and the datasheet. The step error, the duty rows and now the spread of the nine steps without mismatch at m = 1 and 2 are held by the converter, whose extracted output crosses about 1.18 ns after its input (about 900 ps on the schematic, line bench of commit c485075) and whose delay moves by up to 1.2 ps from tap to tap as the edge it waits for runs on down the line. Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample. The logic bench's one failed case, a start 11% slow at k = 4 at ss_hot, stays in as a listed miss (`doc/failures/logic-start-off-slow-corner.rst`).
 
