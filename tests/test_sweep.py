@@ -128,4 +128,4 @@ def test_record_lists_every_setting(tmp_path, monkeypatch):
     assert text.count("     - not run") == 49
     assert text.count("     - failed: exit 1, loop bench failed: no trigger launch") == 1
     assert "     - 199.35" in text
-    assert "     - 3.952" in text and "     - 3.004" in text and "     - 3.715" in text
+    assert "     - 3.952" in text and "     - 3.004" in text and "     - 2.594" in text

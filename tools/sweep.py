@@ -214,8 +214,10 @@ def lock_comparison(records, model_lock):
              "as the latest of its four starting phase errors (0, 1/4, 1/2 and 3/4 of a comparison period),",
              "counted from the loop's closure at the preset voltage in the band that its search picks.",
              "``settle_lock_time_us`` is the start of the final run of good comparison periods in the settling",
-             "run. ``logic_closed_us`` and ``logic_locked_us`` are the times at which irota_ctrl closed the loop",
-             "and asserted locked in the same run, and their difference is the figure to set beside the model's.", "",
+             "run, counted from the run's start, and ``logic_closed_us`` the time at which irota_ctrl raised",
+             "pump_en in it, so their difference is the figure to set beside the model's. ``logic_locked_us``",
+             "is the time from closure to the assertion of locked, which needs four whole windows of good",
+             "counts and so can never come before 4 x 32k cycles of clk_logic.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Source", "     - Figure", "     - Time (µs)"]
     if isinstance(model_lock, str):
         lines += ["   * - Loop model", "     - lock time", f"     - failed: {model_lock}"]
@@ -232,11 +234,11 @@ def lock_comparison(records, model_lock):
             shown = "not run" if record["state"] == "not run" else f"failed: {record['reason']}"
         lines += ["   * - Sweep, settling run", f"     - ``{name}``", f"     - {shown}"]
     figures = record["figures"]
-    if record["state"] == "done" and {"logic_closed_us", "logic_locked_us"} <= figures.keys():
-        shown = f"{figures['logic_locked_us'] - figures['logic_closed_us']:.3f}"
+    if record["state"] == "done" and {"logic_closed_us", "settle_lock_time_us"} <= figures.keys():
+        shown = f"{figures['settle_lock_time_us'] - figures['logic_closed_us']:.3f}"
     else:
         shown = "not available"
-    lines += ["   * - Sweep, settling run", "     - lock after closure by irota_ctrl", f"     - {shown}"]
+    lines += ["   * - Sweep, settling run", "     - lock after closure", f"     - {shown}"]
     return lines
 
 
