@@ -111,9 +111,10 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - low
      - Pump currents are measured from 0.25 to 1.45 V for the model.
      - Bench ``pump`` prints the sweep at 1.71 V. Bench ``model`` sweeps the pump from 0.25 to 1.45 V at
-       the corner's supply and scales its charge curve with it over vctrl. The comparison of the
-       model's lock time at k = 20 at ss_hot with the 17-setting transistor sweep waits for the sweep
-       (row ``sweep_settings``).
+       the corner's supply and scales its charge curve with it over vctrl. ``make sweep`` locked
+       k = 20 at ss_hot in band 2 (commit 280069a, layout): its settling run, with the transistor
+       pump and filter and irota_ctrl, held lock 3.98 µs after closure, against the model's 3.95 µs
+       from the parameters recorded on commit 1d1bff4 (``doc/sweep.rst``).
    * - R11
      - The phase-margin budget leaves out the lag of the bias amplifier, and a 4 MHz pole there costs
        about 10° at k = 20 while every static bench passes.
