@@ -24,7 +24,9 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        current, the low level settles slowly and ring and line sit at different low levels.
      - high
      - Loads and PMOS input pairs (bias transconductor, pump buffer) are pfet_01v8_lvt. The replica
-       sets the swing near \|Vtp,lvt\| + 0.25 V.
+       sets the swing near \|Vtp,lvt\| + 0.25 V. At ss, −40 °C and at ss, 125 °C, res low the share
+       is 0.147 and 0.296, and a wider swing there costs the loop bandwidth at ss_hot (failure note
+       "Replica diode share low at the slow crossings", listed in ``signoff/pending``).
      - Bench ``replica_dc``: diode share of the load current, low-level conductance, ring minimum against
        a settled line low level (rows ``replica_diode_share`` and ``replica_low_gap``).
    * - R2
