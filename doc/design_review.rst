@@ -290,7 +290,9 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        MHz at ss, 125 °C with res low, where the overlap was 3.12%; a narrower load diode (W = 6) and
        a wider vbp device (W = 14) with refitted weights (1:4.28) keep it rising, and the worst
        overlap at the crossings is 5.73% (ff, 125 °C, 1.71 V), floor 307.0 MHz and ceiling 761.2
-       MHz (sign-off run of commit ac20358). The top bands' fine range stays under the plan's 1.3.
+       MHz (sign-off run of commit ac20358). The top bands' fine range stays under the plan's 1.3, which
+       the bias cannot mend without breaking the bandwidth row (failure note "Fine range of the top
+       bands under 1.3").
      - Bench ``ring_crossings`` runs the four crossing points itself and prints the worst floor,
        ceiling and overlap (rows ``crossing_floor``, ``crossing_ceiling``, ``crossing_overlap``).
        ``make crossings`` records each block's shortest bench there (``doc/crossings.rst``).
