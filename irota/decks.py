@@ -256,7 +256,7 @@ def find_lock(k, m, volts, folder, reference=312.5e6, settle=20e-9, cycles=5, to
     gives the search its guide.
     """
     target = reference * 8 * m / k
-    control = search(target, volts, settle=settle, cycles=cycles, tolerance=tolerance, band=band)
+    control = search(target, volts, settle=settle, cycles=cycles, tolerance=tolerance, band=band, accept=accept)
     starts = starts or [forced(volts)]
 
     # Probe the starts in turn and guide the first clean one to the divider's solution. A start whose
@@ -367,7 +367,7 @@ def paused(probe, half, settle, cycles, pause, stop, where):
             "end\n")
 
 
-def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e-9, cycles=5, band=None):
+def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e-9, cycles=5, band=None, accept=1e-3):
     """Control lines that pick the band and then solve vctrl so the ring runs at target.
 
     The band is searched by successive approximation at the start voltage, keeping the nearer of the
@@ -443,6 +443,11 @@ def search(target, volts, probe="v(ck0)", start=0.85, tolerance=1e-4, settle=20e
             "end\n"
             + keep("slope", "($f1 - $f0)/($v1 - $v0)") +
             "if $slope <= 0\n"
+            # A step of a millivolt or less can land inside the frequency measure's own spread, so a
+            # point already within the acceptance ends the search there
+            f"if abs($f1 - $target) < {accept}*$target\n"
+            "break\n"
+            "end\n"
             "echo search stopped: the ring does not speed up with vctrl near $v1 V in band $band\n"
             "quit 1\n"
             "end\n"

@@ -152,3 +152,34 @@ def test_given_band_skips_the_band_search(tmp_path):
     assert found["search_vctrl"] == pytest.approx(312.5 * 1.45 / 345.6 - 0.6, abs=1e-3)
     first = re.search(r"(?m)^secant_point = (\S+) (\S+)$", log)
     assert float(first.group(2)) == pytest.approx(345.6e6, rel=2e-3)
+
+
+def flat(search, hertz):
+    """A deck whose ck0 runs at hertz whatever vctrl and the band, with the search's sources."""
+    return f"""Search test flat oscillator
+Vvctrl vctrl 0 dc 0.85
+Vband0 band0 0 dc 0
+Vband1 band1 0 dc 0
+Vband2 band2 0 dc 0
+Bosc osc 0 V = 0.9 + 0.9*sin(6.2831853*{hertz}*time)
+Rosc osc ck0 1k
+Cosc ck0 0 10f
+.control
+{search}
+.endc
+.end
+"""
+
+
+def test_search_ends_within_acceptance_when_the_slope_is_lost(tmp_path):
+    # 0.05% fast and flat in vctrl: the first secant step finds no slope, and the point is accepted
+    log = ngspice.run(flat(decks.search(TARGET, 1.8), TARGET * 1.0005), tmp_path, "search")
+    found = ngspice.values(log)
+    assert found["search_mhz"] == pytest.approx(TARGET * 1.0005 / 1e6, rel=2e-4)
+    assert "search stopped" not in log
+
+
+def test_search_stops_when_the_slope_is_lost_far_from_the_target(tmp_path):
+    # 1% fast and flat in vctrl, outside the 0.1% acceptance
+    with pytest.raises(ngspice.SimulationError, match="does not speed up"):
+        ngspice.run(flat(decks.search(TARGET, 1.8), TARGET * 1.01), tmp_path, "search")
