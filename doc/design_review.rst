@@ -123,7 +123,10 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
      - medium
      - The bias must reach 15 MHz from vctrl to the tail current at every corner.
      - Bench ``bias_ac`` (row ``bias_bandwidth``). Bench ``model`` fits one pole a band to the tail
-       current's phase over 0.2 to 3 MHz and puts it in the sampled loop's margin.
+       current's phase over 0.2 to 3 MHz and puts it in the sampled loop's margin. At the four
+       crossings ``make crossings`` gives 21.24 MHz or more (commit 3517395, layout), after vbp's
+       lag at ff, 125 °C, 1.71 V (13.23 MHz) was mended by a wider replica amplifier (failure note
+       on slow vbp at the fast, hot crossing).
    * - R12
      - No transistor run covers m = 2 or 3, so a tap wired to the wrong node or a wrong divider ratio
        passes every row.
