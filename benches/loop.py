@@ -513,7 +513,12 @@ def main():
     phase = measure.edge_delays(ref_edges - period / 2, fb_edges) - period / 2
     vctrl = np.interp(ref_edges, time, wave["v(vctrl)"])
     right_count = counted == cycles
-    right_sign = abs(phase[-1]) < abs(phase[0]) and vctrl[-1] > vctrl[0]
+
+    # Judge the correction by the filter's integrating node, which holds the net charge. vctrl at a
+    # reference edge also carries the resistor's drop of a pulse in flight, which after an overshoot
+    # at large k left vctrl below its start while the charge had gone up.
+    integral = np.interp(ref_edges, time, wave["v(xtop.xfilter.zero)"])
+    right_sign = loopstart.corrects(phase, integral)
     inside = ring_edges[(ring_edges > ref_edges[0]) & (ring_edges <= ref_edges[-1])]
     if len(inside) < 2:
         raise measure.MeasureError("fewer than two ring edges inside the ten reference cycles")
@@ -596,6 +601,7 @@ def main():
     print(f"transistor_phase_first_ps = {phase[0] * 1e12:.1f}")
     print(f"transistor_phase_last_ps = {phase[-1] * 1e12:.1f}")
     print(f"transistor_vctrl_move_mv = {(vctrl[-1] - vctrl[0]) * 1e3:.2f}")
+    print(f"transistor_integral_move_mv = {(integral[-1] - integral[0]) * 1e3:.2f}")
     print(f"transistor_right_count = {int(right_count)}")
     print(f"transistor_right_sign = {int(right_sign)}")
     print(f"set_lag_ps = {lag * 1e12:.1f}")

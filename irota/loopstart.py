@@ -169,3 +169,20 @@ def logic_run(time, preset, pump_en, locked, level):
         raise MeasureError(f"preset fell at {events['preset']:.4g} s, pump_en rose at {events['pump_en']:.4g} s and "
                            f"locked rose at {events['locked']:.4g} s, not in that order")
     return LogicRun(events["preset"], events["pump_en"], events["locked"])
+
+
+def corrects(phase, integral):
+    """Whether a run that starts with the feedback lagging corrects with the right sign.
+
+    The lag must shrink from the first comparison to the last, and the filter's integrating node,
+    which holds the net charge, must rise.
+    """
+    phase = np.asarray(phase, dtype=float)
+    integral = np.asarray(integral, dtype=float)
+    if phase.ndim != 1 or integral.ndim != 1 or len(phase) < 2 or len(phase) != len(integral):
+        raise MeasureError(f"need equal runs of two or more phases and integrals, got {phase.shape} and {integral.shape}")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(integral))):
+        raise MeasureError("NaN or infinite phase or integral")
+    if phase[0] <= 0:
+        raise MeasureError(f"the run must start with the feedback lagging, got {phase[0]:.4g} s")
+    return bool(abs(phase[-1]) < abs(phase[0]) and integral[-1] > integral[0])

@@ -247,3 +247,29 @@ def test_logic_run_garbled_input():
     preset[5] = np.nan
     with pytest.raises(MeasureError):
         loopstart.logic_run(time, preset, pump_en, locked, HALF)
+
+
+def test_corrects_known_answers():
+    # An overshoot that ends early by 400 ps after a 1.2 ns lag, with the net charge up, corrects
+    assert loopstart.corrects([1.2e-9, 0.4e-9, -0.4e-9], [0.80, 0.8015, 0.8020])
+    # The same phases with the integral falling, or a lag that grew, do not
+    assert not loopstart.corrects([1.2e-9, 0.4e-9, -0.4e-9], [0.80, 0.7990, 0.7985])
+    assert not loopstart.corrects([0.5e-9, 0.6e-9], [0.80, 0.81])
+
+
+def test_corrects_both_orders():
+    # Reversing the run turns a correction into a divergence
+    phase, integral = [1.0e-9, 0.5e-9, 0.1e-9], [0.80, 0.801, 0.802]
+    assert loopstart.corrects(phase, integral)
+    assert not loopstart.corrects(phase[::-1], integral[::-1])
+
+
+def test_corrects_garbled_input():
+    with pytest.raises(MeasureError):
+        loopstart.corrects([1e-9], [0.8])
+    with pytest.raises(MeasureError):
+        loopstart.corrects([1e-9, 0.5e-9], [0.8])
+    with pytest.raises(MeasureError):
+        loopstart.corrects([1e-9, np.nan], [0.8, 0.81])
+    with pytest.raises(MeasureError, match="lagging"):
+        loopstart.corrects([-1e-9, -0.5e-9], [0.8, 0.79])
