@@ -369,18 +369,19 @@ Plots
 .. image:: tuning.png
 
 Ring frequency against vctrl in every band at the three corners, from the ring bench in the
-clean-clone sign-off run of commit 81c9e56 (layout).
+clean-clone sign-off run of commit 02f6e32 (layout).
 
 .. image:: lock.png
 
-The closed loop at typical at k = 8, with vctrl of the settling run and the feedback lag at the PFD
-over the ten reference cycles of the transistor run, from the loop bench in the clean-clone sign-off
-run of commit 81c9e56 (layout).
+The closed loop at typical at k = 8, with vctrl of the settling run, where irota_ctrl raises pump_en
+and asserts locked, and the feedback lag at the PFD over the ten reference cycles of the transistor
+run, from the loop bench in the clean-clone sign-off run of commit 02f6e32 (layout).
 
 .. image:: phase_noise.png
 
-Phase noise at k = 8 by source, estimated from .noise and the ring's impulse sensitivity, from the
-jitter bench.
+Phase noise at k = 8 by source at typical, estimated from .noise and the ring's impulse
+sensitivity, from the jitter bench in the clean-clone sign-off run of commit 02f6e32 (layout for the
+ring and bias, model for the loop).
 
 .. image:: layout_ring.png
 
@@ -390,12 +391,13 @@ of four, drawn with KLayout by ``make layout-plots`` at commit 55baa93.
 .. image:: layout_bias.png
 
 The drawn replica-bias generator (about 318 × 35 µm), drawn with KLayout by ``make layout-plots`` at
-commit 55baa93.
+commit 3a2c536.
 
 .. image:: beam.png
 
-Beam of ten elements at 18 cm steered at each of the 17 settings, from the trigger times that the
-transistor sweep (``make sweep``) measured, against the beam of ideal 25k ps steps.
+Beam of ten elements at 18 cm, taken at 800 MHz, steered at each of the 17 settings at the three
+corners, from the trigger times that the transistor sweep (``make sweep``, runs on commit 280069a,
+layout) measured, with the ideal angle of each 25k ps step marked.
 
 Open items
 ----------
@@ -407,8 +409,8 @@ The run above misses the rows below.
   tens of ps under mismatch, against its budget of 0.7 ps (σ). Seven converter designs are recorded
   in the failure notes "Converter duty under mismatch, three attempts" and "Converter redesign
   towards 150 ps and 0.7 ps, four attempts".
-- Spread of the nine steps without mismatch at m = 1 and 2, two of the project's own checks, 1.18
-  and 1.16 ps at tt against 1 ps (clean-clone sign-off run of commit 55a83ab, layout). The same
+- Spread of the nine steps without mismatch at m = 1 and 2, two of the project's own checks, 1.17
+  and 1.12 ps at tt against 1 ps (clean-clone sign-off run of commit 02f6e32, layout). The same
   converter's delay moves by up to 1.2 ps from tap to tap as the edge it waits for runs on down the
   line (failure note "Nine-step spread over 1 ps on the extracted converter").
 - Logic bench, one case of 81. The start_off case at ss_hot, a start 11% slow at k = 4 in the band
@@ -417,7 +419,8 @@ The run above misses the rows below.
   band map at ss_hot never closes a top band more than 5% off (failure note "A start 11% slow at
   k = 4 does not lock within eight windows at ss_hot").
 
-The random jitter row, a stretch goal, has no figure from the run above.
+The random jitter row, a stretch goal, is missed: the estimate is 121.8 to 134.6 ps rms against
+15 ps, set by the bias generator's flicker noise (``doc/jitter.rst``).
 
 These figures are not a sign-off. Only a run of ``signoff run`` that ends in SIGNOFF PASS signs off
 the design (``make signoff`` runs both configurations, the core and the drawn ring's DRC and LVS).
