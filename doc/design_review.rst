@@ -351,6 +351,11 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        19 min 9 s and 118.8 core-minutes for commit 79dc30d, with the model bench at 4.5, the logic
        bench at 0.9, line_cases at 5.2 and the flow at 5.9 run-minutes, paid for by the line (31.8, was 54 to 68) and
        the loop (24.8, was 49 to 62), and the drawn cells simulated with their like fingers merged.
+       With the jitter bench (17.1 run-minutes on the shared machine) and the settling run that
+       runs until irota_ctrl asserts locked, commit 02f6e32 took 25 min 52 s and 156.6 core-minutes
+       while the sweep's last runs shared the machine at the lowest priority, inside the budget and
+       the aim; its margin to the aim against the machine's spread is now about a tenth, and the line
+       and loop decks were not made cheaper again for the jitter bench.
    * - R33
      - A hand check of the loop gave a bandwidth of 0.52 MHz at ss_hot with k = 4 in band 6, 4% from
        the lower limit, and the loop bench's ring frequency counted whole cycles.
