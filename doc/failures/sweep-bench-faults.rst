@@ -29,6 +29,6 @@ its value at the first. At these settings the loop's bandwidth is a larger share
 rate, so within ten cycles the lag of 0.6 to 1.3 ns overshoots to an early feedback of 230 to 440
 ps, and vctrl sampled at a reference edge then carries the resistor's drop of the down pulse in
 flight (k times the unit current through 12.3 kohm), which put it 0.5 to 5.2 mV below its start. The
-filter's integrating node, which holds the net charge, rose by 0.9 to 2.0 mV in every one of them
+filter's integrating node, which holds the net charge, rose by 0.86 to 2.26 mV in every one of them
 (read from the runs' waveforms). The check now judges the integrating node (``loopstart.corrects``,
 with tests), which leaves every k = 8 figure as it was.
