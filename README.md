@@ -18,58 +18,58 @@ The control logic `irota_ctrl` (`rtl/irota_ctrl.sv`) runs on clk_logic, the refe
 
 ## Results
 
-The ring, its replica-bias generator, the delay cell and the converter are drawn and extracted (`doc/layout.rst`), and every bench simulates their extraction: the ring and bias as drawn, and the line as the extracted delay cell and converter with the ring's mean extracted hop on every node. The PFD, pump, filter, dividers, receiver, mux and trigger buffer are still schematics. A figure marked layout comes from such a run, and one marked model from the loop model whose parameters the model bench measured in it at the same corner. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit 81c9e56 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner.
+The ring, its replica-bias generator, the delay cell and the converter are drawn and extracted (`doc/layout.rst`), and every bench simulates their extraction: the ring and bias as drawn, and the line as the extracted delay cell and converter with the ring's mean extracted hop on every node. The PFD, pump, filter, dividers, receiver, mux and trigger buffer are still schematics. A figure marked layout comes from such a run, and one marked model from the loop model whose parameters the model bench measured in it at the same corner. Unless another run is named, a figure comes from the whole sign-off run `signoff run signoff/irota.toml` of commit 02f6e32 in a clean clone, as the worst over the corners tt, ss_hot (ss, 1.71 V, 125 °C, res and cap high) and ff_cold (ff, 1.89 V, −40 °C, res and cap low) and, where the row asks for it, over five fixed-seed mismatch samples at each corner. The datasheet (`doc/datasheet.rst`) gives the same rows for a user, with its figures table generated from that run.
 
 | Row of the specification | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
-| Band 0 floor over vctrl 0.5 to 1.2 V (ring) | ≤ 312.5 MHz | 283.2 MHz | ff_cold | layout | met |
-| Band 7 ceiling (ring) | ≥ 625 MHz | 684.2 MHz | ss_hot | layout | met, 9.5% margin |
-| Overlap of adjacent bands (ring) | ≥ 5% | 7.14% | ss_hot | layout | met |
-| Mean trigger step, 200 ps setting (loop, transistor run) | 196 to 204 ps | 199.35 (tt), 199.12 (ss_hot), 200.55 (ff_cold) | ss_hot | layout | met |
+| Band 0 floor over vctrl 0.5 to 1.2 V (ring) | ≤ 312.5 MHz | 283.0 MHz | ff_cold | layout | met |
+| Band 7 ceiling (ring) | ≥ 625 MHz | 683.7 MHz | ss_hot | layout | met, 9.4% margin |
+| Overlap of adjacent bands (ring) | ≥ 5% | 7.11% | ss_hot | layout | met |
+| Mean trigger step, 200 ps setting (loop, transistor run) | 196 to 204 ps | 199.24 (tt), 199.35 (ss_hot), 199.90 (ff_cold) | tt | layout | met |
 | Mean step within ±2 ps (stretch) | 198 to 202 ps | as above | | layout | met |
-| Worst adjacent-tap step error under mismatch (line, 5 samples a corner) | ≤ 8 ps | 53.3 to 161.5 ps | ss_hot | layout | **unmet** |
-| Converter duty at 625 MHz under mismatch (converter, 5 samples a corner) | 47 to 53% | 31.25 to 82.04% | ss_hot | layout | **unmet** |
+| Worst adjacent-tap step error under mismatch (line, 5 samples a corner) | ≤ 8 ps | 57.0 to 150.8 ps | ss_hot | layout | **unmet** |
+| Converter duty at 625 MHz under mismatch (converter, 5 samples a corner) | 47 to 53% | 30.84 to 76.33% | ss_hot | layout | **unmet** |
 | Phase margin, all 17 settings | ≥ 55° | 63.17° | ff_cold, k = 20 | model | met |
-| Lock time after band search, all 17 settings | ≤ 10 µs | 6.53 µs | ss_hot, k = 9 | model | met |
-| Closed-loop bandwidth, all 17 settings | 0.5 to 1.5 MHz | 0.526 to 1.443 MHz | ss_hot k = 4, ff_cold k = 16 | model | met, 5% and 4% margin |
+| Lock time after band search, all 17 settings | ≤ 10 µs | 6.50 µs | ss_hot, k = 9 | model | met |
+| Closed-loop bandwidth, all 17 settings | 0.5 to 1.5 MHz | 0.526 to 1.440 MHz | ss_hot k = 4, ff_cold k = 16 | model | met, 5% and 4% margin |
 | Settings whose band search and lock succeed | 17 | 17, 17, 17 | | model | met |
 | Reference spur at k = 8, 17 and 20 (pump) | ≤ −35 dBc | −72.5 dBc | tt | layout | met |
-| Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 15.051 mW | tt | layout | met |
+| Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 15.167 mW | tt | layout | met |
 | Lock on transistors at typical (loop) | locked | 1 | tt | layout | met |
-| Lock on transistors at every corner (loop) | locked | 1, 1, 1 | | layout | met |
-| Model against transistors on a phase step (loop) | ≤ 20% | 7.13% (tt), 3.90% (ss_hot), 5.74% (ff_cold) | tt | model and layout | met |
+| Lock on transistors at every corner (loop, with irota_ctrl in the settling run) | locked | 1, 1, 1 | | layout | met |
+| Model against transistors on a phase step (loop) | ≤ 20% | 5.31% (tt), 5.54% (ss_hot), 3.90% (ff_cold) | ss_hot | model and layout | met |
 | Logic bench, failed cases (logic) | 0 | 1 of 81 | start_off at ss_hot | model and RTL | **unmet** |
 | Unknown outputs after reset (logic, Icarus) | 0 | 0 | | RTL | met |
-| Setup and hold slack of the routed logic at slow and fast corners, 5% derate (flow, run of commit 79dc30d) | ≥ 0 ns | 1.282 ns setup, 0.081 ns hold | slow corner | routed logic | met |
-| Routing violations after detailed routing (flow, run of commit 79dc30d) | 0 | 0 | | routed logic | met |
-| Random jitter (stretch) | ≤ 15 ps rms | none | | | not built |
+| Setup and hold slack of the routed logic at slow and fast corners, 5% derate (flow) | ≥ 0 ns | 1.282 ns setup, 0.081 ns hold | slow corner | routed logic | met |
+| Routing violations after detailed routing (flow) | 0 | 0 | | routed logic | met |
+| Random jitter, 10 kHz to 19.5 MHz, estimate (jitter, stretch) | ≤ 15 ps rms | 134.6 ps (tt), 128.7 ps (ss_hot), 121.8 ps (ff_cold) | | layout and model | **unmet** (stretch) |
 
-The drawn ring alone, in `signoff/ring.toml`, passes DRC and LVS on all four drawn cells, with band 7 at 684.2 MHz at ss_hot (row drawn_band_ceiling, layout), SIGNOFF PASS in the same run.
+The drawn ring alone, in `signoff/ring.toml`, passes DRC and LVS on all four drawn cells, with band 7 at 683.7 MHz at ss_hot (row drawn_band_ceiling, layout), SIGNOFF PASS in the same run.
 
 ![Ring tuning over the corners](doc/tuning.png)
 
-The tuning curves are the ring bench's, from the clean-clone sign-off run of commit 81c9e56 (layout).
+The tuning curves are the ring bench's, from the clean-clone sign-off run of commit 02f6e32 (layout).
 
 The project's own rows hold the design-review cases (`doc/design_review.rst`). Rows marked tt ran there without mismatch.
 
 | Own row (bench) | Limit | Figure | Status |
 |---|---|---|---|
-| Ring minimum against a settled line low level, tt (replica_dc) | ≤ 5 mV | 0.46 mV | met |
+| Ring minimum against a settled line low level, tt (replica_dc) | ≤ 5 mV | 0.22 mV | met |
 | Diode share of the load current at the low level, tt (replica_dc) | 0.35 to 0.65 | 0.387 | met |
-| Band 0 floor at the four crossings (ring_crossings) | ≤ 312.5 MHz | 297.9 MHz (ff, 125 °C, 1.71 V) | met, 4.7% margin |
+| Band 0 floor at the four crossings (ring_crossings) | ≤ 312.5 MHz | 298.2 MHz (ff, 125 °C, 1.71 V) | met, 4.6% margin |
 | Band 7 ceiling at the four crossings (ring_crossings) | ≥ 625 MHz | 722.7 MHz (ss, 125 °C, res low) | met |
-| Overlap at the four crossings (ring_crossings) | ≥ 5% | 5.22% (ff, 125 °C, 1.71 V) | met |
+| Overlap at the four crossings (ring_crossings) | ≥ 5% | 5.21% (ff, 125 °C, 1.71 V) | met |
 | Band span at ss_hot (ring) | ≥ 2.5 | 3.21 | met |
 | res_high_po change from 27 °C at ss_hot and ff_cold (resistors) | ≥ 2% | 5.64%, 2.61% | met |
-| Line cell delay against the ring's mean cell delay, tt (line) | ≤ 0.5 ps | 0.18 ps | met |
-| Spread of the nine steps without mismatch, m = 1, 2, 3, tt (line) | ≤ 1 ps | 1.18, 1.16, 0.92 ps | **unmet** at m = 1 and 2 |
-| Worst step against m ring cell delays, m = 2, 3, tt (line) | ≤ 2 ps | 0.77, 0.79 ps | met |
+| Line cell delay against the ring's mean cell delay, tt (line) | ≤ 0.5 ps | 0.26 ps | met |
+| Spread of the nine steps without mismatch, m = 1, 2, 3, tt (line) | ≤ 1 ps | 1.17, 1.12, 0.93 ps | **unmet** at m = 1 and 2 |
+| Worst step against m ring cell delays, m = 2, 3, tt (line) | ≤ 2 ps | 0.94, 0.77 ps | met |
 | Line cell moved by 1 fF more on every node, tt (line_cases) | 1 to 6.7 ps | 1.71 ps | met |
 | Spread of the running tails' grounds with the line's rails, tt (line_cases) | ≤ 0.5 mV | 0.38 mV | met |
-| Uneven change of a step from the rails, tt (line_cases) | ≤ 0.5 ps | 0.09 ps | met |
-| Step through a cell with a fixed 2 mV pair offset, tt (line_cases) | 0.1 to 1.2 ps | 0.55 ps | met |
+| Uneven change of a step from the rails, tt (line_cases) | ≤ 0.5 ps | 0.08 ps | met |
+| Step through a cell with a fixed 2 mV pair offset, tt (line_cases) | 0.1 to 1.2 ps | 0.56 ps | met |
 | Largest move of the other steps from that offset, tt (line_cases) | ≤ 0.1 ps | 0.04 ps | met |
-| Bias bandwidth from vctrl, every corner (bias_ac) | ≥ 15 MHz | 17.3 MHz (ss_hot) | met |
+| Bias bandwidth from vctrl, every corner (bias_ac) | ≥ 15 MHz | 22.2 MHz (ss_hot) | met |
 | Divider ratios, every k and m, every corner (dividers) | 0 wrong | 0 | met |
 | Filter preset from either rail, every corner (filter_preset) | ≤ 3.28 µs | 0.97 µs (ss_hot) | met |
 | Pump up against down current, 0.5 to 1.2 V (pump) | ≤ 5% | 2.01% (ff_cold) | met |
@@ -77,7 +77,7 @@ The project's own rows hold the design-review cases (`doc/design_review.rst`). R
 | PFD reset pulse (pfd) | 150 to 300 ps | 166.5 to 280.6 ps | met |
 | Edge to pump switch (pfd) | ≤ 1 ns | 148 ps (ss_hot) | met |
 | First comparison from a set latch, and no pulse while disabled (pfd) | within 10%, 0 ps | −2.46%, 0 ps | met |
-| First comparison of the transistor run against its lag (loop) | within 10% | 3.87% (ff_cold) | met |
+| First comparison of the transistor run against its lag (loop) | within 10% | 2.36% (ff_cold) | met |
 | Pump currents at that comparison against final (loop) | within 2% | −0.01%, 0.01% | met |
 | Trigger rise and fall into 50 fF (tap_path) | ≤ 150 ps | 112.6 and 97.9 ps (ss_hot) | met |
 | Mux select delay difference (tap_path) | ≤ 1 ps | 0.01 ps | met |
@@ -87,19 +87,19 @@ The ring at every corner and crossing, from the same run:
 
 | Point | Floor (MHz) | Ceiling (MHz) | Overlap | Span | Least fine range | c = I0/Gm | α(0.5 V), band 0 |
 |---|---|---|---|---|---|---|---|
-| tt | 240.6 | 884.1 | 8.41% | 3.67 | 1.20 | 1.32 V | 0.597 /V |
-| ss_hot | 213.0 | 684.2 | 7.14% | 3.21 | 1.16 | 1.57 V | 0.539 /V |
-| ff_cold | 283.2 | 1114.6 | 9.09% | 3.94 | 1.21 | 1.23 V | 0.609 /V |
-| ss, −40 °C, 1.71 V, res high | 225.4 | 877.8 | 10.25% | 3.90 | 1.23 | 1.21 V | |
-| ff, 125 °C, 1.71 V, res low | 297.9 | 811.8 | 5.22% | 2.72 | 1.13 | 2.36 V | |
-| ss, 125 °C, 1.71 V, res low | 260.2 | 722.7 | 5.77% | 2.78 | 1.11 | 1.80 V | |
-| ff, −40 °C, 1.89 V, res high | 234.0 | 987.2 | 9.95% | 4.22 | 1.23 | 1.15 V | |
+| tt | 240.5 | 883.6 | 8.34% | 3.67 | 1.20 | 1.31 V | 0.598 /V |
+| ss_hot | 213.1 | 683.7 | 7.11% | 3.21 | 1.16 | 1.57 V | 0.539 /V |
+| ff_cold | 283.0 | 1115.6 | 9.21% | 3.94 | 1.21 | 1.23 V | 0.607 /V |
+| ss, −40 °C, 1.71 V, res high | 225.7 | 877.5 | 10.15% | 3.89 | 1.22 | 1.22 V | |
+| ff, 125 °C, 1.71 V, res low | 298.2 | 811.5 | 5.21% | 2.72 | 1.13 | 2.36 V | |
+| ss, 125 °C, 1.71 V, res low | 260.2 | 722.7 | 5.63% | 2.78 | 1.11 | 1.79 V | |
+| ff, −40 °C, 1.89 V, res high | 233.8 | 986.9 | 10.03% | 4.22 | 1.23 | 1.14 V | |
 
-The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C. The band weights are 20, 25, 31, 38, 47, 58, 71 and 84 fingers of 1.15 µm against the mirror's 14, a span of 1:4.2 with steps that taper from 1.25 to 1.18 toward band 7; they were re-drawn on the extracted ring, where the first map left band 7 at 620 MHz at ss_hot (`doc/failures/ring-extracted-bands.rst`). The cell's load diode (W = 6) is narrower and its vbp device (W = 14) wider than before, so the top bands keep rising with current at 125 °C and 1.71 V, and the replica is half a cell on a half-width tail, which cut the bias's current from 0.83 to 0.66 mA. At the 200 ps setting at tt the extracted ring locks in band 0 at vctrl 1.04 V with a 311 µA tail, a 0.82 V swing and 0.39 of the load current in the diode (replica_dc). The ring gain near lock is 129 MHz/V at tt, 110 MHz/V at ss_hot and 165 MHz/V at ff_cold (the loop bench's search).
+The reference current sums a share proportional to absolute temperature and a Vgs/R share, both over res_high_po, so it stays near 23 µA from −40 to 125 °C. The band weights are 20, 25, 31, 38, 47, 58, 71 and 84 fingers of 1.15 µm against the mirror's 14, a span of 1:4.2 with steps that taper from 1.25 to 1.18 toward band 7; they were re-drawn on the extracted ring, where the first map left band 7 at 620 MHz at ss_hot (`doc/failures/ring-extracted-bands.rst`). The cell's load diode (W = 6) is narrower and its vbp device (W = 14) wider than before, so the top bands keep rising with current at 125 °C and 1.71 V, and the replica is half a cell on a half-width tail, which cut the bias's current from 0.83 to 0.66 mA. The replica amplifier's pair and tail were widened later so that vbp follows vctrl past 21 MHz at ff, 125 °C, 1.71 V (`doc/failures/bias-crossing-bandwidth.rst`), which raised the bias's current to 0.69 mA. At the 200 ps setting at tt the extracted ring locks in band 0 at vctrl 1.04 V with a 311 µA tail, a 0.82 V swing and 0.39 of the load current in the diode (replica_dc). The ring gain near lock is 128 MHz/V at tt, 110 MHz/V at ss_hot and 165 MHz/V at ff_cold (the loop bench's search).
 
-`make crossings` ran each block's shortest bench once at the four crossings on the drawn cells (`doc/crossings.rst`, commit f0208c4, no mismatch). Every run finished. Ring, filter preset, PFD, pump, dividers and tap path hold their rows there (worst: band 0 floor 297.9 MHz and overlap 5.22% at ff, 125 °C, 1.71 V, pump spur −61.8 dBc at ss, −40 °C). Three cases missed and were listed in `signoff/pending`: the replica's diode share, 0.147 at ss, −40 °C and 0.296 at ss, 125 °C, res low; the converter's duty without mismatch, 45.43% at ss, −40 °C and 55.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch; and the bias bandwidth, 13.23 MHz at ff, 125 °C, 1.71 V, where vbp lagged vctrl in band 7. A wider replica amplifier has since raised the bias bandwidth there to 21.24 MHz on the drawn cell (commit 28f4690, hand run), and that case has left the pending list (failure note on slow vbp at the fast, hot crossing). On the schematic (commit ac20358) the bias bandwidth had been 18.0 MHz or more there and the diode share 0.209 at ss, −40 °C.
+`make crossings` ran each block's shortest bench once at the four crossings on the drawn cells (`doc/crossings.rst`, commit 3517395, no mismatch), and `make model-crossings` the loop model (`doc/model_crossings.rst`, same commit). Every run finished. Ring, bias bandwidth, filter preset, PFD, pump, dividers and tap path hold their rows there (worst: band 0 floor 298.2 MHz and overlap 5.21% at ff, 125 °C, 1.71 V, bias bandwidth 21.24 MHz there, pump spur −61.8 dBc at ss, −40 °C), and the model holds every row (least phase margin 55.77° at ss, 125 °C, res low). Two cases miss and are listed in `signoff/pending`: the replica's diode share, 0.148 at ss, −40 °C and 0.296 at ss, 125 °C, res low, with the ring's minimum 5.14 mV from the settled line low level at ss, −40 °C (2.76 mV before the wider replica amplifier); and the converter's duty without mismatch, 45.44% at ss, −40 °C and 55.82% at ff, 125 °C, 1.71 V, which leaves no room there for mismatch. The bias bandwidth, 13.23 MHz at ff, 125 °C, 1.71 V in the run of commit f0208c4, where vbp lagged vctrl in band 7, was mended by a wider replica amplifier (`doc/failures/bias-crossing-bandwidth.rst`).
 
-Open rows are listed with their reasons in `signoff/pending`, which also names every part of the specification not built yet: the logic acting in the transistor loop, the jitter bench, the 17-setting transistor sweep and the datasheet. The step error, the duty rows and now the spread of the nine steps without mismatch at m = 1 and 2 are held by the converter, whose extracted output crosses about 1.18 ns after its input (about 900 ps on the schematic, line bench of commit c485075) and whose delay moves by up to 1.2 ps from tap to tap as the edge it waits for runs on down the line. Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample. The logic bench's one failed case, a start 11% slow at k = 4 at ss_hot, stays in as a listed miss (`doc/failures/logic-start-off-slow-corner.rst`).
+Open rows are listed with their reasons in `signoff/pending`. The step error, the duty rows and the spread of the nine steps without mismatch at m = 1 and 2 are held by the converter, whose extracted output crosses about 1.18 ns after its input (about 900 ps on the schematic, line bench of commit c485075) and whose delay moves by up to 1.2 ps from tap to tap as the edge it waits for runs on down the line. Seven redesigns are recorded in `doc/failures/converter-attempts.rst` and `doc/failures/converter-fold-attempts.rst`, and `doc/failures/line-step-error.rst` gives each stage's share of the step error for every sample. The logic bench's one failed case, a start 11% slow at k = 4 at ss_hot, stays in as a listed miss (`doc/failures/logic-start-off-slow-corner.rst`); it rests on the top bands' fine range, for which three attempts are recorded in `doc/failures/fine-range-top-bands.rst`, as three are for the replica's diode share at the slow crossings in `doc/failures/replica-share-crossings.rst`. The random jitter estimate, about 130 ps rms against the stretch row's 15 ps, is set by the bias generator's flicker noise and is listed too (`doc/jitter.rst`, `doc/failures/jitter-bias-noise.rst`).
 
 ## Loop model
 
@@ -112,7 +112,7 @@ Open rows are listed with their reasons in `signoff/pending`, which also names e
 | Net charge a comparison against phase error, −2 to +2 ns | PFD and pump at code 8 into 0.85 V, ref and fb through drive inverters |
 | R, C1 and C2 | AC impedance of the filter, fitted |
 | Bias lag from vctrl to frequency, one pole a band | AC of the bias with every ring and line load, fitted to the phase over 0.2 to 3 MHz |
-| Divider delays | both dividers at k = 8 and m = 1 into the PFD |
+| Divider delays | both dividers into the PFD at a 10 ps step, at k = 8 and m = 1 in the model bench and at the run's own k and m in the loop bench |
 
 Between the PFD's events the filter's two capacitor voltages and the bias-lagged control voltage follow their exact solution, and the ring's phase follows its table, linearised over each stretch. The tri-state PFD sets its latches on the divided reference and feedback edges, so large errors and cycle slips behave as on silicon, and each reset adds the residual charge of the measured curve (what the overlap and the switches add beyond the pulses). The linearised loop, a discrete state step over one comparison period, gives the phase margin at the unity-gain crossover and the closed loop's 3 dB bandwidth at each setting's lock point, where its gain is the measured charge curve's slope.
 
@@ -120,7 +120,7 @@ For each of the 17 settings the model runs the sequencer's band search at the pr
 
 In the loop bench the model starts from the transistor run's measured state (the lag at its first comparison after enable, vctrl and the C1 node at that edge, and the ring's frequency while the loop was still open, from edge times) and runs the same comparisons. model_error_pct is the largest difference of the two phase-error responses as a share of the first.
 
-The model's figures at each corner, from the model bench of the sign-off run of commit 81c9e56 (model, blocks measured on the extracted ring, bias and leaves and the schematic PFD, pump and filter):
+The model's figures at each corner, from the model bench of the sign-off run of commit 02f6e32 (model, blocks measured on the extracted ring, bias and leaves and the schematic PFD, pump and filter):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -128,21 +128,21 @@ The model's figures at each corner, from the model bench of the sign-off run of 
 | Charge slope at code 8, up and down | 15.37, 15.62 µA | 12.09, 12.09 µA | 19.28, 19.65 µA |
 | Static phase error at lock (zero net charge) | −59 ps | −91 ps | −33 ps |
 | Preset voltage | 0.849 V | 0.806 V | 0.891 V |
-| Least phase margin | 65.07° (k = 20) | 64.25° (k = 9) | 63.17° (k = 20) |
-| Bandwidth, least and greatest | 0.815, 1.143 MHz | 0.526, 0.863 MHz | 0.932, 1.443 MHz |
-| Longest lock time after band search | 4.71 µs (k = 4) | 6.53 µs (k = 9) | 3.56 µs (k = 9) |
+| Least phase margin | 65.08° (k = 20) | 64.27° (k = 9) | 63.17° (k = 20) |
+| Bandwidth, least and greatest | 0.815, 1.143 MHz | 0.526, 0.864 MHz | 0.933, 1.440 MHz |
+| Longest lock time after band search | 4.71 µs (k = 4) | 6.50 µs (k = 9) | 3.56 µs (k = 9) |
 | Settings locked | 17 | 17 | 17 |
-| Model against the transistor run | 7.13% | 3.90% | 5.74% |
+| Model against the transistor run | 5.31% | 5.54% | 3.90% |
 
 ![Phase-step response of the model and the transistors](doc/model_step.png)
 
-The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current, because the reset overlap and the switches add charge within ±150 ps of zero lag. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold on the schematic, and 12.8 kΩ reached 1.502 MHz on the extracted ring, so the resistor is 12.3 kΩ, which keeps Icp·R set by geometry (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges on the drawn cells (`doc/model_crossings.rst`, commit f0208c4): every row holds there, with the least phase margin 55.74° at ss, 125 °C, 1.71 V, res low, 0.74° above the limit, and bandwidths of 0.557 to 1.459 MHz. On the schematic (commit e8bd57a) the least margin had been 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
+The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current, because the reset overlap and the switches add charge within ±150 ps of zero lag. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold on the schematic, and 12.8 kΩ reached 1.502 MHz on the extracted ring, so the resistor is 12.3 kΩ, which keeps Icp·R set by geometry (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges on the drawn cells (`doc/model_crossings.rst`, commit 3517395): every row holds there, with the least phase margin 55.77° at ss, 125 °C, 1.71 V, res low, 0.77° above the limit, and bandwidths of 0.557 to 1.457 MHz. On the schematic (commit e8bd57a) the least margin had been 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
 
 `make model-cases` records the model bench's parameters of the three corners in `tests/cases/`, where the logic bench reads them (commit 1d1bff4, on the extracted cells).
 
 ## Control logic
 
-`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is 153 per mille, half the largest measured band step plus 3% on the schematic; the extracted ring's largest step at the preset voltage, 1.24 at ff_cold in the model cases recorded on commit 1d1bff4 (layout), gives 150 by the same rule. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit 81c9e56 it took 54 s:
+`irota_ctrl` (`rtl/irota_ctrl.sv`, user guide in `doc/logic.rst`) holds k, m and band, presets the filter for 256 cycles, searches the band by successive approximation on fb8's Gray counter at the preset voltage, closes the loop and watches lock. Its cal_fail limit is 153 per mille, half the largest measured band step plus 3% on the schematic; the extracted ring's largest step at the preset voltage, 1.24 at ff_cold in the model cases recorded on commit 1d1bff4 (layout), gives 150 by the same rule. The logic bench (`benches/logic.py`) runs an Icarus reset test and 81 cocotb cases that close the logic around the loop model with each corner's recorded parameters. In the sign-off run of commit 02f6e32 it gave these results:
 
 | Case | Count | Result |
 |---|---|---|
@@ -155,15 +155,15 @@ The loop's gain near lock is the charge curve's slope where a comparison's net c
 | k outside 4 to 20 raises cfg_err and nothing starts | 12 | 12 pass |
 | Unknown output bits after reset (Icarus) | | 0 |
 
-At ss_hot the start 11% slow does not lock within the eight windows that the sequencer allows, because the top bands' fine range reaches only 7.9% above the preset voltage within the control window there. The real ss_hot band map never closes a top band more than 5% off, and the case stays in as a listed miss.
+The logic also acts in the closed-loop transistor bench, where it runs through d_cosim from the end of its band search until it asserts locked (see Closed loop on transistors). At ss_hot the start 11% slow does not lock within the eight windows that the sequencer allows, because the top bands' fine range reaches only 7.9% above the preset voltage within the control window there. The real ss_hot band map never closes a top band more than 5% off, and the case stays in as a listed miss.
 
 ## Logic flow
 
-`benches/flow.py` takes `irota_ctrl` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, `flow/irota_ctrl.sdc`), then times the routed database with OpenSTA one corner at a time, at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5% derate, and prints the worst setup and hold slack and the detailed router's violations. The flow's own LVS step is left out because it fails as installed. clk_logic is constrained at 12.8 ns and fb8 at 8 ns, its fastest; the Gray count's crossing into clk_logic is bounded to 4 ns. Reset, k_req, start and relock_en must come from clk_logic's domain, because the logic does not synchronise them. In the clean-clone sign-off run of commit 79dc30d the block routed with 1,478 cells (330 taps, 134 flip-flops) in a core of 25,327 µm², with 1.282 ns of setup and 0.081 ns of hold slack at the slow corner and 2.770 and 0.152 ns at the fast one, in 352 s. OpenROAD's design rule check run alone on the final database finds 2 markers on li1 that the router did not count; the bench prints them as final_check_markers, and they are listed in `signoff/pending`.
+`benches/flow.py` takes `irota_ctrl` through the kit's stock OpenROAD flow for sky130hd (`flow/config.mk`, `flow/irota_ctrl.sdc`), then times the routed database with OpenSTA one corner at a time, at the kit's slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5% derate, and prints the worst setup and hold slack and the detailed router's violations. The flow's own LVS step is left out because it fails as installed. clk_logic is constrained at 12.8 ns and fb8 at 8 ns, its fastest; the Gray count's crossing into clk_logic is bounded to 4 ns. Reset, k_req, start and relock_en must come from clk_logic's domain, because the logic does not synchronise them. In the clean-clone sign-off run of commit 79dc30d the block routed with 1,478 cells (330 taps, 134 flip-flops) in a core of 25,327 µm², with 1.282 ns of setup and 0.081 ns of hold slack at the slow corner and 2.770 and 0.152 ns at the fast one, in 352 s. OpenROAD's design rule check run alone on the final database finds 2 NS Metal markers on li1 that the router did not count, and the bench prints them as final_check_markers. Both lie where a via's li1 landing overlaps a nor2b cell's output pin by 0.12 by 0.04 µm, so the same li1 is split into rectangles that meet over less than the check's 0.17 µm, and the kit's Magic and KLayout rule decks both pass the two spots (`doc/failures/flow-check-markers.rst`).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machine. Two configurations hold the project. `signoff run signoff/irota.toml` runs every bench at the typical, slow-hot and fast-cold corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification's rows in `signoff/irota.limits.toml`. `signoff run signoff/ring.toml` checks the drawn ring, bias, delay cell and converter (DRC with the kit's KLayout deck and Magic's full rules, LVS against `spice/`) and holds the extracted ring's band 7 at ss_hot. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `signoff/irota.toml` also holds the project's own rows for the design-review cases (see `doc/design_review.rst`), the logic bench's failures with each corner's model parameters, and three planted faults: a trigger tap wired to the wrong line node at m = 3 (caught by `line_cells_m3`), the filter's C1 with half its plates (caught by `phase_margin`) and lost armed at loop closure in `irota_ctrl` (caught by `logic_bench_tt`). `signoff/ring.toml` holds the fourth, a source strip of the delay cell's tail left out (caught by `lvs`). Its `[spice]` section, like that of `signoff/irota.toml`, bounds ngspice's transient operating-point fallback to 200 ns, because the default 10 µs of a whole ring ran for many minutes when a mismatch sample's operating point did not converge directly.
+The project needs `signoff`, the sign-off command installed on the design machine. Two configurations hold the project. `signoff run signoff/irota.toml` runs every bench at the typical, slow-hot and fast-cold corners, with fixed-seed mismatch where a row asks for it, and holds each figure to the specification's rows in `signoff/irota.limits.toml`. `signoff run signoff/ring.toml` checks the drawn ring, bias, delay cell and converter (DRC with the kit's KLayout deck and Magic's full rules, LVS against `spice/`) and holds the extracted ring's band 7 at ss_hot. The last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `signoff/irota.toml` also holds the project's own rows for the design-review cases (see `doc/design_review.rst`), the logic bench's failures with each corner's model parameters, and three planted faults: a trigger tap wired to the wrong line node at m = 3 (caught by `line_cells_m3`), the filter's C1 with half its plates (caught by `phase_margin`) and lost armed at loop closure in `irota_ctrl` (caught by `logic_bench_tt`). `signoff/ring.toml` holds the fourth, a source strip of the delay cell's tail left out (caught by `lvs`). The resistors, filter preset and tap path benches are plain ngspice decks (`benches/NAME.sp`, see Benches as plain decks), and the others are Python where a search, a fit or the model needs it. Its `[spice]` section, like that of `signoff/irota.toml`, bounds ngspice's transient operating-point fallback to 200 ns, because the default 10 µs of a whole ring ran for many minutes when a mismatch sample's operating point did not converge directly.
 
 ## Use
 
@@ -171,39 +171,60 @@ After a fresh clone, two commands do the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the closed-loop bench at typical and prints its lock, steps and power |
+| `make` | Runs the closed-loop bench at typical, prints its figures, and ends with a short summary of lock, mean step and power against their limits |
 | `make check` | Runs the tests (pytest), builds and extracts the drawn cells, and runs the whole sign-off of both configurations |
 
 The Python package `irota` holds the measurement code, the simulation runner, the extraction reader and the loop model. Both commands install it with pip (numpy, and pytest and cocotb for the tests) where those are missing. ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK under `$PDK_ROOT` and `signoff` must be on the machine. CI runs `.ci/run`, which installs the Python environment and then runs `make check`.
 
 `make layout` builds `build/layout/CELL.gds` for the ring, bias, delay cell and converter from their Magic scripts in `layout/`, and `make extraction` extracts them with `signoff extract` and merges their like parallel fingers into `build/extracted/CELL.merged.spice`, which every bench simulates, in sign-off and in hand runs alike. `make layout-plots` draws `doc/layout_ring.png` and `doc/layout_bias.png`. The drawn cells are described in `doc/layout.rst`.
 
-Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `make line-steps`, `make dividers` or `make pump`, and `IROTA_SEED=N` draws a mismatch sample. `CORNER` also takes the four crossings of the specification's ranges (`ss_cold`, `ff_hot`, `ss_hot_res_low`, `ff_cold_res_high`), and `make crossings` runs each block's shortest bench at all four and writes `doc/crossings.rst`. `make loop-behavioural` runs the first closed loop, every block behavioural. `make loop-full` runs the whole loop on transistors for 3 µs at typical. `make model` runs the model bench at one corner, `make model-cases` records the model's parameters of the three corners for the logic bench, `make model-crossings` runs the model at the four crossings, and `make logic` runs the logic bench. `python3 tools/plots.py` draws `doc/tuning.png`, `doc/lock.png` and `doc/model_step.png` from the last sign-off run (`--runs` names another run's folder).
+Single benches run at one corner with `make ring CORNER=ss_hot`, `make line`, `make line-steps`, `make dividers` or `make pump`, and `IROTA_SEED=N` draws a mismatch sample. `CORNER` also takes the four crossings of the specification's ranges (`ss_cold`, `ff_hot`, `ss_hot_res_low`, `ff_cold_res_high`), and `make crossings` runs each block's shortest bench at all four and writes `doc/crossings.rst`. `make loop-behavioural` runs the first closed loop, every block behavioural. `make loop-full` runs the whole loop on transistors for 3 µs at typical. `make model` runs the model bench at one corner, `make model-cases` records the model's parameters of the three corners for the logic bench, `make model-crossings` runs the model at the four crossings, and `make logic` runs the logic bench. `python3 tools/plots.py` draws `doc/tuning.png`, `doc/lock.png` and `doc/model_step.png` from the last sign-off run (`--runs` names another run's folder), `python3 tools/phase_noise_png.py FOLDER` draws `doc/phase_noise.png` from a jitter bench's run folder, and `python3 tools/datasheet.py --run build/signoff/irota --commit HASH` writes the datasheet's figures table (`doc/datasheet_figures.rst`) from a sign-off run. `make sweep` locks all 17 settings on transistors at every corner, one loop bench a run with `JOBS` runs at once (6 by default), each in the band that the logic's search picks in the model at that corner, and writes `doc/sweep.rst` and `doc/beam.png`; `make sweep-record` writes them again from the runs already in `build/sweep`. The benches that are plain decks run by hand at any corner with `IROTA_CORNER=ss_cold PYTHONPATH=. python3 -m irota.ngspice benches/tap_path.sp`, which adds the models and the blocks the deck places.
+
+## Benches as plain decks
+
+The block benches that need no search, fit or model are plain ngspice decks in labelled sections (supplies, stimulus, device under test, measurements), which signoff runs as `deck = "benches/NAME.sp"` and which print their figures with `.meas` and `let` under the names the Python benches used. The resistors, filter preset and tap path benches became decks. The PFD bench stays Python for its gain fit and dead-zone search, bias_ac for the loads it counts from the extracted ring and the generated line, replica_dc for its band search, and the dividers bench for its random power-up states and reruns. The corner table has one home, `irota/corners.py`, so `irota/bands.py` and `irota/ngspice.py` no longer import each other.
+
+The figures before (Python bench, clean-clone sign-off run of commit 55a83ab) and after (deck, sign-off run of commit 02f6e32) agree to the old printed precision at every corner:
+
+| Bench | Figure | tt, before and after | ss_hot, before and after | ff_cold, before and after |
+|---|---|---|---|---|
+| resistors | res_high_po change from 27 °C | (row not at tt) | 5.644%, 5.6440% | 2.611%, 2.6107% |
+| resistors | res_xhigh_po change from 27 °C | (row not at tt) | 0.127%, 0.1269% | 0.020%, 0.0202% |
+| filter_preset | settling from the low rail | 0.749, 0.74885 µs | 0.897, 0.89684 µs | 0.641, 0.64053 µs |
+| filter_preset | settling from the high rail | 0.811, 0.81085 µs | 0.967, 0.96684 µs | 0.692, 0.69153 µs |
+| tap_path | trigger rise into 50 fF | 90.75, 90.7545 ps | 112.58, 112.5828 ps | 73.62, 73.6166 ps |
+| tap_path | trigger fall into 50 fF | 73.74, 73.7354 ps | 97.88, 97.8829 ps | 56.02, 56.0241 ps |
+| tap_path | mux select delay spread | 0.01, 0.0097 ps | 0.01, 0.0085 ps | 0.01, 0.0101 ps |
+
+Both sides ran the same time points. The resistors deck no longer reads the extracted delay cell and bias only to tie its command to a circuit, and took 1.0 s of CPU where the Python bench took 5.0 s (hand runs of `signoff sim` at tt on a loaded machine).
 
 ## CI time
 
-A clean clone of commit 79dc30d with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 19 min 9 s of wall time and 7,129 s of CPU (7,008 s user and 121 s system, 118.8 core-minutes, 620% of a core), with exit 0. `signoff/irota.toml` gave SIGNOFF OPEN (57 of 64 specification items met, the rest listed in `signoff/pending`, and its three planted faults caught), and `signoff/ring.toml` gave SIGNOFF PASS (DRC and LVS of the four drawn cells, the extracted ring's band 7 at ss_hot and the layout fault caught). The run added the flow bench to the decks of commit 81c9e56, whose clean-clone run took 17 min 16 s and 102.3 core-minutes (the one of 04234b1 before it, 18 min 27 s and 105.5, exited with 2 on two rows then not listed and the replica bench's probes), and the run of commit afd443c, before the layout, took 17 min 34 s and 108.8 core-minutes. The drawn cells cost little time because the benches simulate their extraction with like parallel fingers merged (Magic gives each finger as a device, which had made the ring decks three times slower, `doc/failures/extraction-fingers.rst`), and the line_cases and flow benches and the drawn ring's configuration fit in the budget of 200 core-minutes and under the aim of 175, with room for the quarter by which this shared machine's CPU time spreads. A 2-core machine would need about an hour. Each bench's runs in the run of 79dc30d, summed over its corners and samples (wall time of each run, one ngspice process a run unless named):
+A clean clone of commit 02f6e32 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 25 min 52 s of wall time and 9,398 s of CPU (9,247 s user and 150 s system, 156.6 core-minutes, 605% of a core), with exit 0. `signoff/irota.toml` gave SIGNOFF OPEN (57 of 64 specification items met, the rest listed in `signoff/pending`, and its three planted faults caught), and `signoff/ring.toml` gave SIGNOFF PASS (DRC and LVS of the four drawn cells, the extracted ring's band 7 at ss_hot and the layout fault caught). The machine was not idle: the last eleven runs of the transistor sweep ran beside it at the lowest priority, so its wall time and, by the quarter that this machine's CPU time spreads, its CPU time read high. Against the run of commit 55a83ab (20 min 15 s, 126.5 core-minutes), the run added the jitter bench (about 2.6 core-minutes a corner alone), the settling run with irota_ctrl, which runs until locked (about 13 µs at k = 8 instead of 6 µs), and the divider deck at the loop's own k and m; the resistors, filter preset and tap path decks cost less than their Python benches. The total stays inside the budget of 200 core-minutes and the aim of 175, though the margin against a loaded machine's spread is now about a tenth. An earlier clean-clone run of commit bc9f576, with the whole sweep's six runs at normal priority beside it, took 48 min 49 s and 190.7 core-minutes, and its jitter bench passed its 10-minute time-out at all three corners, which is now 30 minutes. A 2-core machine would need about 80 minutes. Each bench's runs in the run of 02f6e32, summed over its corners and samples (wall time of each run from its files, on the shared machine, one ngspice process a run unless named):
 
 | Bench | Runs | Minutes, summed | Mean run |
 |---|---|---|---|
-| line | 16 | 31.8 | 119 s |
-| loop (two ngspice processes for part of a run) | 3 | 24.8 | 497 s |
-| converter | 15 | 8.9 | 35 s |
-| dividers (two ngspice processes a run) | 3 | 8.2 | 164 s |
-| flow (OpenROAD on several cores) | 1 | 5.9 | 352 s |
-| line_cases (four whole line decks) | 1 | 5.2 | 314 s |
-| model | 3 | 4.5 | 89 s |
-| ring_crossings | 1 | 4.4 | 266 s |
-| pump | 3 | 3.3 | 66 s |
-| ring | 3 | 2.4 | 49 s |
-| pfd | 3 | 1.8 | 35 s |
-| logic (cocotb and Icarus) | 1 | 0.9 | 52 s |
-| line_m2, line_m3 | 2 | 5.5 | 165 s |
-| tap_path | 3 | 0.7 | 15 s |
-| replica_dc, bias_ac, filter_preset, resistors | 9 | 1.3 | |
+| line | 16 | 38.2 | 143 s |
+| loop (two ngspice processes for most of a run) | 3 | 36.0 | 719 s |
+| jitter | 3 | 17.1 | 343 s |
+| converter | 15 | 11.1 | 44 s |
+| dividers (two ngspice processes a run) | 3 | 10.8 | 216 s |
+| model | 3 | 7.2 | 145 s |
+| flow (OpenROAD on several cores) | 1 | 7.1 | 427 s |
+| line_cases (four whole line decks) | 1 | 4.9 | 293 s |
+| pump | 3 | 3.5 | 71 s |
+| ring_crossings | 1 | 3.3 | 197 s |
+| ring | 3 | 2.9 | 58 s |
+| line_m2, line_m3 | 2 | 3.7 | 111 s |
+| pfd | 3 | 1.7 | 33 s |
+| logic (cocotb and Icarus) | 1 | 1.0 | 62 s |
+| tap_path | 3 | 0.7 | 14 s |
+| bias_ac, replica_dc, filter_preset, resistors | 9 | 0.7 | |
 | drawn cells: build, extraction, DRC, LVS and the ring bench at ss_hot (`signoff/ring.toml`) | | about 1.5 wall | |
-| planted faults (line_m3, model at three corners, logic), run at once | 5 | 2.9 wall | |
+| planted faults (line_m3, model at three corners, logic), run at once | 5 | 3.5 wall | |
 | planted layout fault (LVS of the drawn cells) | 1 | 0.1 wall | |
+
+The run of commit 79dc30d took 19 min 9 s and 118.8 core-minutes with the flow bench added to the decks of commit 81c9e56, whose run took 17 min 16 s and 102.3 core-minutes.
 
 Before these changes, three clean-clone runs of the same decks took 23 min 49 s and 165 core-minutes (commit c485075), 25 min 57 s and 177 (11c00f0) and 30 min 31 s and 211 (0b522b9), with the line at 54 to 68 and the loop at 49 to 62 run-minutes. Earlier clean-clone runs took 46 min 58 s and 288 core-minutes (commit 9b9fdd4), 29 min 53 s and 210 (ac20358), 29 min 56 s and 201 (06662e7), and 28 min 5 s and 197 (42d3699, the line's ring started by a kick alone, which fell back to the transient operating point at ff_cold, seeds 3 and 4). The time came from the benches, with every check kept:
 
@@ -262,29 +283,34 @@ Every printed step figure of the line runs stayed within 0.02 ps with the same b
 
 ## Closed loop on transistors
 
-A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 336 to 497 s of one core in the clean-clone sign-off run of commit 81c9e56 (336 to 514 s in that of 79dc30d) (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
+A whole settling on transistors is too long for CI. The typical closed-loop deck holds about 1,300 MOSFETs, and its transistor run (about 325 ns for ten reference cycles, after a 61 ns alignment run of the core without its line) took 336 to 497 s of one core in the clean-clone sign-off run of commit 81c9e56 (ngspice 45 with KLU, one thread), about 1.5 to 2 s a simulated nanosecond on an unloaded machine. A settling of 5 to 6 µs would take about 3 hours a corner, far past signoff's 30-minute limit, so the loop bench uses the specification's two runs at each corner:
 
-1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the ring's tuning slope from a search on the ring and bias, each divider's least delay after start-up from the alignment run). It starts at the preset band and vctrl with the feedback two ring cycles late, runs 6 µs and judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). It runs beside the transistor run, as a second ngspice process.
+1. The settling run holds the transistor PFD, pump and filter around a behavioural ring and dividers fitted at that corner (the band's measured tuning curve from the ring table, scaled through the search's lock point, and each divider's least delay from the divider deck at the run's k and m), with `irota_ctrl` acting through ngspice's d_cosim (Icarus). The logic starts at the end of its band search: a wrapper (`benches/logic/loop_ctrl.sv`) resets and starts it and loads the registers the search leaves, the chosen band and its window count at the preset voltage. The ring starts at the preset voltage in that band, with the feedback two ring cycles late. The logic lowers preset, raises pump_en a cycle later and counts fb8 window by window, and the run stops when it asserts locked (four windows in a row within 128m ± 1 counts), or after the eight windows it allows and one more. The bench fails unless locked rises, after closure, with the run's band and without cal_fail or lost (`doc/logic.rst`, In the closed loop). The run also judges lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). It runs beside the transistor run, as a second ngspice process.
 2. The alignment run, the core without its line, finds where the dividers put their first edges. The transistor run then starts the whole core in lock at the same band and vctrl, with the reference delayed so that the feedback is 512 ps (2% of the period) late, and runs ten reference cycles. The PFD is held cleared and the pump steers into its dump node until pump_en rises just after the first aligned comparison, so the run starts from a known state. It must count ten feedback edges, correct the phase with the right sign, give a first net up pulse within 10% of the lag seen at the PFD, and have both pump currents within 2% of their final values at that comparison. The trigger steps and the power come from this run, with triggers at 10 MHz from 100 ps edges, and every block has its own supply source.
 
-`locked` is 1 only when both runs pass. The loop bench then measures the model's blocks in the preset band and starts the model from the transistor run's state, so the same run gives model_error_pct (see Loop model). The figures of the sign-off run of commit 81c9e56 (layout: the extracted ring, bias and line leaves, and the schematic PFD, pump, filter, dividers and tap path):
+`locked` is 1 only when both runs pass. The loop bench then measures the model's blocks in the preset band and starts the model from the transistor run's state, so the same run gives model_error_pct (see Loop model). The figures of the sign-off run of commit 02f6e32 (layout: the extracted ring, bias and line leaves, and the schematic PFD, pump, filter, dividers and tap path):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Preset band, vctrl (search on ring and bias) | 0, 1.039 V | 1, 0.945 V | 0, 0.675 V |
-| Ring gain near lock | 129 MHz/V | 110 MHz/V | 165 MHz/V |
-| Settling run: lock time, final phase error | 3.00 µs, −79 ps | 4.02 µs, −102 ps | 2.20 µs, −23 ps |
+| Preset band, vctrl (search on ring and bias) | 0, 1.040 V | 1, 0.944 V | 0, 0.676 V |
+| Ring gain near lock | 128 MHz/V | 110 MHz/V | 165 MHz/V |
+| Divider delays, reference and feedback (divider deck at k = 8, m = 1) | 257.9, 512.7 ps | 348.4, 686.9 ps | 198.5, 400.1 ps |
+| Settling run: window count the logic loaded, from the preset voltage | 118 | 122 | 143 |
+| Settling run: irota_ctrl raised pump_en, then asserted locked | 0.053 µs, 13.107 µs later | 0.053 µs, 13.107 µs later | 0.053 µs, 13.107 µs later |
+| Settling run: lock time by the plan's definition, final phase error | 2.95 µs, −82 ps | 3.71 µs, −106 ps | 2.18 µs, −24 ps |
 | Transistor run: feedback edges in ten cycles | 10 | 10 | 10 |
-| Transistor run: lag, first and tenth cycle | 499.0, 45.3 ps | 491.7, 107.5 ps | 501.0, −29.0 ps |
-| First comparison: net up pulse against the lag | −0.89% | 0.67% | 3.87% |
-| First comparison: up and down current against final | −0.01%, 0.00% | 0.01%, −0.01% | 0.00%, 0.01% |
-| Transistor run: vctrl change | +2.3 mV | +2.8 mV | +1.1 mV |
-| Ring before the pump is enabled, from edge times | 312.574 MHz | 312.575 MHz | 312.623 MHz |
-| Model against the transistor run | 7.13% | 3.90% | 5.74% |
-| Transistor run, settling run: wall time | 497 s, 70 s | 336 s, 61 s | 363 s, 76 s |
-| Step mean (transistor run) | 199.35 ps | 199.12 ps | 200.55 ps |
-| Power (transistor run) | 15.051 mW | 14.265 mW | 16.360 mW |
+| Transistor run: lag, first and tenth cycle | 500.3, 37.3 ps | 520.6, 158.5 ps | 490.6, −30.3 ps |
+| First comparison: net up pulse against the lag | −1.40% | 1.51% | 2.36% |
+| First comparison: up and down current against final | 0.00%, 0.00% | 0.01%, −0.01% | 0.00%, 0.00% |
+| Transistor run: vctrl change | +2.1 mV | +3.0 mV | +1.1 mV |
+| Ring before the pump is enabled, from edge times | 312.625 MHz | 312.491 MHz | 312.644 MHz |
+| Model against the transistor run | 5.31% | 5.54% | 3.90% |
+| Transistor run, settling run: wall time on the loaded machine | 911 s, 315 s | 855 s, 312 s | 1220 s, 309 s |
+| Step mean (transistor run) | 199.24 ps | 199.35 ps | 199.90 ps |
+| Power (transistor run) | 15.167 mW | 14.353 mW | 16.644 mW |
 | locked | 1 | 1 | 1 |
+
+The logic asserted locked after exactly four windows at every corner, so every window after closure held 128 ± 1 counts of fb8. At the preset voltage the ring starts each settling run 7.8% slow at tt, 4.7% slow at ss_hot and 11.7% fast at ff_cold (window counts of 118, 122 and 143 against 128), so the loop acquires a frequency error as well as the two ring cycles of phase. The wall times are those of the run that shared the machine with the last runs of the sweep.
 
 The 12.3 kΩ filter corrects the ten-cycle phase step less by its end than the 15 kΩ filter did (45.3 ps left at tt against 0.8 ps in the run of commit c485075), as its lower proportional gain must.
 
@@ -295,23 +321,61 @@ The supply current of each block at tt, from the same run:
 | Ring (cells, converters and tap loads, one extracted cell) | 3.102 |
 | Line cells (launch, two lead cells, cells 1 to 10) | 4.043 |
 | Line converters | 0.396 |
-| Bias | 0.647 |
-| Dividers | 0.088 |
+| Bias | 0.685 |
+| Dividers | 0.113 |
 | Pump | 0.061 |
 | Trigger buffers | 0.015 |
 | PFD | 0.008 |
 | Receiver | 0.002 |
 | Tap mux, filter | 0.000 |
-| Total | 8.361 |
+| Total | 8.426 |
 
-The design review feared an extraction factor of 0.45 to 0.8 on the node capacitance (R15). The drawn ring's nodes carry 15.3 fF of wiring, and power at tt rose from 14.948 mW on the loaded schematic (run of commit afd443c) to 15.051 mW, 16% under the limit.
+The design review feared an extraction factor of 0.45 to 0.8 on the node capacitance (R15). The drawn ring's nodes carry 15.3 fF of wiring, and power at tt rose from 14.948 mW on the loaded schematic (run of commit afd443c) to 15.051 mW (commit 81c9e56) and, with the wider replica amplifier, to 15.167 mW, 16% under the limit.
 
 ![Closed loop at typical](doc/lock.png)
 
-The lock plot is the loop bench's at tt, from the clean-clone sign-off run of commit 81c9e56 (layout, settling run and transistor run).
+The lock plot is the loop bench's at tt, from the clean-clone sign-off run of commit 02f6e32 (layout, settling run with irota_ctrl and transistor run).
 
 `make loop-full` ran the whole loop on transistors once, at tt, for 3 µs from the preset band and vctrl with the reference 20% of a period late, on commit 9a39399, before the PFD hold, the res_high_po resistors and the new bias. It took 5,497 s. The phase error fell from 7.4 ns to 184 ps by 2.9 µs with a slow tail, and the frequency error stayed within 0.075% over the last microsecond, but the run ended before 40 periods in a row were under 256 ps, so it is not locked by the plan's definition. A longer run, about 4.5 µs, on the present design is needed to show lock on transistors alone.
 
+## Transistor sweep
+
+`make sweep` ran the loop bench once for each of the 17 settings at each corner, 51 runs without mismatch, each in the band that the logic's search picks in the loop model at that corner (`doc/sweep.rst`, generated with the runs' figures, and `doc/beam.png`). Each run is the loop bench's pair: ten reference cycles of the whole core on transistors started in lock, which give the steps, and the settling run with irota_ctrl acting through d_cosim. The runs were made on commit 280069a, before the wider replica amplifier. Two band searches (ff_cold, k = 9 and 18) stopped on a sub-millivolt secant step and ran again with the search's fix (commit bd6e0ac, 280069a with d24919b's change). Eleven runs (tt, k = 18 to 20, and ff_cold, k = 10, 12 and 15 to 20) counted right, started clean and locked in the settling run, but failed the bench's check of the correction's sign, which read vctrl at a reference edge and so caught the resistor's drop of a pulse in flight after an overshoot; their filter's integrating node rose by 0.86 to 2.26 mV in every one (`doc/failures/sweep-bench-faults.rst`). They ran again with the check on the integrating node (commit a6ffe55, 280069a with both fixes): six finished and locked (tt, k = 19, and ff_cold, k = 10, 12, 15, 16 and 17), two were killed by the machine running out of memory with eleven runs at once beside the CI run (tt, k = 18 and 20), and three had not finished when the record was written (ff_cold, k = 18 to 20). `doc/sweep.rst` records those five with the first runs' figures and `locked` 0, so 46 of the 51 settings show lock by the bench's own verdict, and `sweep_settings` stays in `signoff/pending` until they have run again.
+
+| Figure over the 17 settings | ss_hot | tt | ff_cold |
+|---|---|---|---|
+| Mean step against 25k ps, worst | −1.34% (k = 4, 98.66 ps) | −0.75% (k = 4, 99.25 ps) | −1.06% (k = 4, 98.94 ps) |
+| Single step against 25k ps, worst (no mismatch) | −7.6 ps (k = 9) | −6.1 ps (k = 19) | −7.6 ps (k = 11) |
+| Steered angle against the ideal, worst | −0.18° (k = 20) | −0.33° (k = 20) | −0.24° (k = 19) |
+| Settling run: lock after closure by the plan's definition, longest | 6.78 µs (k = 9) | 4.61 µs (k = 4) | 3.69 µs (k = 9) |
+| Settling run: windows from closure to locked | 4 or 5 | 4 or 5 | 4 or 5 |
+
+Every mean step is short of 25k ps by up to 1.3%, most at k = 4, where the ring runs at 625 MHz in its top bands. The 200 ps setting that the specification bounds holds 196 to 204 ps at every corner. The beam of the ten triggers, for ten elements at 18 cm taken at 800 MHz (the array of the reference paper's example, Section II), steers within 0.33° of the ideal angle at every setting and corner, from 9.50° at k = 4 to 56.20° at k = 20 at ss_hot (ideal 9.59° and 56.38°).
+
+The model's lock time at k = 20 at ss_hot, 3.95 µs from the parameters recorded on commit 1d1bff4, stands beside the sweep's 3.98 µs from closure in the same setting (R10), and the longest lock over the sweep, 6.78 µs at ss_hot and k = 9, beside the model's 6.50 µs there.
+
+![Beam of the ten triggers at every setting](doc/beam.png)
+
+## Random jitter
+
+The jitter bench (`benches/jitter.py`, user guide in `doc/jitter.rst`) estimates the integrated random jitter from 10 kHz to 19.5 MHz at the 200 ps setting. ngspice has no periodic noise analysis, so the estimate is built from the ring's impulse sensitivity, measured with 32 small charge kicks in one transient, the device noise from `.noise` at bias points of the cycle, and the loop's transfer from the model, and the bench prints `jitter_estimate = 1` beside its figures. From the sign-off run of commit 02f6e32 (layout for the ring and bias, model for the loop):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Random jitter, 10 kHz to 19.5 MHz (rj_ps) | 134.6 ps | 128.7 ps | 121.8 ps |
+| from the ring's cells | 5.0 ps | 6.9 ps | 4.0 ps |
+| from the bias generator | 134.5 ps | 128.5 ps | 121.8 ps |
+| from the filter resistor | 1.4 ps | 1.8 ps | 1.3 ps |
+| from the pump | 0.35 ps | 0.47 ps | 0.31 ps |
+| Ring cells, free-running, at 1 MHz | −107.6 dBc/Hz | −105.8 dBc/Hz | −108.1 dBc/Hz |
+| Bias generator, free-running, at 1 MHz | −80.5 dBc/Hz | −82.5 dBc/Hz | −79.1 dBc/Hz |
+
+The stretch row's 15 ps is missed by about nine times. The ring's cells alone would meet it. The bias generator's flicker noise reaches the ring on vbp, and about half of it comes from the transconductor's 2 µm by 1 µm mirror diode, whose current the band mirror, the bank and the vbn mirror multiply on the way to every tail. The row needs that noise about 19 dB lower, which larger devices along the whole mirror chain would give at the cost of the bias's bandwidth. The item is listed (`doc/failures/jitter-bias-noise.rst`).
+
+![Phase noise by source at typical](doc/phase_noise.png)
+
+The phase-noise plot is the jitter bench's at tt in the same run.
+
 ## Design notes
 
-`doc/design_review.rst` keeps the design review's findings with the test or run that covers each. `doc/layout.rst` describes the drawn cells, their ports and their extracted loads. `doc/failures/` holds a short note for each design failure met so far, with its cause and fix. `doc/crossings.rst` records each block's shortest bench at the four crossings of the specification's ranges, written by `make crossings`, and `doc/model_crossings.rst` the loop model there, written by `make model-crossings`. `doc/logic.rst` is the user guide of `irota_ctrl` and its testbenches.
+`doc/design_review.rst` keeps the design review's findings with the test or run that covers each. `doc/layout.rst` describes the drawn cells, their ports and their extracted loads. `doc/failures/` holds a short note for each design failure met so far, with its cause and fix. `doc/crossings.rst` records each block's shortest bench at the four crossings of the specification's ranges, written by `make crossings`, and `doc/model_crossings.rst` the loop model there, written by `make model-crossings`. `doc/logic.rst` is the user guide of `irota_ctrl` and its testbenches. `doc/datasheet.rst` is the IP's datasheet, written for the team that integrates it, with its figures table (`doc/datasheet_figures.rst`) generated from a sign-off run. `doc/jitter.rst` describes the random jitter estimate and `doc/sweep.rst` records the 17-setting transistor sweep.
