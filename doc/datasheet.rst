@@ -6,15 +6,17 @@ beam by true time delay. It runs from 1.8 V on SKY130. An integer-N charge-pump 
 eight-stage ring of differential delay cells to the 312.5 MHz reference, and the bias that sets the
 ring's cell delay also drives a replica line of the same cells. Trigger i is taken from line node m·i,
 so adjacent triggers are m locked cell delays apart, a step of 25k ps for a reference divider k of 4
-to 20. The step follows the reference over process, supply and temperature without trim. The
-sequencer ``irota_ctrl`` sets the dividers and the ring's band, calibrates the ring at each start and
-tells you when the loop is locked.
+to 20. Within the band that the search chooses at each start, the step follows the reference over
+process, supply and temperature without trim. A temperature change over much of the range after the
+start can take the ring beyond that band, and the loop then loses lock until relock_en or a new start
+runs the search again. The sequencer ``irota_ctrl`` sets the dividers and the ring's band, calibrates
+the ring at each start and tells you when the loop is locked.
 
 Features
 --------
 
 - Ten triggers with a step of 100 to 500 ps in 25 ps increments, chosen by k
-- Step locked to the 312.5 MHz reference, with no trim
+- Step locked to the 312.5 MHz reference, with no trim, within the band chosen at each start
 - Eight ring bands chosen by an on-chip band search, with fine tuning by vctrl
 - Lock detection, loss-of-lock flag and optional automatic relock
 - Synthesisable SystemVerilog sequencer on its own clock, clk_logic (the reference divided by four)
@@ -327,6 +329,9 @@ cycles lasts 3.28 µs.
 8. Locked. Windows go on. Two windows in a row more than 2 counts from 128m lower locked and raise
    lost. With relock_en high, busy rises and the sequence starts again from the preset hold. With
    relock_en low the loop stays closed as it is, and lost stays high until the next start or reset.
+   A large temperature change since the start is the usual cause, because the band is chosen once and
+   its fine range covers only part of the temperature range. While the search runs again the loop is
+   open and the step is not locked.
 
 A start with k_req outside 4 to 20 raises cfg_err and changes nothing else, so an idle loop stays
 open with k, m and band as they were. The next valid start clears it. lost is armed only once locked

@@ -387,3 +387,9 @@ Rows of the project's own configuration (``signoff/irota.toml``) carry the names
        scripts and reruns every make target whose results depend on them (``model-cases``,
        ``model-crossings``).
      - Held with the converter (row ``review_r16_converter`` of ``signoff/pending``).
+   * - R55
+     - README and datasheet: step follows temperature in any band; bandwidth from each setting's own
+       lock-point slope.
+     - low
+     - Step held to the band chosen at start; gain is the code-8 curve scaled by code.
+     - Document text only.

@@ -1,6 +1,6 @@
 # Irota
 
-Irota is the clocking core of a ten-element impulse ground-penetrating radar on SKY130 at 1.8 V (±5%, -40 to 125 °C). The radar steers its beam by true time delay, and Irota makes the ten pulse-generator triggers. An integer-N charge-pump PLL locks an eight-stage ring of differential symmetric-load cells to the 312.5 MHz reference. The replica-bias generator that sets the ring's cell delay also drives a replica line of the same cells, so the triggers are spaced by a whole number of locked cell delays. The step is 25k ps (100 to 500 ps in 25 ps increments) for a reference divider k of 4 to 20, and it follows the reference over process, supply and temperature without trim.
+Irota is the clocking core of a ten-element impulse ground-penetrating radar on SKY130 at 1.8 V (±5%, -40 to 125 °C). The radar steers its beam by true time delay, and Irota makes the ten pulse-generator triggers. An integer-N charge-pump PLL locks an eight-stage ring of differential symmetric-load cells to the 312.5 MHz reference. The replica-bias generator that sets the ring's cell delay also drives a replica line of the same cells, so the triggers are spaced by a whole number of locked cell delays. The step is 25k ps (100 to 500 ps in 25 ps increments) for a reference divider k of 4 to 20. Within the band that the search chooses at each start, the step follows the reference over process, supply and temperature without trim. A temperature change over much of the range after the start can take the ring beyond that band, and the loop then loses lock until relock_en or a new start runs the search again.
 
 ```
 ref_in ─┬─ ref_div (/k) ── ref_k ──┐
@@ -31,7 +31,7 @@ The ring, its replica-bias generator, the delay cell and the converter are drawn
 | Converter duty at 625 MHz under mismatch (converter, 5 samples a corner) | 47 to 53% | 30.84 to 76.33% | ss_hot | layout | **unmet** |
 | Phase margin, all 17 settings | ≥ 55° | 63.17° | ff_cold, k = 20 | model | met |
 | Lock time after band search, all 17 settings | ≤ 10 µs | 6.50 µs | ss_hot, k = 9 | model | met |
-| Closed-loop bandwidth, all 17 settings | 0.5 to 1.5 MHz | 0.526 to 1.440 MHz | ss_hot k = 4, ff_cold k = 16 | model | met, 5% and 4% margin |
+| Closed-loop bandwidth, all 17 settings | 0.5 to 1.5 MHz | 0.526 to 1.440 MHz | ss_hot k = 4, ff_cold k = 16 | model | met |
 | Settings whose band search and lock succeed | 17 | 17, 17, 17 | | model | met |
 | Reference spur at k = 8, 17 and 20 (pump) | ≤ −35 dBc | −72.5 dBc | tt | layout | met |
 | Power at typical, 200 ps setting, triggers at 10 MHz (loop) | ≤ 18 mW | 15.167 mW | tt | layout | met |
@@ -114,7 +114,7 @@ Open rows are listed with their reasons in `signoff/pending`. The step error, th
 | Bias lag from vctrl to frequency, one pole a band | AC of the bias with every ring and line load, fitted to the phase over 0.2 to 3 MHz |
 | Divider delays | both dividers into the PFD at a 10 ps step, at k = 8 and m = 1 in the model bench and at the run's own k and m in the loop bench |
 
-Between the PFD's events the filter's two capacitor voltages and the bias-lagged control voltage follow their exact solution, and the ring's phase follows its table, linearised over each stretch. The tri-state PFD sets its latches on the divided reference and feedback edges, so large errors and cycle slips behave as on silicon, and each reset adds the residual charge of the measured curve (what the overlap and the switches add beyond the pulses). The linearised loop, a discrete state step over one comparison period, gives the phase margin at the unity-gain crossover and the closed loop's 3 dB bandwidth at each setting's lock point, where its gain is the measured charge curve's slope.
+Between the PFD's events the filter's two capacitor voltages and the bias-lagged control voltage follow their exact solution, and the ring's phase follows its table, linearised over each stretch. The tri-state PFD sets its latches on the divided reference and feedback edges, so large errors and cycle slips behave as on silicon, and each reset adds the residual charge of the measured curve (what the overlap and the switches add beyond the pulses). The linearised loop, a discrete state step over one comparison period, gives the phase margin at the unity-gain crossover and the closed loop's 3 dB bandwidth at each setting's lock point, where its gain is the slope of the charge curve measured at code 8 into 0.85 V and scaled by code. At other codes and lock voltages the slope at lock differs from the scaled curve, so the bandwidth's extremes are estimates.
 
 For each of the 17 settings the model runs the sequencer's band search at the preset voltage, the linearised loop, and the loop from closure at four starting phases until it holds lock by the plan's definition (the last 40 comparison periods within 0.1% in frequency and 1% of the period in phase). A setting that does not lock within the sequencer's eight windows counts at their length.
 
@@ -136,7 +136,7 @@ The model's figures at each corner, from the model bench of the sign-off run of 
 
 ![Phase-step response of the model and the transistors](doc/model_step.png)
 
-The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current, because the reset overlap and the switches add charge within ±150 ps of zero lag. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold on the schematic, and 12.8 kΩ reached 1.502 MHz on the extracted ring, so the resistor is 12.3 kΩ, which keeps Icp·R set by geometry (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges on the drawn cells (`doc/model_crossings.rst`, commit 3517395): every row holds there, with the least phase margin 55.77° at ss, 125 °C, 1.71 V, res low, 0.77° above the limit, and bandwidths of 0.557 to 1.457 MHz. On the schematic (commit e8bd57a) the least margin had been 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
+The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current at code 8 into 0.85 V, and it moves with the code and the lock voltage, because the reset overlap and the switches add charge within ±150 ps of zero lag. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold on the schematic, and 12.8 kΩ reached 1.502 MHz on the extracted ring, so the resistor is 12.3 kΩ, which keeps Icp·R set by geometry (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges on the drawn cells (`doc/model_crossings.rst`, commit 3517395): every row holds there, with the least phase margin 55.77° at ss, 125 °C, 1.71 V, res low, 0.77° above the limit, and bandwidths of 0.557 to 1.457 MHz. On the schematic (commit e8bd57a) the least margin had been 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
 
 `make model-cases` records the model bench's parameters of the three corners in `tests/cases/`, where the logic bench reads them (commit 1d1bff4, on the extracted cells).
 
