@@ -136,7 +136,7 @@ The model's figures at each corner, from the model bench of the sign-off run of 
 
 ![Phase-step response of the model and the transistors](doc/model_step.png)
 
-The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current at code 8 into 0.85 V, and it moves with the code and the lock voltage, because the reset overlap and the switches add charge within ±150 ps of zero lag. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold on the schematic, and 12.8 kΩ reached 1.502 MHz on the extracted ring, so the resistor is 12.3 kΩ, which keeps Icp·R set by geometry (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges on the drawn cells (`doc/model_crossings.rst`, commit 3517395): every row holds there, with the least phase margin 55.77° at ss, 125 °C, 1.71 V, res low, 0.77° above the limit, and bandwidths of 0.557 to 1.457 MHz. On the schematic (commit e8bd57a) the least margin had been 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
+The loop's gain near lock is the charge curve's slope where a comparison's net charge is zero, 1.3 to 1.6 times the pump current at code 8 into 0.85 V (the model bench's charge curve on the schematic, hand runs at each corner), and it moves with the code and the lock voltage. The slope rises within ±150 ps of zero lag, where the reset overlap leaves net up charge; the cause of the steeper slope inside the PFD and pump has not been found. With the plan's 15 kΩ zero resistor the bandwidth reached 1.67 MHz at ff_cold on the schematic, and 12.8 kΩ reached 1.502 MHz on the extracted ring, so the resistor is 12.3 kΩ, which keeps Icp·R set by geometry (`doc/failures/loop-bandwidth-charge-slope.rst`). `make model-crossings` ran the model bench at the four crossings of the specification's ranges on the drawn cells (`doc/model_crossings.rst`, commit 3517395): every row holds there, with the least phase margin 55.77° at ss, 125 °C, 1.71 V, res low, 0.77° above the limit, and bandwidths of 0.557 to 1.457 MHz. On the schematic (commit e8bd57a) the least margin had been 57.55° at ff, 125 °C, 1.71 V, where k = 4 locks at α = 0.24 /V and its crossover comes near the filter's zero.
 
 `make model-cases` records the model bench's parameters of the three corners in `tests/cases/`, where the logic bench reads them (commit 1d1bff4, on the extracted cells).
 
@@ -200,7 +200,7 @@ Both sides ran the same time points. The resistors deck no longer reads the extr
 
 ## CI time
 
-The latest clean clone, of commit dbb647a (documents only since 02f6e32, so the same benches), ran `bash .ci/run` with an empty HOME and CI=true under `/usr/bin/time -v` on this 8-core machine with nothing else running: 30 min 25 s of wall time and 10,815 s of CPU (10,687 s user and 127 s system, 180.2 core-minutes, 592% of a core), exit 0, with the same verdicts as below (SIGNOFF OPEN irota, 57 of 64 specification items, three faults caught; SIGNOFF PASS ring). That is inside the budget of 200 core-minutes but past the aim of 175, on a quiet machine, so the same decks read 15% dearer than in the run of 02f6e32 below; the per-bench table below is from that run.
+The latest clean clone, of commit dbb647a (since 02f6e32 only documents, plot titles and the pending list changed, so the same benches), ran `bash .ci/run` with an empty HOME and CI=true under `/usr/bin/time -v` on this 8-core machine with nothing else running: 30 min 25 s of wall time and 10,815 s of CPU (10,687 s user and 127 s system, 180.2 core-minutes, 592% of a core), exit 0, with the same verdicts as below (SIGNOFF OPEN irota, 57 of 64 specification items, three faults caught; SIGNOFF PASS ring). That is inside the budget of 200 core-minutes but past the aim of 175, on a quiet machine, so the same decks read 15% dearer than in the run of 02f6e32 below; the per-bench table below is from that run.
 
 A clean clone of commit 02f6e32 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 25 min 52 s of wall time and 9,398 s of CPU (9,247 s user and 150 s system, 156.6 core-minutes, 605% of a core), with exit 0. `signoff/irota.toml` gave SIGNOFF OPEN (57 of 64 specification items met, the rest listed in `signoff/pending`, and its three planted faults caught), and `signoff/ring.toml` gave SIGNOFF PASS (DRC and LVS of the four drawn cells, the extracted ring's band 7 at ss_hot and the layout fault caught). The machine was not idle: the last eleven runs of the transistor sweep ran beside it at the lowest priority, so its wall time and, by the quarter that this machine's CPU time spreads, its CPU time read high. Against the run of commit 55a83ab (20 min 15 s, 126.5 core-minutes), the run added the jitter bench (about 2.6 core-minutes a corner alone), the settling run with irota_ctrl, which runs until locked (about 13 µs at k = 8 instead of 6 µs), and the divider deck at the loop's own k and m; the resistors, filter preset and tap path decks cost less than their Python benches. The total stays inside the budget of 200 core-minutes and the aim of 175, though the margin against a loaded machine's spread is now about a tenth. An earlier clean-clone run of commit bc9f576, with the whole sweep's six runs at normal priority beside it, took 48 min 49 s and 190.7 core-minutes, and its jitter bench passed its 10-minute time-out at all three corners, which is now 30 minutes. A 2-core machine would need about 80 minutes. Each bench's runs in the run of 02f6e32, summed over its corners and samples (wall time of each run from its files, on the shared machine, one ngspice process a run unless named):
 
