@@ -200,7 +200,7 @@ Both sides ran the same time points. The resistors deck no longer reads the extr
 
 ## CI time
 
-The latest clean clone, of commit dbb647a (since 02f6e32 only documents, plot titles and the pending list changed, so the same benches), ran `bash .ci/run` with an empty HOME and CI=true under `/usr/bin/time -v` on this 8-core machine with nothing else running: 30 min 25 s of wall time and 10,815 s of CPU (10,687 s user and 127 s system, 180.2 core-minutes, 592% of a core), exit 0, with the same verdicts as below (SIGNOFF OPEN irota, 57 of 64 specification items, three faults caught; SIGNOFF PASS ring). That is inside the budget of 200 core-minutes but past the aim of 175, on a quiet machine, so the same decks read 15% dearer than in the run of 02f6e32 below; the per-bench table below is from that run.
+The latest clean clone, of commit dbb647a (since 02f6e32 only documents, plot titles and the pending list changed, so the same benches), ran `bash .ci/run` with an empty HOME and CI=true under `/usr/bin/time -v` on this 8-core machine with nothing else running: 30 min 25 s of wall time and 10,815 s of CPU (10,687 s user and 127 s system, 180.2 core-minutes, 592% of a core), exit 0, with the same verdicts as below (SIGNOFF OPEN irota, 57 of 64 specification items, three faults caught; SIGNOFF PASS ring). A second clean clone, of commit d94814e (README only since dbb647a), on the same quiet machine took 31 min 21 s and 11,741 s of CPU (11,609 s user and 133 s system, 195.7 core-minutes, 624% of a core), exit 0, with the same verdicts. Both are inside the budget of 200 core-minutes but past the aim of 175, on a quiet machine, so the same decks read 15 to 25% dearer than in the run of 02f6e32 below, and the second came within 2% of the budget; the per-bench table below is from that run.
 
 A clean clone of commit 02f6e32 with an empty HOME ran `bash .ci/run` (CI=true) under `/usr/bin/time -v` on this 8-core machine: 25 min 52 s of wall time and 9,398 s of CPU (9,247 s user and 150 s system, 156.6 core-minutes, 605% of a core), with exit 0. `signoff/irota.toml` gave SIGNOFF OPEN (57 of 64 specification items met, the rest listed in `signoff/pending`, and its three planted faults caught), and `signoff/ring.toml` gave SIGNOFF PASS (DRC and LVS of the four drawn cells, the extracted ring's band 7 at ss_hot and the layout fault caught). The machine was not idle: the last eleven runs of the transistor sweep ran beside it at the lowest priority, so its wall time and, by the quarter that this machine's CPU time spreads, its CPU time read high. Against the run of commit 55a83ab (20 min 15 s, 126.5 core-minutes), the run added the jitter bench (about 2.6 core-minutes a corner alone), the settling run with irota_ctrl, which runs until locked (about 13 µs at k = 8 instead of 6 µs), and the divider deck at the loop's own k and m; the resistors, filter preset and tap path decks cost less than their Python benches. The total stays inside the budget of 200 core-minutes and the aim of 175, though the margin against a loaded machine's spread is now about a tenth. An earlier clean-clone run of commit bc9f576, with the whole sweep's six runs at normal priority beside it, took 48 min 49 s and 190.7 core-minutes, and its jitter bench passed its 10-minute time-out at all three corners, which is now 30 minutes. A 2-core machine would need about 80 minutes. Each bench's runs in the run of 02f6e32, summed over its corners and samples (wall time of each run from its files, on the shared machine, one ngspice process a run unless named):
 
